@@ -279,14 +279,15 @@ mutants: $(THIMBLE) cells
 # retention-test: the planted fault (balloon latch and its control on VPWR) must
 #                 fail: tests/cases/retention_fault/ (from the schematic) and the
 #                 same rewrite made at run time from RET_NET.
-# RET_NET is the hand-written schematic: the cell has no layout yet, so there is
-# no Magic-extracted netlist to run; point it at build/ext/... once there is.
-RET_NET ?= cells/srdfxtp_1/thm_sc__srdfxtp_1.spice
+# RET_NET is the Magic-extracted netlist with parasitics (R+C, flow/pex.tcl),
+# written by char-data; RET_NET=cells/srdfxtp_1/thm_sc__srdfxtp_1.spice runs
+# the hand-written schematic instead.
 RET_CELL := thm_sc__srdfxtp_1
+RET_NET ?= $(BUILD)/ext/$(RET_CELL)/$(RET_CELL).spice
 .PHONY: retention retention-test
-retention: $(THIMBLE)
+retention: $(THIMBLE) char-data
 	$(THIMBLE) retention --netlist $(RET_NET) --cell $(RET_CELL) --corner ss --out $(BUILD)/retention/good
-retention-test: $(THIMBLE)
+retention-test: $(THIMBLE) char-data
 	@mkdir -p $(BUILD)/retention
 	$(THIMBLE) retention-fault $(RET_NET) $(RET_CELL) $(BUILD)/retention/fault.spice
 	@for n in tests/cases/retention_fault/$(RET_CELL).spice $(BUILD)/retention/fault.spice; do \

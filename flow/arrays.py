@@ -134,20 +134,55 @@ m = (N + 1) // 2
 
 
 TAP_PITCH = int(round(T["rows"]["tap_pitch"] / dbu))
+TAP_W = width(cells[TAP])
+# OpenROAD `tapcell -distance d` (measured here, README "Rows and taps") puts a
+# tap every d in the first and last row and every 2d, staggered by d, in the
+# rows between (a checkerboard). A cell wider than the end-row gap (d - tap) can
+# only sit in an interior row, whose gap is 2d - tap; wider than that it cannot
+# be placed at all.
+GAP_END = TAP_PITCH - TAP_W
+GAP_MID = 2 * TAP_PITCH - TAP_W
+for n, cc in cells.items():
+    if width(cc) > GAP_MID:
+        die(f"{n}: {width(cc) * dbu:.2f} um is wider than the gap between taps in any row "
+            f"({GAP_MID * dbu:.2f} um for tap_pitch {T['rows']['tap_pitch']})")
+
+
+def wide(i):
+    return width(cells[order[i]]) > GAP_END
+
+
+def limit(run_cells):
+    # tap-to-tap span of a window: the end-row pitch, or the interior-row pitch
+    # when the window holds a cell that only fits there
+    return 2 * TAP_PITCH if any(wide(i) for i in run_cells) else TAP_PITCH
+
+
+def possible(a, b):
+    # a and b can sit side by side in some row of the flow (a tap always can)
+    if tap_i in (a, b):
+        return True
+    return width(cells[order[a]]) + width(cells[order[b]]) <= GAP_MID
 
 
 def with_taps(w):
-    # a tap at each end and before any cell that would end past tap_pitch from
-    # the last tap (latch-up distance); the cell before such a tap is repeated
-    # after it, so no left-right pair of the window is lost
-    out, run = [tap_i], 0
+    # a tap at each end and before any cell that would end past the window's
+    # limit from the last tap (latch-up distance); the cell before such a tap
+    # is repeated after it when the two fit together, so no possible
+    # left-right pair of the window is lost
+    out, run, win = [tap_i], 0, []
     for j, i in enumerate(w):
         wi = width(cells[order[i]])
-        if j > 0 and run + wi > TAP_PITCH:
-            out += [tap_i, w[j - 1]]
-            run = width(cells[order[w[j - 1]]])
+        if j > 0 and run + wi > limit(win + [i]):
+            out.append(tap_i)
+            run, win = 0, []
+            p = w[j - 1]
+            if possible(p, i):
+                out.append(p)
+                run, win = width(cells[order[p]]), [p]
         out.append(i)
         run += wi
+        win.append(i)
     return out + [tap_i]
 
 
@@ -162,7 +197,7 @@ def lr_pairs(row):
 
 rows = [window(0), window(m)]
 pairs_lr = lr_pairs(rows[0]) | lr_pairs(rows[1])
-assert {(a, b) for a in range(k) for b in range(k)} <= pairs_lr, "left-right coverage"
+assert {(a, b) for a in range(k) for b in range(k) if possible(a, b)} <= pairs_lr, "left-right coverage"
 
 
 def row_spans(s):
