@@ -279,21 +279,26 @@ mutants: $(THIMBLE) cells
 # retention-test: the planted fault (balloon latch and its control on VPWR) must
 #                 fail: tests/cases/retention_fault/ (from the schematic) and the
 #                 same rewrite made at run time from RET_NET.
-# RET_NET is the Magic-extracted netlist with parasitics (R+C, flow/pex.tcl),
-# written by char-data; RET_NET=cells/srdfxtp_1/thm_sc__srdfxtp_1.spice runs
-# the hand-written schematic instead.
+# The check runs on the cell as drawn: Magic extracts it from the library GDS
+# with its parasitic capacitance (flow/pex.tcl, THM_PEX_R=0: R only slows a DC
+# and charge question down) into build/retention/good/ext/, and RET_NET is that
+# netlist for the run-time fault. retention-test runs the two faults in parallel.
 RET_CELL := thm_sc__srdfxtp_1
-RET_NET ?= $(BUILD)/ext/$(RET_CELL)/$(RET_CELL).spice
+RET_NET := $(BUILD)/retention/good/ext/$(RET_CELL)/$(RET_CELL).spice
 .PHONY: retention retention-test
-retention: $(THIMBLE) char-data
-	$(THIMBLE) retention --netlist $(RET_NET) --cell $(RET_CELL) --corner ss --out $(BUILD)/retention/good
-retention-test: $(THIMBLE) char-data
+retention: $(THIMBLE) cells
+	$(THIMBLE) retention --gds $(BUILD)/gds/thm_sc.gds --cell $(RET_CELL) --corner ss --out $(BUILD)/retention/good
+$(RET_NET): $(THIMBLE) $(BUILD)/gds/thm_sc.gds
+	@$(MAKE) --no-print-directory retention
+retention-test: $(THIMBLE) $(RET_NET)
 	@mkdir -p $(BUILD)/retention
 	$(THIMBLE) retention-fault $(RET_NET) $(RET_CELL) $(BUILD)/retention/fault.spice
-	@for n in tests/cases/retention_fault/$(RET_CELL).spice $(BUILD)/retention/fault.spice; do \
-	  $(THIMBLE) retention --netlist $$n --cell $(RET_CELL) --corner ss --out $(BUILD)/retention/fault_$$(basename $$(dirname $$n)) > $(BUILD)/retention/fault.log; rc=$$?; \
-	  tail -n 4 $(BUILD)/retention/fault.log; \
-	  if [ $$rc -eq 1 ]; then echo "pass $$n (balloon on VPWR) is flagged"; else echo "FAIL $$n (balloon on VPWR) not flagged (exit $$rc)"; exit 1; fi; done
+	@pids=""; for n in tests/cases/retention_fault/$(RET_CELL).spice $(BUILD)/retention/fault.spice; do \
+	  o=$(BUILD)/retention/fault_$$(basename $$(dirname $$n)); mkdir -p $$o; \
+	  $(THIMBLE) retention --netlist $$n --cell $(RET_CELL) --corner ss --out $$o > $$o.log 2>&1 & pids="$$pids $$!"; done; \
+	  rc=0; set -- tests/cases/retention_fault/$(RET_CELL).spice $(BUILD)/retention/fault.spice; \
+	  for p in $$pids; do n=$$1; shift; wait $$p; r=$$?; tail -n 4 $(BUILD)/retention/fault_$$(basename $$(dirname $$n)).log; \
+	    if [ $$r -eq 1 ]; then echo "pass $$n (balloon on VPWR) is flagged"; else echo "FAIL $$n (balloon on VPWR) not flagged (exit $$r)"; rc=1; fi; done; exit $$rc
 # --- end retention ---------------------------------------------------------------------
 
 # The stages of `make test`, in order; scripts/stages.sh times each and

@@ -1,7 +1,10 @@
 # Magic extraction of one GDS top cell WITH parasitics, for simulation
 # (src/sim/extract.rs): coupling/area capacitance and wire resistance
 # (extresist), so the simulated netlist has R+C. Not for LVS (flow/extract.tcl).
-# env: THM_GDS (input), THM_TOP (top cell), THM_EXT_DIR (scratch), THM_SPICE (output)
+# env: THM_GDS (input), THM_TOP (top cell), THM_EXT_DIR (scratch), THM_SPICE (output),
+#      THM_PEX_R=0 for capacitance only (the retention check: a DC and charge
+#      question, where R changes nothing but the simulation time)
+set with_r [expr {![info exists env(THM_PEX_R)] || $env(THM_PEX_R) ne "0"}]
 gds readonly true
 if {[catch {gds read $env(THM_GDS)} err]} {
     puts stderr "pex: cannot read $env(THM_GDS): $err"; exit 2
@@ -13,14 +16,16 @@ file mkdir $env(THM_EXT_DIR)
 extract path $env(THM_EXT_DIR)
 extract do capacitance
 extract do coupling
-extract do resistance
+if {$with_r} { extract do resistance }
 extract all
-ext2sim labels on
-ext2sim -p $env(THM_EXT_DIR)
-extresist tolerance 10
-extresist all
+if {$with_r} {
+    ext2sim labels on
+    ext2sim -p $env(THM_EXT_DIR)
+    extresist tolerance 10
+    extresist all
+}
 ext2spice lvs
 ext2spice cthresh 0
-ext2spice extresist on
+if {$with_r} { ext2spice extresist on }
 ext2spice -p $env(THM_EXT_DIR) -o $env(THM_SPICE)
 quit -noprompt

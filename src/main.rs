@@ -48,8 +48,13 @@ enum Cmd {
     /// equal the saved value. Also reports the lowest always-on supply that
     /// keeps the state. Exit 0 pass, 1 state lost, 2 bad input.
     Retention {
+        /// A netlist to simulate (e.g. the hand-written schematic) ...
+        #[arg(long, required_unless_present = "gds", conflicts_with = "gds")]
+        netlist: Option<std::path::PathBuf>,
+        /// ... or the library GDS: the cell is extracted by Magic with its
+        /// parasitic capacitance (flow/pex.tcl, THM_PEX_R=0) into OUT/ext/.
         #[arg(long)]
-        netlist: std::path::PathBuf,
+        gds: Option<std::path::PathBuf>,
         #[arg(long)]
         cell: Option<String>,
         #[arg(long, default_value = "ss")]
@@ -158,9 +163,17 @@ fn main() -> ExitCode {
         Cmd::Check { lef, gds, cells, json, template, spice } => {
             thimble::check::run(&thimble::check::Opts { lef, gds, cells, json, template, spice })
         }
-        Cmd::Retention { netlist, cell, corner, corners, off_ns, vret_step, out, clk, d, q, save, restore, keep, vpwr } => {
-            retention::run(&retention::Opts { netlist, cell, corner, corners, off_ns, vret_step, out,
-                pins: retention::Pins { clk, d, q, save, restore, keep, vpwr } })
+        Cmd::Retention { netlist, gds, cell, corner, corners, off_ns, vret_step, out, clk, d, q, save, restore, keep, vpwr } => {
+            let netlist = match (netlist, gds) {
+                (Some(n), _) => Ok(n),
+                (None, Some(g)) => match &cell {
+                    Some(c) => sim::extract::extract_with(&g, c, &out.join("ext"), false),
+                    None => Err(format!("{}: --gds needs --cell", g.display())),
+                },
+                (None, None) => Err("retention: give --netlist or --gds".into()),
+            };
+            netlist.and_then(|netlist| retention::run(&retention::Opts { netlist, cell, corner, corners, off_ns, vret_step, out,
+                pins: retention::Pins { clk, d, q, save, restore, keep, vpwr } }))
         }
         Cmd::RetentionFault { netlist, cell, out } => retention::run_fault(&netlist, &cell, "KAPWR", "VPWR", &out),
         Cmd::Access { lef, gds, cells, svg, verbose, off_track, template } => {

@@ -161,7 +161,7 @@ pub fn run(o: &Opts) -> Result<u8, String> {
     let lib = corners::model_lib()?;
     let net = std::fs::canonicalize(&o.netlist).map_err(|e| format!("{}: {e}", o.netlist.display()))?;
     let inner = internal_nodes(&text, &name);
-    let head = |phase: &str| format!("* thimble retention {phase}: {name} at {} ({} C, VDD {vdd} V), off {off} ns\n.lib {} {}\n.include {}\n.temp {}\n.option gmin=1e-15 itl1=1000 gminsteps=0 srcsteps=0\n",
+    let head = |phase: &str, gminsteps: u32| format!("* thimble retention {phase}: {name} at {} ({} C, VDD {vdd} V), off {off} ns\n.lib {} {}\n.include {}\n.temp {}\n.option gmin=1e-15 itl1=1000 gminsteps={gminsteps} srcsteps=0\n",
         c.name, c.temp, lib.display(), c.lib, net.display(), c.temp);
     let pulse = |t0: f64, t1: f64| format!("pwl(0 0 {t0}n 0 {}n {vdd} {t1}n {vdd} {}n 0)", t0 + e, t1 + e);
     let insts = |d: &mut String, dsrc: &dyn Fn(bool) -> &'static str| {
@@ -183,7 +183,7 @@ pub fn run(o: &Opts) -> Result<u8, String> {
         }
     };
     // ---- phase 1
-    let mut d = head("phase 1");
+    let mut d = head("phase 1", 0);
     let _ = writeln!(d, "Vvpwr vpwr 0 pwl(0 {vdd} {t_down}n {vdd} {t_off}n 0)");
     let _ = writeln!(d, "Vclk clk 0 {}", pulse(t_clk, t_clk + 2.0));
     let _ = writeln!(d, "Vsave save 0 {}", pulse(t_save, t_save + 2.0));
@@ -211,10 +211,14 @@ pub fn run(o: &Opts) -> Result<u8, String> {
     d.push_str(&ctl);
     let res1 = ngspice::to_map(&ngspice::run(&o.out, "retention_off", &d)?);
     // ---- phase 2. The DC point must be the one nearest the nodesets: plain
-    // Newton from them (gmin 1e-15, up to 1000 iterations); gmin and source
-    // stepping are off because they forget the nodesets and re-pick latch
-    // states at random. If Newton fails, ngspice fails and so does the check.
-    let mut d = head("phase 2");
+    // Newton from them first (gmin 1e-15, up to 1000 iterations); source
+    // stepping is off because it forgets the nodesets and re-picks latch
+    // states at random. ngspice tries gmin stepping only when Newton fails:
+    // the nodes that hold a state sit on a rail and are pinned by .ic through
+    // it, so only the free nodes move (the extracted netlist needs it: its
+    // parasitic capacitors leave Newton alone short of convergence). A
+    // transient op still fails the run (ngspice::no_dc_point).
+    let mut d = head("phase 2", 10);
     let _ = writeln!(d, "Vvpwr vpwr 0 pwl(0 0 {t_up}n 0 {t_on}n {vdd})");
     let _ = writeln!(d, "Vclk clk 0 {}", pulse(t_ck2, t_ck2 + 2.0));
     let _ = writeln!(d, "Vsave save 0 0");

@@ -3,7 +3,10 @@
 //! pFET source/drain/body but no nFET one -> INOUT POWER; the reverse -> INOUT
 //! GROUND (either may also drive gates, as in decap and tie cells); otherwise
 //! a source/drain -> OUTPUT SIGNAL; gates only -> INPUT SIGNAL (LEF USE CLOCK
-//! is accepted for it: a schematic cannot tell a clock).
+//! is accepted for it: a schematic cannot tell a clock). A port that only
+//! reaches sources/drains may be either way (the data input of a transmission
+//! gate looks like an output): a CDL `*.PININFO D:I Q:O` line after the
+//! .subckt line states the direction of signal ports, and then wins.
 use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::path::{Path, PathBuf};
 
@@ -13,6 +16,8 @@ pub struct Subckt {
     pub ports: Vec<String>,
     /// (kind, pins) for devices: kind 'n' / 'p' with [d, g, s, b]; 'x' instance of a subckt.
     pub devices: Vec<Dev>,
+    /// Declared signal directions (`*.PININFO name:I|O|B`), upper-case port -> letter.
+    pub pininfo: BTreeMap<String, char>,
 }
 #[derive(Clone, Debug)]
 pub enum Dev { Fet { p: bool, d: String, g: String, s: String, b: String }, Inst { cell: String, nets: Vec<String> } }
@@ -72,6 +77,12 @@ impl Schematics {
             } else if nsd || psd { Role::one("OUTPUT", "SIGNAL") }
             else if g { Role::one("INPUT", "SIGNAL") }
             else { continue };
+            let role = match (role.accept[0].1, sc.pininfo.get(&u)) {
+                ("SIGNAL", Some('I')) => Role::one("INPUT", "SIGNAL"),
+                ("SIGNAL", Some('O')) => Role::one("OUTPUT", "SIGNAL"),
+                ("SIGNAL", Some('B')) => Role::one("INOUT", "SIGNAL"),
+                _ => role,
+            };
             out.insert(p.clone(), role);
         }
         Some(out)
@@ -130,6 +141,10 @@ pub fn parse(text: &str) -> Vec<Subckt> {
     let mut lines: Vec<String> = Vec::new();
     for l in text.lines() {
         let l = l.trim();
+        if l.len() > 9 && l[..9].eq_ignore_ascii_case("*.pininfo") {
+            lines.push(format!("*.pininfo {}", &l[9..]));
+            continue;
+        }
         if l.starts_with('*') || l.is_empty() { continue; }
         let l = l.split(['$', ';']).next().unwrap_or("");
         if let Some(rest) = l.strip_prefix('+') {
@@ -145,7 +160,15 @@ pub fn parse(text: &str) -> Vec<Subckt> {
         if toks.is_empty() { continue; }
         let k = toks[0].to_ascii_lowercase();
         if k == ".subckt" && toks.len() >= 2 {
-            cur = Some(Subckt { name: toks[1].to_string(), ports: toks[2..].iter().map(|s| s.to_string()).collect(), devices: vec![] });
+            cur = Some(Subckt { name: toks[1].to_string(), ports: toks[2..].iter().map(|s| s.to_string()).collect(), devices: vec![], pininfo: BTreeMap::new() });
+        } else if k == "*.pininfo" {
+            if let Some(c) = cur.as_mut() {
+                for t in &toks[1..] {
+                    if let Some((n, d)) = t.rsplit_once(':') {
+                        if let Some(d) = d.chars().next() { c.pininfo.insert(n.to_ascii_uppercase(), d.to_ascii_uppercase()); }
+                    }
+                }
+            }
         } else if k == ".ends" {
             if let Some(c) = cur.take() { out.push(c); }
         } else if let Some(c) = cur.as_mut() {
@@ -169,6 +192,16 @@ mod tests {
         let mut s = Schematics::default();
         for sc in parse(text) { s.subckts.insert(sc.name.clone(), sc); }
         s.roles(cell).unwrap()
+    }
+    #[test]
+    fn pass_gate_input_needs_pininfo() {
+        let tg = ".subckt tg D C CB Q VGND VNB VPB VPWR\nX0 D C Q VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX1 D CB Q VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\nX2 Q C VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX3 Q C VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends\n";
+        assert_eq!(roles(&format!("* c\n{tg}"), "tg")["D"], Role::one("OUTPUT", "SIGNAL"));
+        let decl = tg.replacen("\n", "\n*.PININFO D:I Q:O VPWR:B\n", 1);
+        let r = roles(&format!("* c\n{decl}"), "tg");
+        assert_eq!(r["D"], Role::one("INPUT", "SIGNAL"));
+        assert_eq!(r["Q"], Role::one("OUTPUT", "SIGNAL"));
+        assert_eq!(r["VPWR"], Role::one("INOUT", "POWER"), "a supply keeps its role");
     }
     #[test]
     fn inverter_roles() {

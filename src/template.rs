@@ -30,6 +30,8 @@ pub struct Power {
     pub always_on_pin: Option<String>,
     /// LEF layer of the always-on supply (default met2: thm_sc's supply track).
     #[serde(default)] pub always_on_layer: Option<String>,
+    /// Dual-supply cells (short names): VPWR logic, state held on the always-on pin.
+    #[serde(default)] pub retention_cells: Vec<String>,
 }
 #[derive(Debug, Deserialize, Clone)]
 pub struct Library { pub name: String, pub pdk: String, pub dbu: f64, pub mfg_grid: f64 }

@@ -40,7 +40,10 @@ impl Drop for Cleanup {
 
 /// Write `lib` (after `lef_edit` on the LEF text) and check every cell.
 fn run_with(name: &str, lib: &SLib, lef_edit: impl Fn(String) -> String) -> Vec<Violation> {
-    let t = tpl();
+    run_full(name, lib, lef_edit, tpl())
+}
+fn run_tpl(name: &str, lib: &SLib, t: Template) -> Vec<Violation> { run_full(name, lib, |s| s, t) }
+fn run_full(name: &str, lib: &SLib, lef_edit: impl Fn(String) -> String, t: Template) -> Vec<Violation> {
     let dir = case_dir(name);
     let _ = std::fs::remove_dir_all(&dir);
     let (lef, gds, sp) = lib.write(&dir, t.library.dbu).unwrap();
@@ -53,6 +56,12 @@ fn run_with(name: &str, lib: &SLib, lef_edit: impl Fn(String) -> String) -> Vec<
     v
 }
 fn run(name: &str, lib: &SLib) -> Vec<Violation> { run_with(name, lib, |s| s) }
+/// As `run`, with `aoinv_1` declared a retention cell in the template.
+fn run_retention(name: &str, lib: &SLib) -> Vec<Violation> {
+    let mut t = tpl();
+    t.power.get_or_insert_with(|| toml::from_str("").unwrap()).retention_cells = vec!["aoinv_1".into()];
+    run_tpl(name, lib, t)
+}
 thread_local!(static CLEAN: std::cell::RefCell<Vec<Cleanup>> = const { std::cell::RefCell::new(Vec::new()) });
 
 /// Exactly `rule` fired, and on `cell` (suffix) among others it may name.
@@ -285,6 +294,29 @@ fn lefpins_size_differs_from_outline() {
         format!("{}SIZE 2.400 BY{}", &s[..j], &s[j + "SIZE 1.920 BY".len()..])
     });
     only(&v, "lef-pins", "nand2_1");
+}
+
+#[test]
+fn retention_cell_with_state_on_kapwr_passes() {
+    let v = run_retention("ret_ok", &small());
+    assert!(v.is_empty(), "{v:?}");
+}
+
+/// A retention cell whose state holder is on VPWR (the balloon latch of the
+/// planted retention fault): its p+ source leaves KAPWR for the VPWR rail.
+#[test]
+fn retention_cell_without_pdiff_on_kapwr() {
+    let mut l = small();
+    let c = l.cell_mut("aoinv_1");
+    let (x0, x1) = {
+        let m = c.shapes.iter().position(|(l, r)| *l == kit::MCON && r.y0 == 2400).unwrap();
+        let r = c.shapes.remove(m).1;
+        (r.x0, r.x1)
+    };
+    shape(c, kit::LI1, Rect::new(x0, 2400, x1, c.h));
+    let v = run_retention("ret_vpwr", &l);
+    only(&v, "always-on", "aoinv_1");
+    assert!(v.iter().any(|x| x.why.contains("retention cell has no p+")), "{v:?}");
 }
 
 #[test]

@@ -6,6 +6,7 @@
 * Nodes: ckb = !CLK; master m1 (= D), m2 (= !D); slave s1 (= !Q),
 *        s2 (= Q); balloon b (= saved Q), bn; sn = !SAVE, rn = !RESTORE.
 .subckt thm_sc__srdfxtp_1 CLK D RESTORE SAVE KAPWR VGND VNB VPB VPWR Q
+*.PININFO CLK:I D:I RESTORE:I SAVE:I Q:O
 * clock inverter (VPWR); the true clock is CLK itself
 XC1N ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XC1P ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15

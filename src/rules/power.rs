@@ -6,7 +6,9 @@
 //! supply). Then: the pin's LEF ports are met2 only; the GDS net labelled KAPWR
 //! reaches met2; it is not the net labelled VPWR and does not touch the VPWR
 //! rail band (li1/met1 on the top edge); and no p+ source/drain of the cell sits
-//! on the VPWR net.
+//! on the VPWR net. A retention cell (`[power] retention_cells`) runs its logic
+//! on VPWR by design; it must instead have p+ on the always-on net (the state
+//! holder), or it keeps nothing when VPWR is off.
 use super::{Ctx, Rule, Violation};
 use crate::geom::Rect;
 use crate::kit;
@@ -61,11 +63,16 @@ impl Rule for AlwaysOn {
             }
         }
         let nw = c.rects(kit::NWELL);
-        for (i, (l, r)) in nets.items.iter().enumerate() {
-            if *l == kit::DIFF && vp.contains(&nets.net[i]) && nw.iter().any(|w| w.contains_pt(r.cx2() / 2, r.cy2() / 2)) {
-                out.push(cx.violation(name, NAME, r.x0, r.y0, "p+ source/drain on VPWR in an always-on cell (supply must come from the always-on track)"));
-                break;
+        let pdiff_on = |set: &BTreeSet<usize>| nets.items.iter().enumerate().find(|(i, (l, r))| {
+            *l == kit::DIFF && set.contains(&nets.net[*i]) && nw.iter().any(|w| w.contains_pt(r.cx2() / 2, r.cy2() / 2))
+        }).map(|(_, (_, r))| *r);
+        let retention = lib.tpl.power.as_ref().is_some_and(|p| p.retention_cells.iter().any(|s| name == s || name.ends_with(&format!("__{s}"))));
+        if retention {
+            if pdiff_on(&ka).is_none() {
+                out.push(cx.violation(name, NAME, o.x0, o.y0, format!("retention cell has no p+ source/drain on {ao}: nothing holds the state while VPWR is off")));
             }
+        } else if let Some(r) = pdiff_on(&vp) {
+            out.push(cx.violation(name, NAME, r.x0, r.y0, "p+ source/drain on VPWR in an always-on cell (supply must come from the always-on track)"));
         }
     }
 }

@@ -2,8 +2,13 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-/// Extract `cell` from `gds` into `dir`/<cell>.spice; returns the netlist path.
+/// Extract `cell` from `gds` into `dir`/<cell>.spice with R and C; returns the netlist path.
 pub fn extract(gds: &Path, cell: &str, dir: &Path) -> Result<PathBuf, String> {
+    extract_with(gds, cell, dir, true)
+}
+
+/// As `extract`; `with_r` false leaves out the wire resistance (C only).
+pub fn extract_with(gds: &Path, cell: &str, dir: &Path, with_r: bool) -> Result<PathBuf, String> {
     let root = std::env::var("PDK_ROOT").unwrap_or("/opt/pdk".into());
     let pdk = std::env::var("PDK").unwrap_or("sky130A".into());
     let rc = Path::new(&root).join(&pdk).join("libs.tech/magic").join(format!("{pdk}.magicrc"));
@@ -30,7 +35,7 @@ pub fn extract(gds: &Path, cell: &str, dir: &Path) -> Result<PathBuf, String> {
         .env_clear()
         .env("PATH", std::env::var("PATH").unwrap_or_default())
         .env("PDK_ROOT", &root).env("PDK", &pdk).env("HOME", &scratch)
-        .env("THM_GDS", "in.gds").env("THM_TOP", cell).env("THM_EXT_DIR", "ext").env("THM_SPICE", "out.spice")
+        .env("THM_PEX_R", if with_r { "1" } else { "0" }).env("THM_GDS", "in.gds").env("THM_TOP", cell).env("THM_EXT_DIR", "ext").env("THM_SPICE", "out.spice")
         .current_dir(&scratch)
         .output().map_err(|e| format!("cannot run magic (through setarch -R): {e}"))?;
     let _ = std::fs::copy(scratch.join("out.spice"), &out);
