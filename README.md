@@ -65,6 +65,22 @@ fill) give netgen nothing to compare, so `flow/lvs.sh` checks them in a
 harness `tap | cell | inv_1` against the hand-written subcircuits with VPB->VPWR
 and VNB->VGND: a tap without its N-tap leaves inv_1's VPB apart and fails.
 
+### Rows and taps
+
+The flow's `tapcell -distance 14` (ORFS sky130hs `tapcell.tcl`; `[rows]
+tap_pitch`) does not put a tap every 14 um in every row. Measured with
+OpenROAD on our rows: the first and last row get a tap every 13.92 um, the
+rows between every 27.84 um, staggered by 13.92 um from row to row (a
+checkerboard; the shared wells reach the neighbour row's taps). So a cell up
+to 13.44 um (28 sites) fits every row and one up to 27.36 um (57 sites) fits
+the interior rows only, as the kit's widest hs cells (up to 18.24 um,
+`sdfbbn_2`) do. The abutment array keeps taps every `tap_pitch` around every
+cell that fits the end rows; a wider cell (today only `srdfxtp_1`, 15.36 um)
+gets the interior-row window of 2 x `tap_pitch` with taps on both sides, and
+pairs that cannot share such a window (two flops) are not asked for. The
+kit's latch-up rules (LU.2/LU.3, 15 um) are checked unchanged by both decks,
+and `make block` places the flop among the real taps.
+
 
 ## Power-gating cells
 
@@ -224,6 +240,7 @@ At tt_025C_1v80, input transition 0.1 ns, load 0.01 pF; delay = mean of cell_ris
 | thm_sc__hdrsleep_2 | 14.386 | - | - | (none in the kit) | - | - | - |
 | thm_sc__hdrsleep_4 | 27.173 | - | - | (none in the kit) | - | - | - |
 | thm_sc__inv_1 | 4.795 | 0.0953 | 0.01994 | sky130_fd_sc_hs__inv_1 | 4.795 | 0.0777 | 0.02289 |
+| thm_sc__srdfxtp_1 | 51.149 | 0.2963 | 0.06963 | sky130_fd_sc_hs__dfxtp_1 | 27.173 | 0.2347 | 0.05890 |
 | thm_sc__tap_1 | 1.598 | - | - | (none in the kit) | - | - | - |
 | thm_sc__tapkapwr_1 | 1.598 | - | - | (none in the kit) | - | - | - |
 <!-- views-table:end -->
