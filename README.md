@@ -136,24 +136,36 @@ rising and falling window, C_load VDD^2 included in the rising one).
 | x8 | sky130_fd_sc_hs__buf_8 | 19.18 | 110.2 | 96.9 / 123.6 | 99.4 |
 <!-- /bufkapwr-table -->
 
-## Retention flip-flop (`cells/srdfxtp_1`, issue 6) — schematic and check only
+## Retention flip-flop (`cells/srdfxtp_1`, issue 6)
 
-`thm_sc__srdfxtp_1`: positive-edge D flip-flop with a balloon (shadow) latch.
-**State: hand-written schematic, Verilog model, retention check and timing
-bench done; no layout yet**, so no DRC, LVS, `thimble check`, pin access or
-LEF area, and every number below is from the schematic (no parasitics).
+`thm_sc__srdfxtp_1`: positive-edge D flip-flop with a balloon (shadow) latch,
+32 sites (15.36 x 3.33 um = 51.15 um^2), drawn by
+`cells/srdfxtp_1/thm_sc__srdfxtp_1.py` (packed columns: only pin columns sit
+on li1 tracks; crossed transmission-gate clocks joined by poly bars). Signed
+off like every cell: both DRC decks between taps and in the abutment array,
+netgen LVS unique match, `thimble check` and pin access (every pin two
+directions; OpenROAD `#stdCellPinNoAp = 0`), characterised at tt/ss/ff from the
+R+C extraction (Liberty `ff` group, setup/hold, `retention_cell`,
+`retention_pin`), placed and routed three times in `make block`. It is wider
+than the end rows' tap gap, so it goes in interior rows only (README "Rows and
+taps").
 
-- Circuit (`thm_sc__srdfxtp_1.spice`, 38 devices): clock buffers, a
-  transmission-gate master with a clocked keeper, a transmission-gate slave
-  whose keeper is also cut while RESTORE is high, and an output inverter, all
-  on **VPWR** (the switched rail). On **KAPWR** (the always-on met2 track, the
-  bufkapwr convention): inverters for !SAVE and !RESTORE, the balloon latch
-  (inverter + clocked keeper open while SAVE is low), the save gate (slave
-  Q node -> balloon while SAVE is high) and the restore gate (balloon -> slave
-  while RESTORE is high). All p-devices share the nwell **VPB**, which in a
-  switched row is the always-on supply (tapkapwr_1; docs/template.md), so the
-  KAPWR devices need no well of their own. Pins: CLK D RESTORE SAVE KAPWR VGND
-  VNB VPB VPWR Q.
+- Circuit (`thm_sc__srdfxtp_1.spice`, 36 devices): one clock inverter (CLK
+  itself is the true clock), a transmission-gate master with a clocked keeper,
+  a transmission-gate slave whose keeper is also cut while RESTORE is high, and
+  an output inverter, all on **VPWR** (the switched rail). On **KAPWR** (the
+  always-on met2 track, the bufkapwr convention): inverters for !SAVE and
+  !RESTORE, the balloon latch (inverter + clocked keeper open while SAVE is
+  low), the save gate (slave Q node -> balloon while SAVE is high) and the
+  restore gate (balloon -> slave while RESTORE is high). All p-devices share
+  the nwell **VPB**, which in a switched row is the always-on supply
+  (tapkapwr_1; docs/template.md), so the KAPWR devices need no well of their
+  own. Pins: CLK D RESTORE SAVE KAPWR VGND VNB VPB VPWR Q; signal directions
+  stated by a CDL `*.PININFO` line (a transmission-gate input looks like an
+  output to a schematic reader).
+- `thimble check` rule `always-on` treats it as a retention cell (`[power]
+  retention_cells`): logic on VPWR is allowed, but some p+ must sit on KAPWR
+  (tests/check.rs plants the balloon on VPWR and sees it fail).
 - **Protocol** (also in `thm_sc__srdfxtp_1.v`, which models it):
   1. save: VPWR on, CLK low, pulse SAVE high (2 ns in the check); SAVE low;
   2. off: VPWR may go to 0 V for any time; KAPWR and VPB stay on (at least the
@@ -167,7 +179,10 @@ LEF area, and every number below is from the schematic (no parasitics).
 
 ### Retention check: `thimble retention` (src/retention.rs)
 
-`make retention` (57 s): at ss_100C_1v60 (ss, 1.60 V = the lowest supply of
+`make retention` (~4 min): on the **drawn cell**, extracted by Magic with its
+parasitic capacitance (flow/pex.tcl with THM_PEX_R=0: wire resistance only
+slows a DC and charge question down; with R the power-up run did not end in
+13 minutes), at ss_100C_1v60 (ss, 1.60 V = the lowest supply of
 `lib/corners.toml`, 100 C), 34 copies side by side, for stored 0 and 1 and the
 always-on level Vret = 1.6, 1.5 ... 0.1 V and 0 V: write through D/CLK, SAVE,
 ramp VPWR to 0 V (10 ns), KAPWR to Vret, hold **1 us** (transient), then the
@@ -180,7 +195,8 @@ every level above it) keeps both values.
 
 | netlist | stored 0 | stored 1 | min. always-on supply keeping both |
 |---|---|---|---|
-| schematic | kept | kept | **0.50 V** (0.40 V loses a stored 1; step 0.1 V) |
+| Magic extraction (C) of the drawn cell | kept | kept | **0.40 V** (0.30 V loses a stored 0; step 0.1 V) |
+| hand-written schematic (`--netlist cells/srdfxtp_1/thm_sc__srdfxtp_1.spice`) | kept | kept | 0.40 V (0.30 V loses a stored 1) |
 | planted fault (balloon latch + control on VPWR) | kept | **LOST** -> exit 1 | none |
 
 Why the DC limit: a transient off time that ngspice can step through (about
@@ -188,12 +204,15 @@ Why the DC limit: a transient off time that ngspice can step through (about
 With a transient alone, the planted fault **passed**: the balloon latch on
 VPWR came back from its left-over charge. A real off time is milliseconds or
 more; its end state is the DC solution with the supplies off, which ngspice
-computes directly. `make retention-test` (~2 min) runs the committed fault
+computes directly. The power-up phase starts from that DC point by plain
+Newton; ngspice may fall back on gmin stepping (the extracted netlist needs
+it), never on source stepping or a transient op, and the nodes that hold a
+state are pinned by `.ic`. `make retention-test` (~4 min, both in parallel) runs the committed fault
 (`tests/cases/retention_fault/`, the schematic with the KAPWR devices on VPWR)
 and the same rewrite made at run time (`thimble retention-fault`) from
 `RET_NET`; each must exit 1. Bad input (missing file, missing port) exits 2
-with one line. Both targets are in `make test`. Once the cell is drawn,
-`RET_NET` becomes the Magic-extracted netlist (flow/pex.tcl).
+with one line. Both targets are in `make test`; `RET_NET` is the extraction
+that `make retention` wrote.
 
 ### Against the kit's `sky130_fd_sc_hs__dfxtp_1` at tt (1.80 V, 25 C)
 
@@ -536,8 +555,10 @@ taps on the same row rail tie the nwell to (`lvs_netlist.py`); with only a
 plain tap in the library the switched rows' nwell would sit on VIRTPWR, and
 `make block` says so in a `warn` line (LVS cannot see it).
 
-**Known (block):** `thm_sc__srdfxtp_1` is 28.32 um wide; tapcell at `[rows]
-tap_pitch` 14 um leaves at most about 27.5 um between the taps of a row, so
-the flop fits nowhere and global placement diverges (`GPL-0305`, after about
-4 minutes) once the flop is in `lib/thm_sc.lef`. The flop has to shrink below
-the tap gap or carry its own well taps; until then `make block` fails there.
+**Retention flops in the block:** three `thm_sc__srdfxtp_1` (15.36 um, wider
+than the end rows' 13.44 um tap gap: README "Rows and taps") sit in the
+switched rows between the checkerboard taps; their SAVE and RESTORE come in
+through always-on buffers, their KAPWR from the met2 track like the buffers.
+Measured (`make block`): 0 router DRC, Magic 0 and KLayout 0 errors, LVS
+unique match with power nets, STA tt setup slack 9.55 ns / hold 0.065 ns, ss
+9.38 / 0.090 ns.
