@@ -216,25 +216,30 @@ that `make retention` wrote.
 
 ### Against the kit's `sky130_fd_sc_hs__dfxtp_1` at tt (1.80 V, 25 C)
 
-Ours: `python3 flow/srdfxtp_bench.py` (4 min, one ngspice run; input slew
-0.06 ns 20-80 %, Q load 10 fF, setup/hold = smallest offset with the right Q
-and clock-to-Q within +10 %, sweep step 20 ps), **schematic without
-parasitics**. hs: its Liberty (`$FLOW_HOME/platforms/sky130hs/lib/...tt_025C_1v80.lib`)
+Ours: `python3 flow/srdfxtp_bench.py build/retention/good/ext/thm_sc__srdfxtp_1/thm_sc__srdfxtp_1.spice`
+(~6 min, one ngspice run; the drawn cell as `make retention` extracted it, with
+parasitic C; input slew 0.06 ns 20-80 %, Q load 10 fF, setup/hold = smallest
+offset with the right Q and clock-to-Q within +10 %, sweep step 20 ps). Our
+Liberty (R+C extraction, `make lib`) at the same point gives clock-to-Q
+0.248 / 0.313 ns and setup 0.113 / 0.047, hold -0.073 / -0.013 ns (its own
+bisection). hs: its Liberty (`$FLOW_HOME/platforms/sky130hs/lib/...tt_025C_1v80.lib`)
 at CLK slew 0.0586 ns, load 0.01008 pF, constraint slews 0.0625 ns; energy =
 Liberty internal power (CLK rise + fall per cycle; with D toggling, plus half
 of the Q and D arcs).
 
-| | thm_sc__srdfxtp_1 (schematic) | hs dfxtp_1 (Liberty) |
+| | thm_sc__srdfxtp_1 (drawn, extracted) | hs dfxtp_1 (Liberty) |
 |---|---|---|
-| area | not drawn (hs area x ~1.6 expected: 38 vs 24 devices) | 27.17 um^2 (8.16 x 3.33) |
-| clock-to-Q rise / fall | 0.211 / 0.218 ns | 0.219 / 0.229 ns |
-| setup rise / fall | 0.000 / 0.020 ns | 0.076 / 0.114 ns |
-| hold rise / fall | 0.000 / 0.040 ns | 0.006 / -0.067 ns |
-| energy per clock, D constant | 0.020 pJ | 0.044 pJ |
-| energy per clock, D toggling | 0.040 pJ | 0.101 pJ |
+| area | 51.15 um^2 (15.36 x 3.33; 36 devices with retention) | 27.17 um^2 (8.16 x 3.33) |
+| clock-to-Q rise / fall | 0.232 / 0.296 ns | 0.219 / 0.229 ns |
+| setup rise / fall | 0.120 / 0.060 ns | 0.076 / 0.114 ns |
+| hold rise / fall | 0.020 / -0.020 ns | 0.006 / -0.067 ns |
+| energy per clock, D constant | 0.019 pJ | 0.044 pJ |
+| energy per clock, D toggling | 0.062 pJ | 0.101 pJ |
 
-Our numbers lack wiring capacitance and will grow after extraction; the
-comparison is not like for like until the cell is drawn.
+Ours is 1.9x the area (a balloon latch and its control add 12 devices and the
+KAPWR track) and its Q fall is 30 % slower: Q is driven by one 0.65 um nfet
+from the slave node, with no output buffer stage. The energy is lower because
+our clock drives one inverter and four gates directly (no clock buffer pair).
 
 ## Timing and energy at tt (generated)
 
