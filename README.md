@@ -236,7 +236,7 @@ of the Q and D arcs).
 | energy per clock, D constant | 0.019 pJ | 0.044 pJ |
 | energy per clock, D toggling | 0.062 pJ | 0.101 pJ |
 
-Ours is 1.9x the area (a balloon latch and its control add 12 devices and the
+Ours is 1.9x the area (the balloon latch, its save and restore gates, their control and the slave keeper's RESTORE cut add 16 devices, and the
 KAPWR track) and its Q fall is 30 % slower: Q is driven by one 0.65 um nfet
 from the slave node, with no output buffer stage. The energy is lower because
 our clock drives one inverter and four gates directly (no clock buffer pair).
