@@ -38,6 +38,7 @@ wells, layers, rules, per-cell placement) is in `template/thm_sc.toml`;
 | thm_sc__tap_1 | N-tap to VPWR, P-tap to VGND | 1 | 0.48 | 1.598 | sky130_fd_sc_hs__tapvpwrvgnd_1 | 1.598 |
 | thm_sc__tapkapwr_1 | switched-row tap: N-tap to the met2 KAPWR track, P-tap to VGND, VPWR rail passes through | 1 | 0.48 | 1.598 | sky130_fd_sc_hs__tapvpwrvgnd_1 | 1.598 |
 | thm_sc__fill_1 | filler | 1 | 0.48 | 1.598 | sky130_fd_sc_hs__fill_1 | 1.598 |
+| thm_sc__srdfxtp_1 | retention D flip-flop, balloon latch on KAPWR (SAVE/RESTORE); interior rows only | 32 | 15.36 | 51.149 | sky130_fd_sc_hs__dfxtp_1 (no retention) | 27.173 |
 
 Pins are li1 on the tracks x = 0.24 + 0.48k with text on li1 label (67/5) and
 a li1 pin shape (67/16); VPWR/VGND on met1 (and li1) rails centred on the cell
