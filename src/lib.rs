@@ -2,6 +2,7 @@
 //! Start at [`library`] (the model) and [`rules`] (the Rule trait and registry).
 pub mod access;
 pub mod check;
+pub mod gdsflat;
 pub mod gdsread;
 pub mod geom;
 pub mod kit;

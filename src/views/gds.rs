@@ -1,12 +1,11 @@
-//! Minimal flattening GDS reader for the view writers: polygons and labels per
-//! top cell, in database units. (Kept tiny on purpose; to be merged with the
-//! checker's library model once that exists.)
-use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans};
+//! GDS for the view writers: polygons and labels per structure, in database
+//! units. Reading, flattening and bad-input errors are the checker's
+//! ([`thimble::gdsflat`]); only the polygon model lives here.
 use std::collections::BTreeMap;
 use std::path::Path;
+use thimble::gdsflat::{self, Seg, Sink};
 
-/// GDS layer/datatype pair.
-pub type Layer = (i16, i16);
+pub use thimble::gdsflat::Layer;
 
 #[derive(Debug, Clone)]
 pub struct Poly {
@@ -37,158 +36,33 @@ pub struct Gds {
     pub tops: Vec<String>,
 }
 
-/// An affine transform restricted to what GDS references use (x-reflection,
-/// rotation by multiples of 90 degrees, translation; no magnification).
-#[derive(Clone, Copy)]
-struct Tf { a: i64, b: i64, c: i64, d: i64, dx: i64, dy: i64 }
-
-impl Tf {
-    const ID: Tf = Tf { a: 1, b: 0, c: 0, d: 1, dx: 0, dy: 0 };
-    fn apply(&self, p: (i64, i64)) -> (i64, i64) {
-        (self.a * p.0 + self.b * p.1 + self.dx, self.c * p.0 + self.d * p.1 + self.dy)
-    }
-    /// self ∘ other (apply other first).
-    fn then(&self, o: &Tf) -> Tf {
-        Tf {
-            a: self.a * o.a + self.b * o.c,
-            b: self.a * o.b + self.b * o.d,
-            c: self.c * o.a + self.d * o.c,
-            d: self.c * o.b + self.d * o.d,
-            dx: self.a * o.dx + self.b * o.dy + self.dx,
-            dy: self.c * o.dx + self.d * o.dy + self.dy,
-        }
-    }
-    fn from_ref(at: &GdsPoint, st: &Option<GdsStrans>) -> Result<Tf, String> {
-        let (mut a, mut b, mut c, mut d) = (1, 0, 0, 1);
-        if let Some(s) = st {
-            if s.mag.is_some_and(|m| (m - 1.0).abs() > 1e-9) {
-                return Err("magnified reference".into());
-            }
-            if s.reflected {
-                d = -1; // reflect about x axis first
-            }
-            let ang = s.angle.unwrap_or(0.0);
-            let q = (ang / 90.0).round();
-            if (ang - q * 90.0).abs() > 1e-6 {
-                return Err(format!("reference rotated by {ang} degrees"));
-            }
-            let (cs, sn) = match (q as i64).rem_euclid(4) { 0 => (1, 0), 1 => (0, 1), 2 => (-1, 0), _ => (0, -1) };
-            let (a0, b0, c0, d0) = (a, b, c, d);
-            a = cs * a0 - sn * c0; b = cs * b0 - sn * d0;
-            c = sn * a0 + cs * c0; d = sn * b0 + cs * d0;
-        }
-        Ok(Tf { a, b, c, d, dx: at.x as i64, dy: at.y as i64 })
-    }
-}
-
 impl Gds {
     pub fn load(path: &Path) -> Result<Gds, String> {
-        if !path.exists() {
-            return Err(format!("{}: no such file", path.display()));
-        }
-        // gds21 can panic on malformed input; bad input must give one line, not a backtrace.
-        let lib = match thimble::quiet_catch(|| GdsLibrary::load(path)) {
-            Ok(Ok(l)) => l,
-            Ok(Err(e)) => return Err(format!("{}: not a readable GDS file: {}", path.display(), format!("{e:?}").chars().take(160).collect::<String>())),
-            Err(m) => return Err(format!("{}: corrupt GDS file ({m})", path.display())),
-        };
-        let dbu_um = lib.units.db_unit() * 1e6;
-        let by_name: BTreeMap<&str, &gds21::GdsStruct> = lib.structs.iter().map(|s| (s.name.as_str(), s)).collect();
-        let mut referenced = std::collections::BTreeSet::new();
-        for s in &lib.structs {
-            for e in &s.elems {
-                match e {
-                    GdsElement::GdsStructRef(r) => { referenced.insert(r.name.clone()); }
-                    GdsElement::GdsArrayRef(r) => { referenced.insert(r.name.clone()); }
-                    _ => {}
-                }
-            }
-        }
+        let p = gdsflat::parse(path)?;
         let mut cells = BTreeMap::new();
-        for s in &lib.structs {
-            let mut cell = Cell { name: s.name.clone(), ..Default::default() };
-            flatten(&by_name, s, &Tf::ID, &mut cell, 0)
-                .map_err(|e| format!("{}: cell {}: {e}", path.display(), s.name))?;
-            cells.insert(s.name.clone(), cell);
-        }
-        let tops = lib.structs.iter().filter(|s| !referenced.contains(&s.name)).map(|s| s.name.clone()).collect();
-        Ok(Gds { dbu_um, cells, tops })
+        p.flatten_all(|name| Cell { name: name.to_string(), ..Default::default() }, |name, c| {
+            cells.insert(name.to_string(), c);
+        })?;
+        Ok(Gds { dbu_um: p.dbu_um, cells, tops: p.tops() })
     }
 }
 
-fn flatten(
-    by_name: &BTreeMap<&str, &gds21::GdsStruct>,
-    s: &gds21::GdsStruct,
-    tf: &Tf,
-    out: &mut Cell,
-    depth: usize,
-) -> Result<(), String> {
-    if depth > 32 {
-        return Err("reference loop".into());
+impl Sink for Cell {
+    fn polygon(&mut self, layer: Layer, pts: &[(i64, i64)]) {
+        let n = if pts.len() > 1 && pts.first() == pts.last() { pts.len() - 1 } else { pts.len() };
+        self.polys.push(Poly { layer, pts: pts[..n].to_vec() });
     }
-    for e in &s.elems {
-        match e {
-            GdsElement::GdsBoundary(b) => {
-                let mut pts: Vec<(i64, i64)> = b.xy.iter().map(|p| tf.apply((p.x as i64, p.y as i64))).collect();
-                if pts.len() > 1 && pts.first() == pts.last() {
-                    pts.pop();
-                }
-                out.polys.push(Poly { layer: (b.layer, b.datatype), pts });
-            }
-            GdsElement::GdsBox(b) => {
-                let mut pts: Vec<(i64, i64)> = b.xy.iter().map(|p| tf.apply((p.x as i64, p.y as i64))).collect();
-                if pts.len() > 1 && pts.first() == pts.last() {
-                    pts.pop();
-                }
-                out.polys.push(Poly { layer: (b.layer, b.boxtype), pts });
-            }
-            GdsElement::GdsPath(p) => {
-                // Manhattan paths only (what our generators draw): one rectangle per segment.
-                let hw = p.width.unwrap_or(0).abs() as i64 / 2;
-                for w in p.xy.windows(2) {
-                    let (x0, y0, x1, y1) = (w[0].x as i64, w[0].y as i64, w[1].x as i64, w[1].y as i64);
-                    let (lx, hx, ly, hy) = if y0 == y1 {
-                        (x0.min(x1), x0.max(x1), y0 - hw, y0 + hw)
-                    } else if x0 == x1 {
-                        (x0 - hw, x0 + hw, y0.min(y1), y0.max(y1))
-                    } else {
-                        return Err("non-Manhattan path".into());
-                    };
-                    let pts = [(lx, ly), (hx, ly), (hx, hy), (lx, hy)].iter().map(|&q| tf.apply(q)).collect();
-                    out.polys.push(Poly { layer: (p.layer, p.datatype), pts });
-                }
-            }
-            GdsElement::GdsTextElem(t) => {
-                out.labels.push(Label {
-                    layer: (t.layer, t.texttype),
-                    text: t.string.clone(),
-                    at: tf.apply((t.xy.x as i64, t.xy.y as i64)),
-                });
-            }
-            GdsElement::GdsStructRef(r) => {
-                let sub = by_name.get(r.name.as_str()).ok_or(format!("reference to missing cell {}", r.name))?;
-                let t = tf.then(&Tf::from_ref(&r.xy, &r.strans)?);
-                flatten(by_name, sub, &t, out, depth + 1)?;
-            }
-            GdsElement::GdsArrayRef(r) => {
-                let sub = by_name.get(r.name.as_str()).ok_or(format!("reference to missing cell {}", r.name))?;
-                let base = Tf::from_ref(&r.xy[0], &r.strans)?;
-                let (cols, rows) = (r.cols.max(1) as i64, r.rows.max(1) as i64);
-                let cx = ((r.xy[1].x - r.xy[0].x) as i64 / cols, (r.xy[1].y - r.xy[0].y) as i64 / cols);
-                let ry = ((r.xy[2].x - r.xy[0].x) as i64 / rows, (r.xy[2].y - r.xy[0].y) as i64 / rows);
-                for i in 0..cols {
-                    for j in 0..rows {
-                        let mut b = base;
-                        b.dx += i * cx.0 + j * ry.0;
-                        b.dy += i * cx.1 + j * ry.1;
-                        flatten(by_name, sub, &tf.then(&b), out, depth + 1)?;
-                    }
-                }
-            }
-            GdsElement::GdsNode(_) => {}
+    fn path(&mut self, layer: Layer, _: &[(i64, i64)], segs: &[Seg]) -> Result<(), String> {
+        for s in segs {
+            // Views copy shapes exactly; a diagonal segment has no exact rect form.
+            let Seg::Rect(r) = s else { return Err("non-Manhattan path".into()) };
+            self.polys.push(Poly { layer, pts: vec![(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1)] });
         }
+        Ok(())
     }
-    Ok(())
+    fn label(&mut self, layer: Layer, text: &str, at: (i64, i64)) {
+        self.labels.push(Label { layer, text: text.to_string(), at });
+    }
 }
 
 /// Bounding box of a polygon: (xl, yl, xh, yh).
@@ -263,4 +137,17 @@ fn seg_cross(p1: (i64, i64), p2: (i64, i64), q1: (i64, i64), q2: (i64, i64)) -> 
     let o = |a: (i64, i64), b: (i64, i64), c: (i64, i64)| ((b.0 - a.0) * (c.1 - a.1) - (b.1 - a.1) * (c.0 - a.0)).signum();
     let (d1, d2, d3, d4) = (o(q1, q2, p1), o(q1, q2, p2), o(p1, p2, q1), o(p1, p2, q2));
     d1 * d2 <= 0 && d3 * d4 <= 0
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn bad_gds_is_one_line_naming_the_file() {
+        let p = std::env::temp_dir().join(format!("thimble-viewgds-trunc-{}.gds", std::process::id()));
+        std::fs::write(&p, [0u8, 6, 0, 2, 0, 3, 0, 28]).unwrap();
+        let e = Gds::load(&p).err().unwrap();
+        let _ = std::fs::remove_file(&p);
+        assert!(e.contains(p.to_str().unwrap()) && !e.contains('\n'), "{e}");
+    }
 }
