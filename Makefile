@@ -283,9 +283,18 @@ mutants: $(THIMBLE) cells
 # with its parasitic capacitance (flow/pex.tcl, THM_PEX_R=0: R only slows a DC
 # and charge question down) into build/retention/good/ext/, and RET_NET is that
 # netlist for the run-time fault. retention-test runs the two faults in parallel.
+# retention-mc:   the same check with transistor mismatch (the kit's ss_mm, one
+#                 sample per device instance, ngspice seed RET_MC_SEED): RET_MC_N
+#                 samples per value at VDD, 0.8, 0.6, 0.5, 0.4, 0.3 and 0 V on RET_NET;
+#                 per level the samples that kept their value, and the lowest level
+#                 at which all kept both. Must pass (no sample lost at VDD), and the
+#                 planted fault (tests/cases/retention_fault/) must still fail under
+#                 --mc. The two runs go in parallel.
 RET_CELL := thm_sc__srdfxtp_1
 RET_NET := $(BUILD)/retention/good/ext/$(RET_CELL)/$(RET_CELL).spice
-.PHONY: retention retention-test
+.PHONY: retention retention-test retention-mc
+RET_MC_N := 10
+RET_MC_SEED := 1
 retention: $(THIMBLE) cells
 	$(THIMBLE) retention --gds $(BUILD)/gds/thm_sc.gds --cell $(RET_CELL) --corner ss --out $(BUILD)/retention/good
 $(RET_NET): $(THIMBLE) $(BUILD)/gds/thm_sc.gds
@@ -299,6 +308,16 @@ retention-test: $(THIMBLE) $(RET_NET)
 	  rc=0; set -- tests/cases/retention_fault/$(RET_CELL).spice $(BUILD)/retention/fault.spice; \
 	  for p in $$pids; do n=$$1; shift; wait $$p; r=$$?; tail -n 4 $(BUILD)/retention/fault_$$(basename $$(dirname $$n)).log; \
 	    if [ $$r -eq 1 ]; then echo "pass $$n (balloon on VPWR) is flagged"; else echo "FAIL $$n (balloon on VPWR) not flagged (exit $$r)"; rc=1; fi; done; exit $$rc
+retention-mc: $(THIMBLE) $(RET_NET)
+	@mkdir -p $(BUILD)/retention
+	@$(THIMBLE) retention --netlist $(RET_NET) --cell $(RET_CELL) --corner ss --mc $(RET_MC_N) --seed $(RET_MC_SEED) \
+	  --out $(BUILD)/retention/mc > $(BUILD)/retention/mc.log 2>&1 & g=$$!; \
+	  $(THIMBLE) retention --netlist tests/cases/retention_fault/$(RET_CELL).spice --cell $(RET_CELL) --corner ss --mc 2 --seed $(RET_MC_SEED) \
+	  --out $(BUILD)/retention/mc_fault > $(BUILD)/retention/mc_fault.log 2>&1 & f=$$!; \
+	  rc=0; wait $$g; r=$$?; cat $(BUILD)/retention/mc.log; [ $$r -eq 0 ] || { echo "FAIL retention-mc on $(RET_NET) (exit $$r)"; rc=1; }; \
+	  wait $$f; r=$$?; tail -n 4 $(BUILD)/retention/mc_fault.log; \
+	  if [ $$r -eq 1 ]; then echo "pass tests/cases/retention_fault (balloon on VPWR) is flagged under --mc"; \
+	  else echo "FAIL tests/cases/retention_fault (balloon on VPWR) not flagged under --mc (exit $$r)"; rc=1; fi; exit $$rc
 # --- end retention ---------------------------------------------------------------------
 
 # The stages of `make test`, in order; scripts/stages.sh times each and

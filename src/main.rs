@@ -47,6 +47,8 @@ enum Cmd {
     /// Retention check: write 0 and 1, save, switch VPWR off, restore; Q must
     /// equal the saved value. Also reports the lowest always-on supply that
     /// keeps the state. Exit 0 pass, 1 state lost, 2 bad input.
+    /// With --mc N: N mismatch samples per value and level (the corner's _mm
+    /// models, fixed seed); exit 1 if a sample loses its state at Vret = VDD.
     Retention {
         /// A netlist to simulate (e.g. the hand-written schematic) ...
         #[arg(long, required_unless_present = "gds", conflicts_with = "gds")]
@@ -83,6 +85,16 @@ enum Cmd {
         keep: String,
         #[arg(long, default_value = "VPWR")]
         vpwr: String,
+        /// Monte Carlo mismatch: N samples per stored value and level, side by
+        /// side in one run with the corner's mismatch models (e.g. ss_mm).
+        #[arg(long, default_value_t = 0)]
+        mc: usize,
+        /// Random seed of the mismatch run (ngspice `.option seed`).
+        #[arg(long, default_value_t = 1)]
+        seed: u64,
+        /// Always-on levels of the mismatch run (V), besides VDD and 0 V.
+        #[arg(long, value_delimiter = ',', default_values_t = [0.8, 0.6, 0.5, 0.4, 0.3])]
+        mc_levels: Vec<f64>,
     },
     /// Write the planted retention fault: NETLIST with the always-on net on VPWR.
     #[command(hide = true)]
@@ -163,7 +175,7 @@ fn main() -> ExitCode {
         Cmd::Check { lef, gds, cells, json, template, spice } => {
             thimble::check::run(&thimble::check::Opts { lef, gds, cells, json, template, spice })
         }
-        Cmd::Retention { netlist, gds, cell, corner, corners, off_ns, vret_step, out, clk, d, q, save, restore, keep, vpwr } => {
+        Cmd::Retention { netlist, gds, cell, corner, corners, off_ns, vret_step, out, clk, d, q, save, restore, keep, vpwr, mc, seed, mc_levels } => {
             let netlist = match (netlist, gds) {
                 (Some(n), _) => Ok(n),
                 (None, Some(g)) => match &cell {
@@ -173,7 +185,7 @@ fn main() -> ExitCode {
                 (None, None) => Err("retention: give --netlist or --gds".into()),
             };
             netlist.and_then(|netlist| retention::run(&retention::Opts { netlist, cell, corner, corners, off_ns, vret_step, out,
-                pins: retention::Pins { clk, d, q, save, restore, keep, vpwr } }))
+                pins: retention::Pins { clk, d, q, save, restore, keep, vpwr }, mc, seed, mc_levels }))
         }
         Cmd::RetentionFault { netlist, cell, out } => retention::run_fault(&netlist, &cell, "KAPWR", "VPWR", &out),
         Cmd::Access { lef, gds, cells, svg, verbose, off_track, template } => {

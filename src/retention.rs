@@ -20,6 +20,19 @@
 //! supply shows that charge, not retention, and fails: this is how a balloon
 //! latch wired to VPWR instead of the always-on track is caught.
 //! The nwell VPB sits on the always-on supply (switched rows, docs/template.md).
+//!
+//! `--mc N` repeats the check under transistor mismatch: the corner's `_mm`
+//! section of the kit's combined model file (MC_MM_SWITCH=1), in which every
+//! device instance draws its own threshold shift (AGAUSS, evaluated per
+//! instance in ngspice 45, tests/retention_mc.rs), so N copies per stored
+//! value and level are N samples. `.option seed` fixes the draw: both decks
+//! list the copies in the same order and so give each copy the same sample,
+//! which the run checks (delvto of the cell's first 1.8 V FET, read in both
+//! decks; they must agree and must differ between copies). `set rndseed` in
+//! `.control` comes too late: the samples are drawn when the netlist is read.
+//! Levels: VDD, `--mc-levels` and the 0 V control. Fails (exit 1) if a
+//! sample loses its state at VDD, if every copy survives at 0 V, or on a bad
+//! write/scramble; reports per level the samples of each value that kept it.
 use crate::sim::{corners, ngspice};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -33,6 +46,12 @@ pub struct Opts {
     pub vret_step: f64,
     pub out: PathBuf,
     pub pins: Pins,
+    /// Mismatch samples per stored value and level (0: nominal check).
+    pub mc: usize,
+    /// ngspice random seed of the mismatch run (`.option seed`).
+    pub seed: u64,
+    /// Always-on levels of the mismatch run besides VDD and the 0 V control.
+    pub mc_levels: Vec<f64>,
 }
 
 /// Pin names the sequence drives.
@@ -69,7 +88,7 @@ pub fn subckt(text: &str, cell: Option<&str>) -> Option<(String, Vec<String>)> {
     None
 }
 
-struct Copy { key: String, val: bool, vret: f64 }
+struct Copy { key: String, val: bool, vret: f64, li: usize }
 
 /// A node within this of 0 V or of the always-on level counts as held by a
 /// supply at the end of the off time (V).
@@ -109,6 +128,23 @@ pub fn internal_nodes(text: &str, cell: &str) -> Vec<String> {
     out
 }
 
+/// The first device of .subckt `cell` on a kit 1.8 V FET subcircuit:
+/// (instance name in lower case, model). Its delvto carries the mismatch.
+pub fn probe_device(text: &str, cell: &str) -> Option<(String, String)> {
+    let mut inside = false;
+    for l in text.lines() {
+        let w: Vec<&str> = l.split_whitespace().filter(|x| !x.contains('=')).collect();
+        if w.len() >= 2 && w[0].eq_ignore_ascii_case(".subckt") { inside = w[1] == cell; continue; }
+        if w.first().is_some_and(|x| x.eq_ignore_ascii_case(".ends")) { inside = false; continue; }
+        if !inside || w.len() < 6 || !w[0].to_ascii_uppercase().starts_with('X') { continue; }
+        let m = w[w.len() - 1].to_ascii_lowercase();
+        if m == "sky130_fd_pr__nfet_01v8" || m == "sky130_fd_pr__pfet_01v8" {
+            return Some((w[0].to_ascii_lowercase(), m));
+        }
+    }
+    None
+}
+
 pub fn run(o: &Opts) -> Result<u8, String> {
     let text = std::fs::read_to_string(&o.netlist).map_err(|e| format!("{}: cannot read: {e}", o.netlist.display()))?;
     let (name, ports) = subckt(&text, o.cell.as_deref()).ok_or(match &o.cell {
@@ -128,14 +164,32 @@ pub fn run(o: &Opts) -> Result<u8, String> {
     }
     let vdd = c.vdd;
     let (hi, lo) = (all.tests.logic_hi * vdd, all.tests.logic_lo * vdd);
-    // Retention levels: VDD, VDD - step, ... down to one step.
-    let n = (vdd / o.vret_step + 1e-9).floor() as usize;
-    let mut levels: Vec<f64> = (0..n).map(|i| ((vdd - i as f64 * o.vret_step) * 1e4).round() / 1e4).filter(|v| *v > 0.0).collect();
+    let mc = o.mc > 0;
+    let mut levels: Vec<f64> = if mc {
+        // Mismatch: VDD (the pass criterion) and the given levels below it.
+        let mut l: Vec<f64> = o.mc_levels.iter().map(|v| (v * 1e4).round() / 1e4).collect();
+        if let Some(b) = l.iter().find(|v| !(**v > 0.0 && **v < vdd)) {
+            return Err(format!("retention: --mc-levels {b} is not between 0 and VDD = {vdd} V"));
+        }
+        l.sort_by(|a, b| b.total_cmp(a));
+        l.dedup();
+        std::iter::once(vdd).chain(l).collect()
+    } else {
+        // Retention levels: VDD, VDD - step, ... down to one step.
+        let n = (vdd / o.vret_step + 1e-9).floor() as usize;
+        (0..n).map(|i| ((vdd - i as f64 * o.vret_step) * 1e4).round() / 1e4).filter(|v| *v > 0.0).collect()
+    };
     levels.push(0.0); // control: both supplies off; see the module doc
+    // One copy per level and value, or o.mc of them (each instance draws its
+    // own mismatch; the same seed and copy order give every copy the same
+    // sample in both decks, checked below).
     let mut copies = Vec::new();
     for (li, v) in levels.iter().enumerate() {
         for val in [false, true] {
-            copies.push(Copy { key: format!("v{}_{li}", val as u8), val, vret: *v });
+            for s in 0..o.mc.max(1) {
+                let key = if mc { format!("v{}_{li}_{s}", val as u8) } else { format!("v{}_{li}", val as u8) };
+                copies.push(Copy { key, val, vret: *v, li });
+            }
         }
     }
     // Phase 1 (ns): write, save, power down, always-on supply to Vret, off.
@@ -159,10 +213,23 @@ pub fn run(o: &Opts) -> Result<u8, String> {
     let t_qr = t_res + 4.0;
     let stop = t_qr + 1.0;
     let lib = corners::model_lib()?;
+    let section = if mc { format!("{}_mm", c.lib) } else { c.lib.clone() };
+    if mc {
+        let t = std::fs::read_to_string(&lib).map_err(|e| format!("{}: {e}", lib.display()))?;
+        if !t.lines().any(|l| l.split_whitespace().collect::<Vec<_>>() == [".lib", section.as_str()]) {
+            return Err(format!("{}: no .lib {section} (mismatch section of corner {})", lib.display(), c.name));
+        }
+    }
+    // Mismatch probe: delvto of the cell's first 1.8 V device, in both decks.
+    let probe = if mc {
+        Some(probe_device(&text, &name).ok_or(format!("{}: .subckt {name} has no sky130_fd_pr__[np]fet_01v8 device to read the mismatch of", o.netlist.display()))?)
+    } else { None };
+    let probe_of = |k: &str| probe.as_ref().map(|(d, m)| format!("@m.x{k}.{d}.m{m}[delvto]"));
+    let seed_line = if mc { format!(".option seed={}\n", o.seed) } else { String::new() };
     let net = std::fs::canonicalize(&o.netlist).map_err(|e| format!("{}: {e}", o.netlist.display()))?;
     let inner = internal_nodes(&text, &name);
-    let head = |phase: &str, gminsteps: u32| format!("* thimble retention {phase}: {name} at {} ({} C, VDD {vdd} V), off {off} ns\n.lib {} {}\n.include {}\n.temp {}\n.option gmin=1e-15 itl1=1000 gminsteps={gminsteps} srcsteps=0\n",
-        c.name, c.temp, lib.display(), c.lib, net.display(), c.temp);
+    let head = |phase: &str, gminsteps: u32| format!("* thimble retention {phase}: {name} at {} ({} C, VDD {vdd} V), off {off} ns\n.lib {} {section}\n{seed_line}.include {}\n.temp {}\n.option gmin=1e-15 itl1=1000 gminsteps={gminsteps} srcsteps=0\n",
+        c.name, c.temp, lib.display(), net.display(), c.temp);
     let pulse = |t0: f64, t1: f64| format!("pwl(0 0 {t0}n 0 {}n {vdd} {t1}n {vdd} {}n 0)", t0 + e, t1 + e);
     let insts = |d: &mut String, dsrc: &dyn Fn(bool) -> &'static str| {
         for cp in &copies {
@@ -200,6 +267,7 @@ pub fn run(o: &Opts) -> Result<u8, String> {
     for cp in &copies {
         let k = &cp.key;
         let _ = writeln!(ctl, "meas tran w_{k} FIND v(q_{k}) AT={t_qw}n\necho THM w_{k} $&w_{k}");
+        if let Some(pr) = probe_of(k) { let _ = writeln!(ctl, "let z = {pr}\necho THM dv_{k} $&z"); }
         let mut nodes: Vec<String> = inner.iter().map(|x| format!("x{k}.{x}")).collect();
         nodes.push(format!("q_{k}"));
         for (i, nd) in nodes.iter().enumerate() {
@@ -248,6 +316,7 @@ pub fn run(o: &Opts) -> Result<u8, String> {
         for (m, t) in [("b", t_qb), ("r", t_qr)] {
             let _ = writeln!(ctl, "meas tran {m}_{k} FIND v(q_{k}) AT={t}n\necho THM {m}_{k} $&{m}_{k}");
         }
+        if let Some(pr) = probe_of(k) { let _ = writeln!(ctl, "let z = {pr}\necho THM dv_{k} $&z"); }
     }
     let _ = writeln!(ctl, "echo THM done 1\nquit\n.endc\n.end");
     d.push_str(&ctl);
@@ -261,12 +330,80 @@ pub fn run(o: &Opts) -> Result<u8, String> {
         res.get(k).copied().filter(|v| v.is_finite()).ok_or(format!("{}: measurement {k} failed (see the logs in {})", name, o.out.display()))
     };
     let is = |v: f64, want: bool| if want { v > hi } else { v < lo };
+    if mc {
+        // The same copy must carry the same sample in both decks, and the
+        // samples must differ (mismatch really on).
+        let mut spread = (f64::INFINITY, f64::NEG_INFINITY);
+        for cp in &copies {
+            let k = &cp.key;
+            let (a, b) = (res1.get(&format!("dv_{k}")).copied(), res.get(&format!("dv_{k}")).copied());
+            match (a, b) {
+                (Some(a), Some(b)) if a.is_finite() && b.is_finite() => {
+                    if (a - b).abs() > 1e-9 * a.abs().max(1e-3) {
+                        return Err(format!("{name}: copy {k} drew a different mismatch sample in the two decks (delvto {a:e} / {b:e} V)"));
+                    }
+                    spread = (spread.0.min(a), spread.1.max(a));
+                }
+                _ => return Err(format!("{name}: copy {k}: no delvto of the mismatch probe (see the logs in {})", o.out.display())),
+            }
+        }
+        let (dn, dm) = probe.as_ref().map(|(d, m)| (d.as_str(), m.as_str())).unwrap_or(("", ""));
+        if !(spread.1 > spread.0) {
+            return Err(format!("{name}: mismatch is not active: delvto of {dn} ({dm}) is {:e} V in all {} copies", spread.0, copies.len()));
+        }
+        println!("retention {name} at {} ({} C, VDD {vdd} V) with mismatch ({section}, seed {}): {} samples per value and level, VPWR off {off} ns then its DC limit", c.name, c.temp, o.seed, o.mc);
+        println!("  mismatch probe: delvto of {dn} ({dm}) spans {:.1} .. {:.1} mV over the {} copies, same in both decks", spread.0 * 1e3, spread.1 * 1e3, copies.len());
+        println!("  {:>6}  {:>8}  {:>8}  {:>14}  {:>14}  result", "Vret", "kept 0", "kept 1", "max Q rest. 0", "min Q rest. 1");
+        let mut keeps = vec![true; levels.len()];
+        let mut bad_setup = Vec::new();
+        let mut lost_at_vdd = Vec::new();
+        for (li, vret) in levels.iter().enumerate() {
+            let mut kept = [0usize; 2];
+            let mut worst = [f64::NEG_INFINITY, f64::INFINITY];
+            for cp in copies.iter().filter(|x| x.li == li) {
+                let k = &cp.key;
+                let (w, b, r) = (get(&format!("w_{k}"))?, get(&format!("b_{k}"))?, get(&format!("r_{k}"))?);
+                if !is(w, cp.val) { bad_setup.push(format!("sample {k}: Q = {w:.3} V after the write, not {}", cp.val as u8)); }
+                if !is(b, !cp.val) { bad_setup.push(format!("sample {k}: Q = {b:.3} V after clocking in {} at power-up", !cp.val as u8)); }
+                let ok = is(w, cp.val) && is(r, cp.val);
+                let i = cp.val as usize;
+                if ok { kept[i] += 1 } else {
+                    keeps[li] = false;
+                    if li == 0 { lost_at_vdd.push(format!("sample {k} stored {}: Q after restore {r:.3} V (saved {w:.3} V)", cp.val as u8)); }
+                }
+                worst[i] = if cp.val { worst[i].min(r) } else { worst[i].max(r) };
+            }
+            let tag = if li + 1 == levels.len() { "control (no supply)" } else if keeps[li] { "all kept" } else { "LOST" };
+            println!("  {vret:>6.3}  {:>8}  {:>8}  {:>14.3}  {:>14.3}  {tag}", format!("{}/{}", kept[0], o.mc), format!("{}/{}", kept[1], o.mc), worst[0], worst[1]);
+        }
+        let mut fail = 0u8;
+        for l in &lost_at_vdd { println!("FAIL {l} at Vret = VDD = {vdd} V"); fail = 1; }
+        if lost_at_vdd.is_empty() { println!("pass all {} samples of each value kept at Vret = VDD = {vdd} V", o.mc); }
+        for b in &bad_setup { println!("FAIL {b}"); fail = 1; }
+        let z = levels.len() - 1;
+        if keeps[z] {
+            println!("FAIL every sample keeps its value with every supply at 0 V: the state is not held by {} (left-over charge; is the balloon latch on the switched supply?)", p.keep);
+            fail = 1;
+        }
+        let mut min = None;
+        for (li, v) in levels[..z].iter().enumerate() {
+            if keeps[li] { min = Some(*v) } else { break }
+        }
+        let lv: Vec<String> = levels[..z].iter().map(|v| format!("{v}")).collect();
+        match min {
+            Some(v) => println!("minimum always-on supply under mismatch (all {} samples of each value kept, levels {} V): {v:.3} V ({section} at {} C, seed {})", o.mc, lv.join(" "), c.temp, o.seed),
+            None => println!("minimum always-on supply under mismatch: none (state lost at VDD)"),
+        }
+        println!("{}: {} ({} copies side by side, decks {}/retention_off.sp and retention_on.sp)", if fail == 0 { "pass" } else { "FAIL" }, name, copies.len(), o.out.display());
+        return Ok(fail);
+    }
+    let is = |v: f64, want: bool| if want { v > hi } else { v < lo };
     println!("retention {name} at {} ({} C, VDD {vdd} V): VPWR off {off} ns then its DC limit, always-on supply at Vret meanwhile", c.name, c.temp);
     println!("  {:>6}  {:>5}  {:>8}  {:>9}  {:>12}  {:>9}  result", "Vret", "value", "Q write", "Q off", "Q scrambled", "Q restore");
     let mut keeps = vec![true; levels.len()];
     let mut bad_setup = Vec::new();
     for (li, _) in levels.iter().enumerate() {
-        for cp in copies.iter().filter(|x| x.key.ends_with(&format!("_{li}"))) {
+        for cp in copies.iter().filter(|x| x.li == li) {
             let k = &cp.key;
             let (w, of, b, r) = (get(&format!("w_{k}"))?, get(&format!("off_{k}"))?, get(&format!("b_{k}"))?, get(&format!("r_{k}"))?);
             if !is(w, cp.val) { bad_setup.push(format!("Vret {} value {}: Q = {w:.3} V after the write, not {}", cp.vret, cp.val as u8, cp.val as u8)); }
@@ -356,6 +493,12 @@ mod tests {
         let t = "* x\n.subckt a CLK D\n+ KAPWR Q\nM1 a b c d n\n.ends\n";
         assert_eq!(subckt(t, None).unwrap().1, vec!["CLK", "D", "KAPWR", "Q"]);
         assert!(subckt(t, Some("b")).is_none());
+    }
+    #[test]
+    fn probe_is_first_kit_fet() {
+        let t = ".subckt a D Q\nC1 D 0 1f\nX1 Q D 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\nXC1P Q D v v sky130_fd_pr__pfet_01v8 w=0.64 l=0.15\n.ends\n";
+        assert_eq!(probe_device(t, "a"), Some(("xc1p".into(), "sky130_fd_pr__pfet_01v8".into())));
+        assert_eq!(probe_device(t, "b"), None);
     }
     #[test]
     fn fault_moves_keep_to_vpwr() {

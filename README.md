@@ -215,6 +215,63 @@ and the same rewrite made at run time (`thimble retention-fault`) from
 with one line. Both targets are in `make test`; `RET_NET` is the extraction
 that `make retention` wrote.
 
+#### Under transistor mismatch: `thimble retention --mc N` / `make retention-mc`
+
+The same sequence with the kit's mismatch models: `.lib ss_mm` of the
+combined model file (MC_MM_SWITCH=1) instead of `ss`, at ss_100C_1v60.
+In ngspice 45 every device instance evaluates its own `AGAUSS` threshold
+shift, so copies of the cell side by side are independent mismatch samples;
+`.option seed=N` in the deck makes the draw repeat (`set rndseed` in
+`.control` comes too late: the samples are drawn when the netlist is read,
+and without a seed each run draws anew). N copies per stored value and per
+always-on level Vret = VDD (1.6), 0.8, 0.6, 0.5, 0.4, 0.3 V (`--mc-levels`)
+and the 0 V control, all in one pair of ngspice runs. The two decks (off
+time, then power-up from its DC limit) list the copies in the same order and
+so give each copy the same sample; the run checks it (delvto of the cell's
+first 1.8 V FET, read in both decks, must agree per copy and differ between
+copies) and prints the seed and the delvto spread. Per level it prints how
+many samples of each value kept it, and the lowest level at which all
+samples of both values kept them (every level above too): the minimum
+always-on supply under mismatch. Exit 1 if a sample loses its state at
+Vret = VDD (the nominal pass criterion), on a bad write, or if every copy
+survives at 0 V; 2 on bad input. Each value's samples are separate copies
+(0 and 1 do not share a sample, nor do the levels).
+
+`tests/retention_mc.rs` (~7 s) shows that mismatch is real and repeatable:
+two copies of the schematic in one DC run (VPWR 0 V, KAPWR 0.3 V) settle to
+node voltages up to 67 mV apart with `ss_mm` (seed 1), exactly equal with
+`ss`, and the same seed gives the same operating point twice.
+
+Measured (seed 1; the probe device's delvto, corner shift included, spans
+-65 ... 207 mV over the 140 copies of the N=10 run: sigma about 55 mV for a 0.42/0.15 nfet in the
+kit's model):
+
+| netlist | N | 1.6 | 0.8 | 0.6 | 0.5 | 0.4 | 0.3 V | 0 V control | MC minimum | nominal |
+|---|---|---|---|---|---|---|---|---|---|---|
+| schematic | 10 | 10/10, 10/10 | 10/10, 10/10 | 10/10, 10/10 | 10/10, 10/10 | 10/10, **8/10** | 6/10, 5/10 | 5/10, 4/10 | **0.50 V** | 0.40 V |
+| schematic | 2 | 2/2, 2/2 | 2/2, 2/2 | 2/2, 2/2 | 2/2, 2/2 | 2/2, 2/2 | 1/2, 2/2 | 2/2, 0/2 | **0.40 V** | 0.40 V |
+| planted fault (schematic, balloon on VPWR) | 2 | 2/2, **0/2** | 2/2, 1/2 | 0/2, 1/2 | 1/2, 1/2 | 0/2, 2/2 | 0/2, 2/2 | 0/2, 2/2 | none -> exit 1 | none |
+
+(entries: samples that kept a stored 0, samples that kept a stored 1)
+
+With 10 samples the schematic loses a stored 1 in 2 of 10 samples at 0.4 V:
+under mismatch the always-on supply needs 0.5 V (vs 0.40 V nominal). At 0 V
+about half the samples of each value still come back (their unpowered
+equilibrium happens to match); the control needs only one loss.
+The extracted cell (RET_NET, C only) with N=10 has **not been measured**: all
+140 copies sit in one ngspice matrix, and the run was stopped after 64 min
+(phase 1 took 14 min). Splitting the copies over several ngspice processes is
+the next step; until then the mismatch number is the schematic's.
+
+Run times (one ngspice per run, shared machine): schematic N=10 (140 copies)
+30 min 38 s; schematic N=2 (28 copies) 1 min 41 s; fault N=2 1 min 34 s;
+extracted cell N=10: phase 1 14 min, phase 2 over 50 min (nominal extracted
+run, 34 copies: 2 min 45 s). `make retention-mc` runs RET_NET
+with N=10 and the planted fault with N=2 in parallel; it is not in
+`make test` (over an hour on the extracted cell); `make retention-mc
+RET_NET=cells/srdfxtp_1/thm_sc__srdfxtp_1.spice` reproduces the schematic row
+(31 min). The mismatch probe itself is tested in `make rust-test`.
+
 ### Against the kit's `sky130_fd_sc_hs__dfxtp_1` at tt (1.80 V, 25 C)
 
 Ours: `python3 flow/srdfxtp_bench.py build/retention/good/ext/thm_sc__srdfxtp_1/thm_sc__srdfxtp_1.spice`
