@@ -346,7 +346,8 @@ it a damaged input and sees it fail (the last column).
 | `kitqa` | thimble on the kit's hs and hd libraries, cross-view LEF/Liberty/Verilog/SPICE | `src/kitqa/` | `tests/kitqa.rs` |
 | `tapkapwr-mutant` | the switched-row tap strapped to the rail fails LVS and `always-on` | `flow/tapkapwr_mutant.sh` | itself |
 | `char`, `risefall`, `lib-check` | extracted (R+C) cells vs Verilog at tt/ss/ff; rise/fall drift bound (`docs/risefall.md`); views regenerate byte for byte, OpenSTA reads them, arcs re-simulate within 10 % | `src/sim/`, `src/views/` | halved delay, wrong model, weak header, floating node |
-| `retention`, `retention-test` | balloon latch keeps 0 and 1 at ss with VPWR off; minimum KAPWR | `src/retention.rs` | balloon latch on VPWR |
+| `retention`, `retention-test` | balloon latch of the drawn, extracted flop keeps 0 and 1 at ss with VPWR off; minimum KAPWR | `src/retention.rs` | balloon latch on VPWR (schematic and extracted) |
+| `retention-mc` (not in `make test`: over an hour on the extracted cell) | the same under the kit's mismatch models, N samples, fixed seed | `src/retention.rs` | balloon latch on VPWR under `--mc`; `tests/retention_mc.rs` proves the samples differ |
 | `mutants` | damaged copies of landed cells and views, each caught by its owner check | `flow/mutants.py` | itself (table below) |
 
 Body pins: VPB and VNB are labelled on the wells and are ports of every
