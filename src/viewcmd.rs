@@ -2,15 +2,22 @@
 use clap::{Args, Subcommand};
 use std::path::PathBuf;
 
-/// The inputs that characterisation, Liberty writing and re-simulation share.
+/// The library as drawn: GDS, template and cell folders (every view reads them).
 #[derive(Args)]
-pub struct Inputs {
+pub struct Drawn {
     #[arg(long, default_value = "build/gds/thm_sc.gds")]
     gds: PathBuf,
     #[arg(long, default_value = "template/thm_sc.toml")]
     template: PathBuf,
     #[arg(long, default_value = "cells")]
     cells: PathBuf,
+}
+
+/// The inputs that characterisation, Liberty writing and re-simulation share.
+#[derive(Args)]
+pub struct Inputs {
+    #[command(flatten)]
+    drawn: Drawn,
     #[arg(long, default_value = "lib/corners.toml")]
     corners: PathBuf,
     #[arg(long, default_value = "build")]
@@ -21,12 +28,8 @@ pub struct Inputs {
 pub enum ViewCmd {
     /// Write the cell LEF from the library GDS and cells/*/ metadata.
     Lef {
-        #[arg(long, default_value = "build/gds/thm_sc.gds")]
-        gds: PathBuf,
-        #[arg(long, default_value = "template/thm_sc.toml")]
-        template: PathBuf,
-        #[arg(long, default_value = "cells")]
-        cells: PathBuf,
+        #[command(flatten)]
+        drawn: Drawn,
         #[arg(short, long, default_value = "lib/thm_sc.lef")]
         out: PathBuf,
     },
@@ -104,10 +107,10 @@ pub enum ViewCmd {
 impl ViewCmd {
     pub fn run(self) -> Result<u8, String> {
         match self {
-            ViewCmd::Lef { gds, template, cells, out } => crate::views::run_lef(&gds, &template, &cells, &out).map(|_| 0),
-            ViewCmd::Char { inp: Inputs { gds, template, cells, corners, build }, cell, corner, schematic } => crate::sim::run_char(&gds, &template, &cells, &corners, &cell, &corner, &build, schematic),
-            ViewCmd::Liberty { inp: Inputs { gds, template, cells, corners, build }, out } => crate::sim::run_liberty(&gds, &template, &cells, &corners, &build, &out),
-            ViewCmd::Resim { liberty, inp: Inputs { gds, template, cells, corners, build }, tol } => crate::sim::run_resim(&liberty, &gds, &template, &cells, &corners, &build, tol),
+            ViewCmd::Lef { drawn: Drawn { gds, template, cells }, out } => crate::views::run_lef(&gds, &template, &cells, &out).map(|_| 0),
+            ViewCmd::Char { inp: Inputs { drawn: Drawn { gds, template, cells }, corners, build }, cell, corner, schematic } => crate::sim::run_char(&gds, &template, &cells, &corners, &cell, &corner, &build, schematic),
+            ViewCmd::Liberty { inp: Inputs { drawn: Drawn { gds, template, cells }, corners, build }, out } => crate::sim::run_liberty(&gds, &template, &cells, &corners, &build, &out),
+            ViewCmd::Resim { liberty, inp: Inputs { drawn: Drawn { gds, template, cells }, corners, build }, tol } => crate::sim::run_resim(&liberty, &gds, &template, &cells, &corners, &build, tol),
             ViewCmd::Risefall { params, corners, cells, build } => crate::sim::run_risefall(&params, &corners, &cells, &build),
             ViewCmd::ReadmeTable { liberty, kit, corners, readme } => {
                 let kit = kit.unwrap_or_else(|| PathBuf::from(std::env::var("FLOW_HOME").unwrap_or("/opt/orfs/flow".into())).join("platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib"));
