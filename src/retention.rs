@@ -385,10 +385,7 @@ pub fn run(o: &Opts) -> Result<u8, String> {
             println!("FAIL every sample keeps its value with every supply at 0 V: the state is not held by {} (left-over charge; is the balloon latch on the switched supply?)", p.keep);
             fail = 1;
         }
-        let mut min = None;
-        for (li, v) in levels[..z].iter().enumerate() {
-            if keeps[li] { min = Some(*v) } else { break }
-        }
+        let min = lowest_kept(&levels[..z], &keeps);
         let lv: Vec<String> = levels[..z].iter().map(|v| format!("{v}")).collect();
         match min {
             Some(v) => println!("minimum always-on supply under mismatch (all {} samples of each value kept, levels {} V): {v:.3} V ({section} at {} C, seed {})", o.mc, lv.join(" "), c.temp, o.seed),
@@ -437,17 +434,18 @@ pub fn run(o: &Opts) -> Result<u8, String> {
         println!("FAIL both values survive with every supply at 0 V: the state is not held by {} (left-over charge; is the balloon latch on the switched supply?)", p.keep);
         fail = 1;
     }
-    // Lowest level such that it and every level above keep both values.
-    let mut min = None;
-    for (li, v) in levels[..z].iter().enumerate() {
-        if keeps[li] { min = Some(*v) } else { break }
-    }
-    match min {
+    match lowest_kept(&levels[..z], &keeps) {
         Some(v) => println!("minimum always-on supply keeping both values: {v:.3} V (step {} V, off {off} ns, {} at {} C)", o.vret_step, c.lib, c.temp),
         None => println!("minimum always-on supply keeping both values: none (state lost at VDD)"),
     }
     println!("{}: {} ({} copies side by side, decks {}/retention_off.sp and retention_on.sp)", if fail == 0 { "pass" } else { "FAIL" }, name, copies.len(), o.out.display());
     Ok(fail)
+}
+
+/// Lowest level (levels run from VDD down) such that it and every level above
+/// keep both values.
+fn lowest_kept(levels: &[f64], keeps: &[bool]) -> Option<f64> {
+    levels.iter().zip(keeps).take_while(|(_, k)| **k).last().map(|(v, _)| *v)
 }
 
 /// The planted fault of the test: the same netlist with the always-on net
@@ -499,6 +497,11 @@ mod tests {
         let t = ".subckt a D Q\nC1 D 0 1f\nX1 Q D 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\nXC1P Q D v v sky130_fd_pr__pfet_01v8 w=0.64 l=0.15\n.ends\n";
         assert_eq!(probe_device(t, "a"), Some(("xc1p".into(), "sky130_fd_pr__pfet_01v8".into())));
         assert_eq!(probe_device(t, "b"), None);
+    }
+    #[test]
+    fn lowest_kept_stops_at_the_first_loss() {
+        assert_eq!(lowest_kept(&[1.6, 0.8, 0.4, 0.2], &[true, true, false, true]), Some(0.8));
+        assert_eq!(lowest_kept(&[1.6, 0.8], &[false, true]), None);
     }
     #[test]
     fn fault_moves_keep_to_vpwr() {
