@@ -158,6 +158,7 @@ fn supply_node(p: PgType) -> &'static str {
 }
 
 pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, dir: &Path) -> Result<CellChar, String> {
+    let netlist = &super::extract::for_timing(netlist, &meta.name, all.grid.merge_r_ohm, &dir.join("nets"))?;
     if ["flop", "latch", "icg"].contains(&meta.kind().as_str()) {
         // Sequential cells take their pulse widths and windows from the
         // settle time, and have no rerun of points that did not settle: at

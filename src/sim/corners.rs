@@ -38,6 +38,10 @@ pub struct Grid {
     pub slews_ns: Vec<f64>, pub loads_pf: Vec<f64>, pub slew_lo: f64, pub slew_hi: f64, pub delay_at: f64, pub settle_ns: f64, pub settle_ns_per_pf: f64, pub max_step_ps: f64,
     /// Characterisation transients: step ceiling (ps) and ngspice's truncation-error tolerances.
     pub char_max_step_ps: f64, pub chgtol: f64, pub trtol: f64,
+    /// Parasitic resistors below this (ohm) are shorted in the netlists the
+    /// timing decks simulate (extract::merge_small_r); 0 keeps them all.
+    #[serde(default)]
+    pub merge_r_ohm: f64,
     /// Axes of setup/hold/recovery/removal tables (related and constrained pin), ns.
     #[serde(default)]
     pub constraint_slews_ns: Vec<f64> }
@@ -48,7 +52,10 @@ impl Grid {
     /// Time allowed for an output to settle after an edge, ns, at load `l` pF.
     pub fn settle(&self, l: f64) -> f64 { self.settle_ns + self.settle_ns_per_pf * l }
     /// The `.options` line of a characterisation deck.
-    pub fn char_options(&self) -> String { format!(".options chgtol={:e} trtol={}", self.chgtol, self.trtol) }
+    /// KLU: the sparse solver ngspice ships for circuit matrices; on the
+    /// extracted cells it factors ~2x faster than the default Sparse 1.3,
+    /// with the same results to ~0.3 % (fa_1, 49 points).
+    pub fn char_options(&self) -> String { format!(".options chgtol={:e} trtol={} klu", self.chgtol, self.trtol) }
 }
 
 #[derive(Debug, Clone, Deserialize)]

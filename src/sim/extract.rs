@@ -1,4 +1,5 @@
 //! Magic parasitic extraction, R and C (flow/pex.tcl), of every cell into build/ext/.
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -96,6 +97,112 @@ fn fixed_scratch(out_dir: &Path, cell: &str) -> Result<PathBuf, String> {
     let _ = std::fs::remove_dir_all(&p);
     std::fs::create_dir_all(&p).map_err(|e| format!("{}: {e}", p.display()))?;
     Ok(p)
+}
+
+/// The netlist a timing deck simulates: `netlist` with its resistors below
+/// `ohms` shorted (`merge_small_r`), written to `dir`/<cell>.spice; `netlist`
+/// itself when `ohms` is 0 or nothing is below it.
+pub fn for_timing(netlist: &Path, cell: &str, ohms: f64, dir: &Path) -> Result<PathBuf, String> {
+    if ohms <= 0.0 {
+        return Ok(netlist.to_path_buf());
+    }
+    let text = std::fs::read_to_string(netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
+    let merged = merge_small_r(&text, cell, ohms).map_err(|e| format!("{}: {e}", netlist.display()))?;
+    if merged == text {
+        return Ok(netlist.to_path_buf());
+    }
+    std::fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+    let f = dir.join(format!("{cell}.spice"));
+    // cell-corners run in parallel: the same text, written atomically
+    crate::views::write_if_changed(&f, &merged)?;
+    std::fs::canonicalize(&f).map_err(|e| format!("{}: {e}", f.display()))
+}
+
+/// Short every resistor of subcircuit `cell` below `ohms`: its two nodes
+/// become one (a port's name wins, else the smaller name), and a capacitor
+/// left between one node and itself goes. Magic's extresist splits a net at
+/// every contact and device terminal, so half of fa_1's 205 resistors are
+/// under 1 ohm. Against the fF node capacitances of a cell such a resistor
+/// is a time constant of femtoseconds, but it makes the matrix badly scaled:
+/// shorting those under 10 ohm made fa_1's transients 2.6x cheaper with every
+/// delay, transition and energy within 0.8 % (lib/corners.toml [grid]).
+pub fn merge_small_r(text: &str, cell: &str, ohms: f64) -> Result<String, String> {
+    // joined lines (continuations) of the whole file
+    let mut lines: Vec<String> = Vec::new();
+    for l in text.lines() {
+        match (l.strip_prefix('+'), lines.last_mut()) {
+            (Some(rest), Some(last)) => { last.push(' '); last.push_str(rest); }
+            _ => lines.push(l.to_string()),
+        }
+    }
+    let low = |l: &str| l.trim_start().to_ascii_lowercase();
+    let start = lines.iter().position(|l| { let t: Vec<&str> = l.split_whitespace().collect(); t.len() >= 2 && t[0].eq_ignore_ascii_case(".subckt") && t[1].eq_ignore_ascii_case(cell) })
+        .ok_or(format!("no .subckt {cell}"))?;
+    let end = start + lines[start..].iter().position(|l| low(l).starts_with(".ends")).ok_or(format!("no .ends for {cell}"))?;
+    let ports: std::collections::BTreeSet<String> = lines[start].split_whitespace().skip(2).map(String::from).collect();
+    let mut parent: BTreeMap<String, String> = BTreeMap::new();
+    fn find(p: &BTreeMap<String, String>, mut x: String) -> String {
+        while let Some(n) = p.get(&x) { x = n.clone(); }
+        x
+    }
+    for l in &lines[start + 1..end] {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        if !low(l).starts_with('r') || t.len() < 4 { continue; }
+        let v = spice_value(t[3]).ok_or(format!("resistor {}: value '{}' is not a number", t[0], t[3]))?;
+        if v >= ohms { continue; }
+        let (a, b) = (find(&parent, t[1].to_string()), find(&parent, t[2].to_string()));
+        if a == b { continue; }
+        // the kept name: a port, else the smaller one
+        let keep_a = match (ports.contains(&a), ports.contains(&b)) { (true, false) => true, (false, true) => false, _ => a < b };
+        let (keep, gone) = if keep_a { (a, b) } else { (b, a) };
+        if ports.contains(&gone) { continue; } // two ports stay two nodes
+        parent.insert(gone, keep);
+    }
+    if parent.is_empty() {
+        return Ok(text.to_string());
+    }
+    let node = |n: &str| find(&parent, n.to_string());
+    let mut out = String::new();
+    for (i, l) in lines.iter().enumerate() {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        let k = low(l).chars().next().unwrap_or(' ');
+        let merged = |t: &[&str]| spice_value(t[3]).is_some_and(|v| v < ohms) && find(&parent, t[1].to_string()) == find(&parent, t[2].to_string());
+        if i <= start || i >= end || t.is_empty() || !matches!(k, 'r' | 'c' | 'x' | 'm') {
+            out.push_str(l);
+            out.push('\n');
+            continue;
+        }
+        let mut t: Vec<String> = t.iter().map(|s| s.to_string()).collect();
+        match k {
+            'r' | 'c' if t.len() >= 4 => {
+                if k == 'r' && merged(&t.iter().map(|s| s.as_str()).collect::<Vec<_>>()) { continue; }
+                t[1] = node(&t[1]);
+                t[2] = node(&t[2]);
+                if t[1] == t[2] { continue; }
+            }
+            _ => {
+                // device or instance: every net before the model / first parameter
+                let last = t.iter().position(|x| x.contains('=')).unwrap_or(t.len()) - 1;
+                for x in t[1..last].iter_mut() { *x = node(x); }
+            }
+        }
+        out.push_str(&t.join(" "));
+        out.push('\n');
+    }
+    Ok(out)
+}
+
+/// A SPICE number with an optional scale suffix (f p n u m k meg g t), units after it ignored.
+pub fn spice_value(s: &str) -> Option<f64> {
+    let s = s.to_ascii_lowercase();
+    let end = s.find(|c: char| !(c.is_ascii_digit() || matches!(c, '.' | '-' | '+' | 'e'))).unwrap_or(s.len());
+    // an exponent 'e' is part of the number only when digits follow it
+    let (num, rest) = s.split_at(end);
+    let v: f64 = num.parse().ok()?;
+    let k = if rest.starts_with("meg") { 1e6 } else {
+        match rest.chars().next() { None => 1.0, Some('f') => 1e-15, Some('p') => 1e-12, Some('n') => 1e-9, Some('u') => 1e-6, Some('m') => 1e-3, Some('k') => 1e3, Some('g') => 1e9, Some('t') => 1e12, Some(_) => 1.0 }
+    };
+    Some(v * k)
 }
 
 /// Substrate tie. Magic leaves the p-substrate under a cell without its own
@@ -209,6 +316,23 @@ mod tests {
         assert!(t.contains("C0 Y VGND 0.1f"));
         assert!(!t.contains("C1 ")); // VGND-VGND capacitor dropped
         assert!(t.contains("C2 A Y 0.2f")); // the gate-only node A stays as it is
+    }
+
+    #[test]
+    fn merges_small_resistors_keeping_ports() {
+        let net = "* t\n.subckt c A Y VGND\nX0 Y.t0 A.t1 VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR0 A A.t1 0.5\nR1 Y.t0 Y.n1 3\nR2 Y.n1 Y 120\nC0 Y.t0 Y.n1 0.1f\nC1 Y VGND 1f\n.ends\n";
+        let m = super::merge_small_r(net, "c", 10.0).unwrap();
+        assert!(m.contains("X0 Y.n1 A VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15"), "{m}");
+        assert!(m.contains("R2 Y.n1 Y 120") && !m.contains("R0 ") && !m.contains("R1 "), "{m}");
+        assert!(!m.contains("C0 "), "{m}"); // now between one node and itself
+        assert_eq!(super::merge_small_r(net, "c", 0.1).unwrap(), net);
+        // a resistor between two ports stays
+        assert!(super::merge_small_r(&net.replace("R1 Y.t0 Y.n1 3", "R1 A Y 3"), "c", 10.0).unwrap().contains("R1 A Y 3"));
+        assert!(super::merge_small_r(net, "d", 10.0).is_err());
+        assert!((super::spice_value("0.04229f").unwrap() / 0.04229e-15 - 1.0).abs() < 1e-12);
+        assert_eq!(super::spice_value("2.5k"), Some(2500.0));
+        assert_eq!(super::spice_value("1e3"), Some(1000.0));
+        assert_eq!(super::spice_value("x"), None);
     }
 
     #[test]

@@ -411,6 +411,8 @@ pub fn run(o: &Opts) -> Result<u8, String> {
     lap("extracted");
     let mut duts: Vec<Vec<Dut>> = vec![Vec::new(); metas.len()];
     for ((i, n, _, _), net) in jobs.iter().zip(nets) {
+        // ours and the kit's alike: resistors below [grid] merge_r_ohm shorted
+        let net = super::extract::for_timing(&net, n, all.grid.merge_r_ohm, &out.join("nets"))?;
         let ports = crate::views::meta::subckt_ports(&net, n)?;
         let area = if duts[*i].is_empty() { super::area(&g, n) } else { kit_area[n].1 };
         duts[*i].push(Dut { name: n.clone(), net, ports, area });
