@@ -6,7 +6,8 @@
 #     under build/cases/goals/, read with --root) lists the figure, and on the
 #     undamaged copies does not: hs inv_1 area shrunk, a 2-core make test of
 #     70 min, char at 10 core-seconds per cell-corner, check at 100 cells/s,
-#     gcd's power above hs;
+#     gcd's power above hs, a kit NLDM corner missing from lib/corners.toml,
+#     char-kit at 50 % of points;
 #  3. an unknown goal section is bad input (exit 2).
 set -u
 T=target/release/thimble; C=build/cases; rc=0
@@ -23,12 +24,19 @@ if [ $r -eq 2 ] && [ "$(echo "$out" | grep -vc '^ppa: ')" -eq 1 ] && echo "$out"
 else fail "missing kit cell: exit $r: $out"; fi
 # 2
 mk() { # $1 folder: clean copies of every measured file
-  rm -rf "$1"; mkdir -p "$1/build/ppa" "$1/build/char/tt" "$1/build/figures" "$1/build/orfs/gcd" "$1/reports"
+  rm -rf "$1"; mkdir -p "$1/build/ppa" "$1/build/char/tt" "$1/build/figures" "$1/build/orfs/gcd" "$1/reports" "$1/lib"
   cp build/ppa/ppa.json "$1/build/ppa/"
   printf '[cores_2]\ntotal_s = 1800.0\nfailed = 0\n' > "$1/reports/ci_time.toml"
   for i in 1 2 3 4; do echo '{}' > "$1/build/char/tt/c$i.json"; done
   echo 'char: 2 s for every cell at every corner on 2 cores' > "$1/build/char/report.txt"
   printf 'synth_cells = 1000\nsynth_s = 0.5\nlibrary_s = 0.01\n' > "$1/build/figures/check_rate.toml"
+  # every NLDM corner of the kit's hd set, then the rest of our corners.toml
+  for c in $(ls "$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/lib" | sed -n 's/^sky130_fd_sc_hd__\(.*\)\.lib$/\1/p' | grep -v ccsnoise); do
+    IFS=_ read -r p t v <<<"$c"; t=${t%C}; t=${t/#n/-}; v=${v/v/.}
+    printf '[[corner]]\nname = "%s"\nlib = "%s"\ntemp = %s\nvdd = %s\n\n' "$c" "$p" "$((10#${t#-} * ${t//[0-9]/}1)).0" "$v"
+  done > "$1/lib/corners.toml"
+  sed -n '/^\[extract\]/,$p' lib/corners.toml >> "$1/lib/corners.toml"
+  echo '**Total: 96 of 100 delay and transition points within 10% (96.0%); goal 95%: met.**' > "$1/reports/charkit.md"
   echo '{"thm_sc": {"cell_area_um2": 90, "fmax_mhz": 200, "power_mw": 1.0}, "sky130hs": {"cell_area_um2": 100, "fmax_mhz": 190, "power_mw": 1.1}}' > "$1/build/orfs/gcd/figures.json"
 }
 case_() { # $1 name  $2 pattern of the row  $3 command damaging folder $d
@@ -44,6 +52,8 @@ case_ test_time 'make test on 2 cores' "sed -i 's/1800.0/4200.0/' reports/ci_tim
 case_ char 'char core-seconds' "echo 'char: 20 s for every cell at every corner on 2 cores' > build/char/report.txt"
 case_ check 'generated cells' "sed -i 's/0.5/10.0/' build/figures/check_rate.toml"
 case_ gcd 'gcd total power' "sed -i 's/\"power_mw\": 1.0/\"power_mw\": 1.2/' build/orfs/gcd/figures.json"
+case_ corners 'NLDM set' "sed -i '/^\\[\\[corner\\]\\]\$/{N;/tt_100C_1v80/{N;N;N;d}}' lib/corners.toml"
+case_ charkit 'char-kit' "sed -i 's/(96.0%)/(50.0%)/' reports/charkit.md"
 # 3
 printf '[speed]\nmeasured = "x"\n' > $C/goals/bad.toml
 out=$($T goals --goals $C/goals/bad.toml --out $C/goals/bad.md 2>&1); r=$?

@@ -182,6 +182,48 @@ fn check_rate(sec: &Value, gp: &Path, root: &Path, rows: &mut Vec<Row>) -> Resul
     Ok(())
 }
 
+/// Liberty corners: the kit's NLDM corners (`kit`, a folder of
+/// <prefix>__<corner>.lib; the _ccsnoise copies are not NLDM) that
+/// `measured` (lib/corners.toml) names.
+fn corners(sec: &Value, gp: &Path, root: &Path, rows: &mut Vec<Row>) -> Result<(), String> {
+    let (m, cmd, kit) = (s(sec, gp, "measured")?, s(sec, gp, "command")?, s(sec, gp, "kit")?);
+    let kit = PathBuf::from(thimble::sim::ppa::expand(&kit));
+    let mut want: Vec<String> = std::fs::read_dir(&kit).map_err(|e| format!("{}: {e}", kit.display()))?
+        .filter_map(|e| e.ok()?.file_name().into_string().ok())
+        .filter_map(|f| f.strip_suffix(".lib").and_then(|x| x.split_once("__")).map(|x| x.1.to_string()))
+        .filter(|c| !c.contains("ccsnoise")).collect();
+    want.sort();
+    if want.is_empty() { return Err(format!("{}: no NLDM Liberty in {}", gp.display(), kit.display())); }
+    let p = root.join(&m);
+    let have = thimble::sim::corners::Corners::load(&p).map(|c| c.corner.into_iter().map(|c| c.name).collect::<Vec<_>>()).unwrap_or_default();
+    let missing: Vec<&String> = want.iter().filter(|c| !have.contains(c)).collect();
+    if !missing.is_empty() {
+        rows.push(Row { figure: format!("Liberty corners of {}'s NLDM set", kit.parent().and_then(|x| x.file_name()).map(|x| x.to_string_lossy().into_owned()).unwrap_or_default()),
+            goal: format!("all {}", want.len()), measured: format!("{} of {}", want.len() - missing.len(), want.len()), command: cmd });
+    }
+    Ok(())
+}
+
+/// Our characteriser on kit cells against the kit's Liberty: the share of
+/// points within tolerance, from the "**Total: ... (P%)" line of `measured`.
+fn charkit(sec: &Value, gp: &Path, root: &Path, rows: &mut Vec<Row>) -> Result<(), String> {
+    let (m, cmd) = (s(sec, gp, "measured")?, s(sec, gp, "command")?);
+    let min = f(sec, gp, "min_percent")?;
+    let fig = "char-kit: kit hs cells' delay and transition points within 10 % of the kit's Liberty".to_string();
+    let goal = format!(">= {min:.0} %");
+    let p = root.join(&m);
+    let pct = std::fs::read_to_string(&p).ok().and_then(|t| {
+        let l = t.lines().find(|l| l.starts_with("**Total:"))?.to_string();
+        let open = l.find('(')?;
+        l[open + 1..].split('%').next()?.parse::<f64>().ok()
+    });
+    match pct {
+        Some(x) => if !(x >= min) { rows.push(Row { figure: fig, goal, measured: format!("{x:.1} %"), command: cmd }); },
+        None => rows.push(Row { figure: fig, goal, measured: format!("not measured (no Total line in {m})"), command: cmd }),
+    }
+    Ok(())
+}
+
 pub fn evaluate(goals: &Path, root: &Path) -> Result<Vec<Row>, String> {
     let text = std::fs::read_to_string(goals).map_err(|e| format!("{}: cannot read: {e}", goals.display()))?;
     let v = doc(&text).map_err(|e| format!("{}: {e}", goals.display()))?;
@@ -194,6 +236,8 @@ pub fn evaluate(goals: &Path, root: &Path) -> Result<Vec<Row>, String> {
             "char" => char_cost(sec, goals, root, &mut rows)?,
             "gcd" => gcd(sec, goals, root, &mut rows)?,
             "check" => check_rate(sec, goals, root, &mut rows)?,
+            "corners" => corners(sec, goals, root, &mut rows)?,
+            "charkit" => charkit(sec, goals, root, &mut rows)?,
             _ => return Err(format!("{}: unknown goal section [{k}]", goals.display())),
         }
     }

@@ -73,7 +73,7 @@ pub fn load_config(path: &Path) -> Result<Config, String> {
 }
 
 /// `$VAR` and `${VAR}` from the environment (the defaults the Makefile uses when unset).
-fn expand(s: &str) -> String {
+pub fn expand(s: &str) -> String {
     let def = |k: &str| std::env::var(k).unwrap_or(match k { "FLOW_HOME" => "/opt/orfs/flow", "PDK_ROOT" => "/opt/pdk", "PDK" => "sky130A", _ => "" }.into());
     let mut out = String::new();
     let c: Vec<char> = s.chars().collect();
