@@ -500,8 +500,16 @@ abc:
 	@bash flow/synth/abc_test.sh lib/thm_sc__tt_025C_1v80.lib
 # --- end synthesis ---------------------------------------------------------------
 
-# The stages of `make test`, in order; scripts/stages.sh times each and
-# prints the table (and ends with `make unmet`, the one list).
-TEST_STAGES := rust rust-test stamps-test cells solve-test drc lvs drc-mutant xor xor-test check access-openroad block block-mutant headers aopt pswitch-test pg-test access kitqa libcheck libcheck-test tapkapwr-mutant char risefall risefall-test lib-check abc mutants retention retention-test seq-test fuzz platform orfs-aon orfs-config-test orfs ppa ppa-test check-rate release-test
+# The stages of `make test`; scripts/stages.sh times each and prints the
+# table (and ends with `make unmet`, the one list). TEST_FIRST builds what all
+# need; then TEST_SIDE (OpenROAD and the ORFS flow, which keep one core busy)
+# runs in a second lane beside TEST_MAIN, so on 2 cores the other core works;
+# TEST_LAST measures speed (check-rate) or bounds time per case (fuzz), so it
+# runs alone.
+TEST_FIRST := rust rust-test stamps-test cells
+TEST_SIDE := access-openroad block block-mutant platform orfs-aon orfs-config-test orfs
+TEST_MAIN := solve-test drc lvs drc-mutant xor xor-test check headers aopt pswitch-test pg-test access kitqa libcheck libcheck-test tapkapwr-mutant char risefall risefall-test lib-check abc mutants retention retention-test seq-test ppa ppa-test
+TEST_LAST := fuzz check-rate release-test
+TEST_STAGES := $(TEST_FIRST) $(TEST_SIDE) $(TEST_MAIN) $(TEST_LAST)
 test:
-	@bash scripts/stages.sh $(TEST_STAGES)
+	@bash scripts/stages.sh $(TEST_FIRST) --beside "$(TEST_SIDE)" $(TEST_MAIN) --join $(TEST_LAST)

@@ -49,7 +49,7 @@ case_() { # $1 name  $2 pattern of the row  $3 command damaging folder $d
 }
 case_ area 'inv_1 area vs' "python3 -c \"import json; p='build/ppa/ppa.json'; r=json.load(open(p)); [d.__setitem__('area_um2', d['area_um2']/2) for c in r['cells'] for d in c['duts'][1:] if d['name']=='sky130_fd_sc_hs__inv_1']; json.dump(r, open(p,'w'))\""
 case_ test_time 'make test on 2 cores' "sed -i 's/1800.0/4200.0/' reports/ci_time.toml"
-case_ char 'char core-seconds' "echo 'char: 20 s for every cell at every corner on 2 cores' > build/char/report.txt"
+case_ char 'char core-seconds' "echo 'char: 20 s, 40 CPU s for 2 cells x 2 corners on 2 cores' > build/char/report.txt"
 case_ check 'generated cells' "sed -i 's/0.5/10.0/' build/figures/check_rate.toml"
 case_ gcd 'gcd total power' "sed -i 's/\"power_mw\": 1.0/\"power_mw\": 1.2/' build/orfs/gcd/figures.json"
 case_ corners 'NLDM set' "sed -i '/^\\[\\[corner\\]\\]\$/{N;/tt_100C_1v80/{N;N;N;d}}' lib/corners.toml"

@@ -20,6 +20,9 @@ else
   start=$(date +%s)
   args=(); for c in $todo; do args+=(--cell "$c"); done
   "$THIMBLE" char --build "$BUILD" "${args[@]}" >"$dir/run.txt"; rc=$?
+  # CPU seconds of the run (user + system of this shell's children): the
+  # cost, whatever else shares the cores (make test's side lane)
+  times > "$dir/times.txt"; cpu_s=$(tail -1 "$dir/times.txt" | tr 'ms' '  ' | awk '{printf "%d", $1 * 60 + $2 + $3 * 60 + $4}')
   [ $rc -le 1 ] || { cat "$dir/run.txt"; exit $rc; }
   # one report per cell: its verdict lines and the indented lines under them
   for c in $todo; do
@@ -28,8 +31,8 @@ else
   python3 flow/stamps.py mark char $todo "${deps[@]}" || exit 2
   n=$(echo $todo | wc -w)
   k=$(grep -c '^\[\[corner\]\]' lib/corners.toml)
-  # read by `thimble goals` (reports/goals.toml [char]): seconds, cell-corners, cores
-  echo "char: $(( $(date +%s) - start )) s for $n cells x $k corners on $(nproc) cores ($(echo $cells | wc -w) in the library)" >"$dir/time.txt"
+  # read by `thimble goals` (reports/goals.toml [char]): seconds, CPU seconds, cell-corners, cores
+  echo "char: $(( $(date +%s) - start )) s, $cpu_s CPU s for $n cells x $k corners on $(nproc) cores ($(echo $cells | wc -w) in the library)" >"$dir/time.txt"
 fi
 for c in $cells; do cat "$dir/report/$c.txt" 2>/dev/null || echo "FAIL $c: no characterisation (run make char-data)"; done >"$dir/report.txt"
 cat "$dir/time.txt" >>"$dir/report.txt" 2>/dev/null

@@ -2,6 +2,11 @@
 # Run the stages of `make test` in order, time each, print a timing table and
 # close with "N passed, N failed". A failed stage does not stop the later ones
 # (their results are information too), but it fails the run.
+#   stages.sh A B --beside "S T" C D --join E
+# runs A, B; then S, T one after the other in a second lane while C, D run;
+# waits for both lanes; then E. The side lane is for stages that keep one core
+# busy (OpenROAD, the ORFS flow): on 2 cores the other core would idle. Its
+# output is printed when it is done, after the main lane's.
 set -u
 log=build/stages; mkdir -p "$log"
 names=(); secs=(); cpus=(); results=()
@@ -9,22 +14,43 @@ pass=0; fail=0; ms() { echo $(( $(date +%s%N) / 1000000 )); }
 # CPU ms (user + system) of every finished child so far (bash's `times`):
 # a stage's CPU over its wall time says how many cores it kept busy.
 # Sets CPU; `times` must run in this shell: a $(...) subshell has no children.
-cpu() { times > "$log/.times"; CPU=$(tail -1 "$log/.times" | tr 'ms' '  ' | awk '{printf "%d", ($1 * 60 + $2 + $3 * 60 + $4) * 1000}'); }
+cpu() { times > "$1"; CPU=$(tail -1 "$1" | tr 'ms' '  ' | awk '{printf "%d", ($1 * 60 + $2 + $3 * 60 + $4) * 1000}'); }
+# one stage; appends "name ms cpu_ms pass|FAIL" to file $2
+stage() {
+  local a b ca r
+  echo "=== stage $1"
+  a=$(ms); cpu "$2.times"; ca=$CPU
+  if ${MAKE:-make} --no-print-directory "$1"; then r=pass; else r=FAIL; fi
+  b=$(ms); cpu "$2.times"
+  echo "$1 $(( b - a )) $(( CPU - ca )) $r" >> "$2"
+}
+main=$log/main.tsv; side=$log/side.tsv; rm -f "$main" "$side" "$log/side.log"
+side_pid=
+join() {
+  [ -n "$side_pid" ] || return 0
+  wait "$side_pid"; side_pid=
+  echo "=== side lane (ran beside the stages above)"; cat "$log/side.log"
+}
 t0=$(ms)
-for s in "$@"; do
-  echo "=== stage $s"
-  a=$(ms); cpu; ca=$CPU
-  if ${MAKE:-make} --no-print-directory "$s"; then r=pass; pass=$((pass+1)); else r=FAIL; fail=$((fail+1)); fi
-  b=$(ms)
-  names+=("$s"); secs+=("$(( b - a ))"); cpu; cpus+=("$(( CPU - ca ))"); results+=("$r")
+while [ $# -gt 0 ]; do
+  case "$1" in
+    --beside) ( for s in $2; do stage "$s" "$side"; done ) > "$log/side.log" 2>&1 & side_pid=$!; shift 2 ;;
+    --join) join; shift ;;
+    *) stage "$1" "$main"; shift ;;
+  esac
 done
+join
 total=$(( $(ms) - t0 ))
+while read -r n s c r; do
+  names+=("$n"); secs+=("$s"); cpus+=("$c"); results+=("$r")
+  [ "$r" = pass ] && pass=$((pass+1)) || fail=$((fail+1))
+done < <(cat "$main" "$side" 2>/dev/null)
 sec() { printf "%d.%d" $(( $1 / 1000 )) $(( $1 % 1000 / 100 )); }
 {
   printf '\n%-16s %9s %9s  %s\n' stage seconds cpu_s result
   printf '%-16s %9s %9s  %s\n' ---------------- --------- --------- ------
   for i in "${!names[@]}"; do printf '%-16s %9s %9s  %s\n' "${names[$i]}" "$(sec "${secs[$i]}")" "$(sec "${cpus[$i]}")" "${results[$i]}"; done
-  printf '%-16s %9s  (%s cores)\n' total "$(sec "$total")" "$(nproc)"
+  printf '%-16s %9s  (%s cores; side-lane stages overlap the others)\n' total "$(sec "$total")" "$(nproc)"
 } | tee "$log/timing.txt"
 echo "stages: $pass passed, $fail failed"
 # CI time: this run's nproc and seconds per stage replace the record of runs

@@ -104,7 +104,7 @@ fn char_cost(sec: &Value, gp: &Path, root: &Path, rows: &mut Vec<Row>) -> Result
     let fig = "thimble char core-seconds per cell-corner".to_string();
     let goal = format!("<= {max:.1}");
     let p = root.join(&m);
-    // "char: N s for every cell at every corner on C cores" (C: nproc when absent)
+    // "char: N s[, M CPU s] for n cells x k corners on C cores" (C: nproc when absent)
     let line = std::fs::read_to_string(&p).ok().and_then(|t| t.lines().rev().find(|l| l.starts_with("char: ")).map(|l| l.to_string()));
     let dir = p.parent().unwrap_or(Path::new("."));
     let jobs = std::fs::read_dir(dir).map(|r| r.filter_map(|e| e.ok()).filter(|e| e.path().is_dir())
@@ -114,17 +114,22 @@ fn char_cost(sec: &Value, gp: &Path, root: &Path, rows: &mut Vec<Row>) -> Result
         let secs = t.get(1)?.parse::<f64>().ok()?;
         let cores = t.iter().position(|x| *x == "cores").and_then(|i| t.get(i.wrapping_sub(1))?.parse::<f64>().ok())
             .unwrap_or(std::thread::available_parallelism().map(|n| n.get() as f64).unwrap_or(1.0));
+        // "M CPU s": the run's own CPU time, right when other work shared the cores
+        let cpu = t.iter().position(|x| *x == "CPU").and_then(|i| t.get(i.wrapping_sub(1))?.parse::<f64>().ok());
         // "for N cells x K corners": the cell-corners of this run (an incremental run does a few)
         let n = t.iter().position(|x| *x == "cells").and_then(|i| t.get(i.wrapping_sub(1))?.parse::<usize>().ok());
         let k = t.iter().position(|x| *x == "corners").and_then(|i| t.get(i.wrapping_sub(1))?.parse::<usize>().ok());
-        Some((secs, cores, n.zip(k).map(|(n, k)| n * k)))
+        Some((secs, cores, cpu, n.zip(k).map(|(n, k)| n * k)))
     });
     match parsed {
-        Some((secs, cores, run)) if run.unwrap_or(jobs) > 0 => {
+        Some((secs, cores, cpu, run)) if run.unwrap_or(jobs) > 0 => {
             let jobs = run.unwrap_or(jobs);
-            let x = secs * cores / jobs as f64;
+            let (x, how) = match cpu {
+                Some(c) => (c / jobs as f64, format!("{c:.0} CPU s / {jobs} cell-corners")),
+                None => (secs * cores / jobs as f64, format!("{secs:.0} s x {cores:.0} cores / {jobs} cell-corners")),
+            };
             if !(x <= max) {
-                rows.push(Row { figure: fig, goal, measured: format!("{x:.2} ({secs:.0} s x {cores:.0} cores / {jobs} cell-corners)"), command: cmd });
+                rows.push(Row { figure: fig, goal, measured: format!("{x:.2} ({how})"), command: cmd });
             }
         }
         _ => rows.push(Row { figure: fig, goal, measured: format!("not measured (no char time in {m})"), command: cmd }),

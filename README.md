@@ -154,9 +154,10 @@ At tt_025C_1v80, input transition 0.1 ns, load 0.01 pF; delay = mean of cell_ris
 
 ## Checks
 
-`make test` runs these stages in order (`TEST_STAGES` in the Makefile);
-`scripts/stages.sh` times each, prints a timing table (`build/stages/timing.txt`)
-and closes with `stages: N passed, N failed`. Every check has a test that feeds
+`make test` runs these stages (`TEST_STAGES` in the Makefile: the OpenROAD and
+ORFS stages, which keep one core busy, in a second lane beside the others);
+`scripts/stages.sh` times each (wall and CPU seconds), prints a timing table
+(`build/stages/timing.txt`) and closes with `stages: N passed, N failed`. Every check has a test that feeds
 it a damaged input and sees it fail (the last column).
 
 | stage | what it checks | code | fails on (test) |
