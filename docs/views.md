@@ -61,6 +61,16 @@ corner of the table), buf_1 12.7% / 11.1%, bufkapwr_8 17.2% / 12.5%; at the
 middle point inv_1 cell_rise went from 0.102 to 0.110 ns. So every cell is
 simulated with R+C. The netlist is sorted into a canonical order (Magic writes
 elements in hash order, which moves the last digits of the results).
+Before simulation, resistors under `[grid] merge_r_ohm` (10 ohm) are shorted
+(`extract::merge_small_r`; ours and the kit's cells alike, in char, resim,
+char-kit and ppa): extresist cuts a net at every contact and terminal, and
+half of fa_1's 205 resistors are under 1 ohm. Against fF node capacitances
+those are femtosecond time constants, but they scale the matrix badly: with
+them shorted and ngspice's KLU solver (`.options klu`) fa_1's transients cost
+2.6x less and every delay, transition and energy stayed within 0.8 %; over
+the library at tt, 631 -> 384 CPU s, tables within ~1 % (the noise of tiny
+values aside). dfxtp_1's CLK capacitance moved 8.66 -> 7.78 fF: the 5 ps
+reference without the merge gives 7.78, so the merged netlist is the closer.
 Each cell at each corner is two ngspice runs, one per instance: X2 (the
 functional test, leakage per state at DC, the leakage ceiling) and X1 (every
 arc point); a transient solves every instance in its deck, so each deck holds
