@@ -121,20 +121,125 @@ pub fn model_lib() -> Result<PathBuf, String> {
 /// defines is used. Loading then takes ~0.1 s and the results are the same
 /// to the last printed digit (tests: `subset_equals_full_lib`). A device that
 /// only the legacy files define gets the full `.lib` line instead.
+///
+/// Of a device's ~50 size bins (`.model` cards inside its `.subckt`, copied
+/// and evaluated for every instance: 4.4 s of expansion for the 612 FETs of
+/// `thimble retention`'s 17 copies) only those the netlists' instance sizes
+/// can select are kept (see `bins_for`); a device with an instance whose size
+/// is not a plain number keeps them all.
 pub fn model_statements(section: &str, netlists: &[&Path], dir: &Path) -> Result<String, String> {
     let mut used = std::collections::BTreeSet::new();
+    let mut texts = Vec::new();
     for n in netlists {
         let t = std::fs::read_to_string(n).map_err(|e| format!("{}: {e}", n.display()))?;
         for w in t.split(|c: char| c.is_whitespace() || c == '=' || c == '(' || c == ')') {
             let w = w.to_lowercase();
             if w.starts_with("sky130_fd_pr__") { used.insert(w); }
         }
+        texts.push(t);
     }
-    model_statements_for(section, &used, dir)
+    let mut sizes = Sizes::new();
+    for t in &texts { instance_sizes(t, &used, &mut sizes); }
+    subset(section, &used, Some(&sizes), dir)
 }
 
-/// As `model_statements`, for the named devices (lower case).
+/// As `model_statements`, for the named devices (lower case), every size bin kept.
 pub fn model_statements_for(section: &str, used: &std::collections::BTreeSet<String>, dir: &Path) -> Result<String, String> {
+    subset(section, used, None, dir)
+}
+
+/// Per device (lower case): the drawn (L, W) of its instances in netlist
+/// units, or None when one of them is not a plain number.
+type Sizes = std::collections::BTreeMap<String, Option<Vec<(f64, f64)>>>;
+
+/// `key = value` pairs of a logical line, keys lower case.
+fn pairs(toks: &[String]) -> Vec<(&str, &str)> {
+    toks.windows(3).filter(|w| w[1] == "=").map(|w| (w[0].as_str(), w[2].as_str())).collect()
+}
+
+/// Lines with their `+` continuations joined, comments dropped, `=` spaced
+/// out, lower case, split into tokens.
+fn logical_lines(text: &str) -> Vec<Vec<String>> {
+    let mut out: Vec<String> = Vec::new();
+    for l in text.lines() {
+        let t = l.trim_start();
+        if t.starts_with('*') || t.is_empty() { continue; }
+        match (t.strip_prefix('+'), out.last_mut()) {
+            (Some(rest), Some(last)) => { last.push(' '); last.push_str(rest); }
+            _ => out.push(t.to_string()),
+        }
+    }
+    out.iter().map(|l| l.to_lowercase().replace('=', " = ").split_whitespace().map(str::to_string).collect()).collect()
+}
+
+/// Record in `sizes` every instance of a `used` device in `text`: an X or M
+/// line naming it as its model with numeric l and w; W per finger as well
+/// when nf > 1 (ngspice bins on W/nf or on W, by its wnflag option). Any
+/// other line naming the device leaves it with every bin.
+fn instance_sizes(text: &str, used: &std::collections::BTreeSet<String>, sizes: &mut Sizes) {
+    for toks in logical_lines(text) {
+        for (i, t) in toks.iter().enumerate() {
+            if !used.contains(t) || (i > 0 && toks[i - 1] == "=") { continue; }
+            let kv = pairs(&toks);
+            let get = |k: &str| kv.iter().find(|p| p.0 == k).and_then(|p| super::extract::spice_value(p.1));
+            let inst = matches!(toks[0].chars().next(), Some('x' | 'm'));
+            let entry = sizes.entry(t.clone()).or_insert(Some(Vec::new()));
+            match (inst, get("l"), get("w"), entry.as_mut()) {
+                (true, Some(l), Some(w), Some(v)) => {
+                    v.push((l, w));
+                    if let Some(nf) = get("nf").filter(|n| *n > 1.0) { v.push((l, w / nf)); }
+                }
+                _ => *entry = None,
+            }
+        }
+    }
+}
+
+/// The lines of one device `.subckt` of models_fet.spice with the `.model`
+/// bins no size in `sz` selects left out. ngspice takes the first bin with
+/// lmin <= L <= lmax and wmin <= W <= wmax (L, W times `.option scale`, ends
+/// within 1 nm); every bin within 10 nm of a size stays, in its order, so the
+/// bin it takes is among them. If no bin is near any size, all stay.
+fn bins_for(block: &[&str], sz: &[(f64, f64)], scale: f64) -> String {
+    // segments: (is a .model card, its lines)
+    let mut segs: Vec<(bool, Vec<&str>)> = Vec::new();
+    for l in block {
+        let t = l.trim_start();
+        let cont = t.starts_with('+') || t.starts_with('*') || t.is_empty();
+        match segs.last_mut() {
+            Some(s) if cont && s.0 => s.1.push(l),
+            _ => segs.push((t.to_lowercase().starts_with(".model"), vec![l])),
+        }
+    }
+    let near = |seg: &Vec<&str>| -> Option<bool> {
+        let toks: Vec<String> = logical_lines(&seg.join("\n")).concat();
+        let kv = pairs(&toks);
+        let get = |k: &str| kv.iter().find(|p| p.0 == k).and_then(|p| super::extract::spice_value(p.1));
+        let (l0, l1, w0, w1) = (get("lmin")?, get("lmax")?, get("wmin")?, get("wmax")?);
+        let tol = 1e-8;
+        Some(sz.iter().any(|(l, w)| (l0 - tol..=l1 + tol).contains(&(l * scale)) && (w0 - tol..=w1 + tol).contains(&(w * scale))))
+    };
+    let keep: Vec<bool> = segs.iter().map(|(m, s)| !m || near(s).unwrap_or(true)).collect();
+    let any_bin = segs.iter().zip(&keep).any(|((m, s), k)| *m && *k && near(s).is_some());
+    let mut out = String::new();
+    for ((_, s), k) in segs.iter().zip(&keep) {
+        if *k || !any_bin {
+            for l in s { out.push_str(l); out.push('\n'); }
+        }
+    }
+    out
+}
+
+/// A short name for file contents (the same within a build).
+fn digest(text: &str) -> String {
+    use std::hash::{Hash, Hasher};
+    let mut h = std::collections::hash_map::DefaultHasher::new();
+    text.hash(&mut h);
+    format!("{:016x}", h.finish())
+}
+
+/// The subset behind `model_statements` (sizes: prune bins) and `model_statements_for`.
+fn subset(section: &str, used: &std::collections::BTreeSet<String>, sizes: Option<&Sizes>, dir: &Path) -> Result<String, String> {
     let lib = model_lib()?;
     let full = format!(".lib {} {section}", lib.display());
     let base = lib.parent().unwrap();
@@ -155,6 +260,16 @@ pub fn model_statements_for(section: &str, used: &std::collections::BTreeSet<Str
     }
     let mut out = format!("* {section} subset of {} for {}\n", lib.display(), used.iter().cloned().collect::<Vec<_>>().join(" "));
     let mut defined = std::collections::BTreeSet::new();
+    // `.option scale` of models_global.spice (1.0u): instance sizes times it are metres
+    let global = std::fs::read_to_string(base.join("continuous/models_global.spice")).unwrap_or_default();
+    let scale = logical_lines(&global).iter().filter(|t| t.first().is_some_and(|k| k.starts_with(".option")))
+        .find_map(|t| pairs(t).iter().find(|p| p.0 == "scale").and_then(|p| super::extract::spice_value(p.1))).unwrap_or(1.0);
+    // With mismatch or process variation on (ss_mm, mc) the bins stay: fewer
+    // of them changed the samples a seed deals (--mc 2, seed 1: the delvto of
+    // every copy after the first moved), though no bin draws one itself.
+    let random = logical_lines(&body.join("\n")).iter().filter(|t| t.first().is_some_and(|k| k == ".param"))
+        .any(|t| pairs(t).iter().any(|p| p.0.starts_with("mc_") && p.0.ends_with("_switch") && super::extract::spice_value(p.1) != Some(0.0)));
+    let sizes = sizes.filter(|_| !random);
     for l in &body {
         let t: Vec<&str> = l.split_whitespace().collect();
         if t.first().map(|x| x.to_lowercase()) != Some(".include".into()) {
@@ -182,20 +297,28 @@ pub fn model_statements_for(section: &str, used: &std::collections::BTreeSet<Str
         }).collect();
         if file == "models_fet.spice" {
             // keep the used .subckt blocks; this file has nothing outside them
-            let mut keep = false;
+            let mut block: Option<(String, Vec<&str>)> = None;
             let mut kept = String::new();
             for l in src.lines() {
                 let t: Vec<&str> = l.split_whitespace().collect();
                 let k = t.first().map(|x| x.to_lowercase()).unwrap_or_default();
                 if k == ".subckt" {
                     let n = t.get(1).map(|x| x.to_lowercase()).unwrap_or_default();
-                    keep = used.contains(&n);
-                    if keep { defined.insert(n); }
+                    if used.contains(&n) { defined.insert(n.clone()); block = Some((n, Vec::new())); }
                 }
-                if keep { kept.push_str(l); kept.push('\n'); }
-                if k == ".ends" { keep = false; }
+                if let Some((_, b)) = block.as_mut() { b.push(l); }
+                if k == ".ends" {
+                    if let Some((n, b)) = block.take() {
+                        match sizes.and_then(|s| s.get(&n)).cloned().flatten() {
+                            Some(sz) if !sz.is_empty() => kept.push_str(&bins_for(&b, &sz, scale)),
+                            _ => for l in b { kept.push_str(l); kept.push('\n'); },
+                        }
+                    }
+                }
             }
-            let f = dir.join(format!("models_fet_{}.spice", used.iter().map(|d| d.trim_start_matches("sky130_fd_pr__")).collect::<Vec<_>>().join("+")));
+            // named by content too: cells of other sizes share `dir`
+            let tag = if sizes.is_some() { format!("_{}", digest(&kept)) } else { String::new() };
+            let f = dir.join(format!("models_fet_{}{tag}.spice", used.iter().map(|d| d.trim_start_matches("sky130_fd_pr__")).collect::<Vec<_>>().join("+")));
             crate::views::write_if_changed(&f, &kept)?;
             let _ = writeln!(out, ".include {}", std::fs::canonicalize(&f).map_err(|e| format!("{}: {e}", f.display()))?.display());
         } else if names.iter().any(|n| used.contains(n)) {
@@ -206,7 +329,8 @@ pub fn model_statements_for(section: &str, used: &std::collections::BTreeSet<Str
     if used.iter().any(|d| !defined.contains(d)) {
         return Ok(full);
     }
-    let f = dir.join(format!("{section}_{}.spice", used.iter().map(|d| d.trim_start_matches("sky130_fd_pr__")).collect::<Vec<_>>().join("+")));
+    let tag = if sizes.is_some() { format!("_{}", digest(&out)) } else { String::new() };
+    let f = dir.join(format!("{section}_{}{tag}.spice", used.iter().map(|d| d.trim_start_matches("sky130_fd_pr__")).collect::<Vec<_>>().join("+")));
     crate::views::write_if_changed(&f, &out)?;
     Ok(format!(".include {}", std::fs::canonicalize(&f).map_err(|e| format!("{}: {e}", f.display()))?.display()))
 }
@@ -223,6 +347,18 @@ mod tests {
         assert!(c.check_name().unwrap_err().contains("disagree"));
         let c = Corner { name: "ss_100C_1v60".into(), lib: "ss".into(), temp: 100.0, vdd: 1.6 };
         assert!(c.check_name().is_ok());
+    }
+
+    #[test]
+    fn instance_sizes_read_plain_numbers_only() {
+        let used: std::collections::BTreeSet<String> = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"].iter().map(|s| s.to_string()).collect();
+        let mut sz = super::Sizes::new();
+        let t = ".subckt a A Y P G\n* X9 Y A G G sky130_fd_pr__pfet_01v8 w={2*w}\nX0 Y A G G sky130_fd_pr__nfet_01v8 w=840000u\n+ l=150000u nf=2\nX1 Y A P P sky130_fd_pr__pfet_01v8 W = 1 L = {lp}\n.ends\n";
+        super::instance_sizes(t, &used, &mut sz);
+        let n = sz["sky130_fd_pr__nfet_01v8"].clone().unwrap();
+        assert_eq!(n.len(), 2);
+        assert!((n[0].0 - 0.15).abs() < 1e-12 && (n[0].1 - 0.84).abs() < 1e-12 && (n[1].1 - 0.42).abs() < 1e-12, "{n:?}");
+        assert_eq!(sz["sky130_fd_pr__pfet_01v8"], None, "an expression keeps every bin");
     }
 
     /// The ngspice deck with the model subset gives the same numbers, to the
@@ -244,6 +380,16 @@ mod tests {
         let a = crate::sim::ngspice::run(&dir, "sub", &format!("* s\n{sub}\n{body}")).unwrap();
         let b = crate::sim::ngspice::run(&dir, "full", &format!("* f\n{full}\n{body}")).unwrap();
         assert_eq!(a, b);
+        // only the bins of the inverter's two sizes were kept; with mismatch on, every bin
+        let bins = |sub: &str| -> usize {
+            let inc = std::fs::read_to_string(sub.trim_start_matches(".include ")).unwrap();
+            let fet = inc.lines().find(|l| l.contains("models_fet_")).unwrap().trim_start_matches(".include ").to_string();
+            std::fs::read_to_string(fet).unwrap().lines().filter(|l| l.starts_with(".model")).count()
+        };
+        let n = bins(&sub);
+        assert!((2..=8).contains(&n), "{n} bins kept for two sizes");
+        let mm = super::model_statements("tt_mm", &[net.as_path()], &dir).unwrap();
+        assert!(bins(&mm) > 40, "mismatch section pruned: {}", bins(&mm));
         // a device only the legacy decks define: the full section
         std::fs::write(&net, ".subckt inv A Y\nX0 Y A sky130_fd_pr__cap_vpp_08p6x07p8_m1m2_noshield\n.ends\n").unwrap();
         assert_eq!(super::model_statements("tt", &[net.as_path()], &dir).unwrap(), full);

@@ -1,13 +1,14 @@
 //! Sequential cells (flip-flops with or without asynchronous set/clear,
-//! latches, integrated clock gates, retention flops), one ngspice run per
-//! cell and corner like the other cells:
+//! latches, integrated clock gates, retention flops): per cell and corner two
+//! ngspice decks of one instance each, X2's first:
 //!  - X2 runs a clocked sequence (pseudo-random inputs, fixed seed) checked
 //!    against the Verilog model, which `Sim` below executes event by event
 //!    (three-valued, so a state nobody set is not checked); a retention flop
 //!    then saves, loses its switched supply and restores, for both values.
-//!  - X1 gives the NLDM tables of every arc (clock->Q, async clear/preset,
-//!    latch D->Q, clock gate CLK->GCLK), setup/hold/recovery/removal as tables
-//!    over (related, constrained) transition and min_pulse_width, each found
+//!  - X1, only when X2 passed, gives the NLDM tables of every arc
+//!    (clock->Q, async clear/preset, latch D->Q, clock gate CLK->GCLK),
+//!    setup/hold/recovery/removal as tables over (related, constrained)
+//!    transition and min_pulse_width, each found
 //!    by bisection inside ngspice's control language (one transient per
 //!    step, no reset), the energy of input edges that move no output, and the
 //!    leakage of every state after it has settled (transient held still).
@@ -418,6 +419,35 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     for (k, (t, o, _, _)) in checks.iter().enumerate() {
         let _ = writeln!(ctl2, "meas tran s{k} FIND v({}_x2) AT={t}n\necho THM s{k} $&s{k}", o.to_lowercase());
     }
+    let only = |drop: &str| d.lines().filter(|l| !l.contains(drop)).collect::<Vec<_>>().join("\n");
+    let run_deck = |name: &str, mut deck: String, mut ctl: String| -> Result<BTreeMap<String, f64>, String> {
+        let _ = writeln!(ctl, "echo THM done 1\nquit\n.endc\n.end");
+        deck.push('\n');
+        deck.push_str(&super::char::with_save(&ctl));
+        Ok(ngspice::to_map(&ngspice::run(&dir.join(&c.name).join(&meta.name), name, &deck).map_err(|e| format!("{} at {}: {e}", meta.name, c.name))?))
+    };
+    // The sequence runs first and alone: its verdict decides whether X1's
+    // deck (arcs, constraint searches: ~3x the sequence's time) runs at all.
+    let res2 = run_deck("test", only("_x1"), ctl2)?;
+    let mut failures = Vec::new();
+    for (k, (t, o, want, what)) in checks.iter().enumerate() {
+        let v = res2.get(&format!("s{k}")).copied().filter(|v| v.is_finite())
+            .ok_or(format!("{}: measurement s{k} failed at {}", meta.name, c.name))?;
+        let ok = if *want { v > tst.logic_hi * vdd } else { v < tst.logic_lo * vdd };
+        if !ok {
+            failures.push(format!("{} t={t:.1} ns after {what}: {o} = {v:.3} V, model says {}", c.name, *want as u8));
+        }
+    }
+    let test = format!("{} steps of pseudo-random inputs against the Verilog model, outputs sampled three times a step{}; 1 above {} VDD, 0 below {} VDD",
+        steps, if cell.retention { format!(", then save / {pp} off {off_ns} ns / restore for both stored values") } else { String::new() }, tst.logic_hi, tst.logic_lo);
+    // A cell that fails its sequence against the model gets that verdict and
+    // no tables: the arcs and windows the model predicts need not happen (a
+    // clear that sets), so the measurements would only fail as the bench's.
+    if !failures.is_empty() {
+        return Ok(CellChar { name: meta.name.clone(), kind: meta.kind(), area, vdd, slews_ns: g.slews_ns.clone(), loads_pf: g.loads_pf.clone(),
+            cap: BTreeMap::new(), leakage: Vec::new(), arcs: Vec::new(), test, failures, constraints: Vec::new(), pin_power: Vec::new(),
+            clock: None, next_state: None, seq: None });
+    }
 
     // ---- X1: arcs ----
     let span = |s: f64| s / (g.slew_hi - g.slew_lo); // 0-100% ramp, ns, of a 20-80% slew
@@ -797,38 +827,10 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
         let _ = writeln!(ctl, "tran 10p {}n 0 {}p\nmeas tran cin_{pl} INTEG i(V{p}_x1) FROM=0.2n TO={}n\necho THM cin_{pl} $&cin_{pl}",
             0.4 + mid + settle0, g.char_max_step_ps, 0.2 + mid + settle0 / 4.0);
     }
-    let only = |drop: &str| d.lines().filter(|l| !l.contains(drop)).collect::<Vec<_>>().join("\n");
-    let mut res = BTreeMap::new();
-    for (name, mut deck, mut ctl) in [("test", only("_x1"), ctl2), ("char", only("_x2"), ctl)] {
-        let _ = writeln!(ctl, "echo THM done 1\nquit\n.endc\n.end");
-        deck.push('\n');
-        deck.push_str(&super::char::with_save(&ctl));
-        res.extend(ngspice::to_map(&ngspice::run(&dir.join(&c.name).join(&meta.name), name, &deck).map_err(|e| format!("{} at {}: {e}", meta.name, c.name))?));
-    }
-    let strict = |k: &str| -> Result<f64, String> {
+    let res = run_deck("char", only("_x2"), ctl)?;
+    let get = |k: &str| -> Result<f64, String> {
         res.get(k).copied().filter(|v| v.is_finite()).ok_or(format!("{}: measurement {k} failed at {}", meta.name, c.name))
     };
-
-    // ---- results ----
-    let mut failures = Vec::new();
-    for (k, (t, o, want, what)) in checks.iter().enumerate() {
-        let v = strict(&format!("s{k}"))?;
-        let ok = if *want { v > tst.logic_hi * vdd } else { v < tst.logic_lo * vdd };
-        if !ok {
-            failures.push(format!("{} t={t:.1} ns after {what}: {o} = {v:.3} V, model says {}", c.name, *want as u8));
-        }
-    }
-    let test = format!("{} steps of pseudo-random inputs against the Verilog model, outputs sampled three times a step{}; 1 above {} VDD, 0 below {} VDD",
-        steps, if cell.retention { format!(", then save / {pp} off {off_ns} ns / restore for both stored values") } else { String::new() }, tst.logic_hi, tst.logic_lo);
-    // A cell that fails its sequence against the model gets that verdict and
-    // no tables: the arcs and windows the model predicts need not happen (a
-    // clear that sets), so the measurements would only fail as the bench's.
-    if !failures.is_empty() {
-        return Ok(CellChar { name: meta.name.clone(), kind: meta.kind(), area, vdd, slews_ns: g.slews_ns.clone(), loads_pf: g.loads_pf.clone(),
-            cap: BTreeMap::new(), leakage: Vec::new(), arcs: Vec::new(), test, failures, constraints: Vec::new(), pin_power: Vec::new(),
-            clock: None, next_state: None, seq: None });
-    }
-    let get = strict;
     let nl = g.loads_pf.len();
     let z = || vec![vec![0.0; nl]; ns];
     let mut arcs = Vec::new();

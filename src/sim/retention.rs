@@ -179,8 +179,13 @@ pub fn run(o: &Opts) -> Result<u8, String> {
     let seed_line = if mc { format!(".option seed={}\n", o.seed) } else { String::new() };
     let net = std::fs::canonicalize(&o.netlist).map_err(|e| format!("{}: {e}", o.netlist.display()))?;
     let inner = internal_nodes(&text, &name);
-    let head = |phase: &str, gminsteps: u32| format!("* thimble retention {phase}: {name} at {} ({} C, VDD {vdd} V), off {off} ns\n.lib {} {section}\n{seed_line}.include {}\n.temp {}\n.option gmin=1e-15 itl1=1000 gminsteps={gminsteps} srcsteps=0\n",
-        c.name, c.temp, lib.display(), net.display(), c.temp);
+    // Only the models (and size bins) the cell uses, corners::model_statements:
+    // with the whole section, reading and expanding the models took ~10 s of
+    // each of the four runs; every measured value is the same to the last
+    // digit, and under --mc so are the samples (bins all kept there).
+    let models = corners::model_statements(&section, &[net.as_path()], &o.out.join("models"))?;
+    let head = |phase: &str, gminsteps: u32| format!("* thimble retention {phase}: {name} at {} ({} C, VDD {vdd} V), off {off} ns\n{models}\n{seed_line}.include {}\n.temp {}\n.option gmin=1e-15 itl1=1000 gminsteps={gminsteps} srcsteps=0\n",
+        c.name, c.temp, net.display(), c.temp);
     let pulse = |t0: f64, t1: f64| format!("pwl(0 0 {t0}n 0 {}n {vdd} {t1}n {vdd} {}n 0)", t0 + e, t1 + e);
     let insts = |d: &mut String, copies: &[Copy], dsrc: &dyn Fn(bool) -> &'static str| {
         for cp in copies {

@@ -216,7 +216,7 @@ taps").
 
 ### Retention check: `thimble retention` (src/sim/retention.rs)
 
-`make retention` (~4 min): on the **drawn cell**, extracted by Magic with its
+`make retention` (~17 s on 2 cores, 28 core-s): on the **drawn cell**, extracted by Magic with its
 parasitic capacitance (flow/pex.tcl with THM_PEX_R=0: wire resistance only
 slows a DC and charge question down; with R the power-up run did not end in
 13 minutes), at ss_100C_1v60 (ss, 1.60 V = the lowest supply of
@@ -244,7 +244,7 @@ more; its end state is the DC solution with the supplies off, which ngspice
 computes directly. The power-up phase starts from that DC point by plain
 Newton; ngspice may fall back on gmin stepping (the extracted netlist needs
 it), never on source stepping or a transient op, and the nodes that hold a
-state are pinned by `.ic`. `make retention-test` (~4 min, both in parallel) runs the committed fault
+state are pinned by `.ic`. `make retention-test` (~28 s on 2 cores, 49 core-s, both in parallel) runs the committed fault
 (`tests/cases/retention_fault/`, the schematic with the KAPWR devices on VPWR)
 and the same rewrite made at run time (`thimble retention-fault`) from
 `RET_NET`; each must exit 1. Bad input (missing file, missing port) exits 2
@@ -357,7 +357,11 @@ its cores; 1.79 on the six single-input cells before the multi-input ones
 landed): above the 2 core-s goal, on the unmet list. The retention flop
 takes 53-115 core-s per corner<!-- /char-bench -->.
 The kit's model library loaded whole costs ~4.5 s per ngspice run; the
-subset of the devices a cell uses loads in ~0.1 s with equal results.
+subset of the devices a cell uses loads in ~0.1 s with equal results. Of
+each device's ~50 size bins only those its instances' sizes can select are
+kept (not under mismatch: there fewer bins changed the samples a seed
+deals): each instance copies and evaluates every bin it is given, 4.4 s for
+the 612 FETs of a retention shard, 0.6 s with the bins pruned.
 
 Our characteriser on the kit's own hs cells (`make char-kit`,
 `reports/charkit.md`): the goal (delay and transition within 10 % of the
@@ -403,7 +407,8 @@ kit's Liberty says (details in the report; not tuned).
   flags, constraint tables, `min_pulse_width_high/low`.
 - `make seq-test`: the extracted retention flop against a wrong model
   (`tests/cases/seq_wrong_model`, inverted data; dfrtp_1 resetting to 1 waits for its
-  cell) must fail at tt and ss.
+  cell) must fail at tt and ss. The sequence deck runs first; a cell that fails it
+  gets no arcs or constraint searches (20 core-s for the four cell-corners, was 130).
   `make abc` (in `make test`): Yosys `read_verilog gcd.v; synth -top gcd; dfflibmap; abc; stat`
   on ORFS's gcd with the tt Liberty alone must leave no generic cell, flip-flops included
   (flow/synth/abc_map.sh); the same Liberty with its flip-flops removed, and with its
