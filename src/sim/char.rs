@@ -184,8 +184,9 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     // in the deck; the models load in ~0.1 s, see corners::model_statements):
     // d2/ctl2 = X2, the functional test and leakage; d/ctl = X1, the arcs.
     let mut d = String::new();
-    let _ = writeln!(d, "* thimble: {} at {}\n{models}\n.include {}\n.temp {}\n{}", meta.name, c.name, netlist.display(), c.temp, g.char_options());
-    let mut d2 = d.clone();
+    let head = format!("* thimble: {} at {}\n{models}\n.include {}\n.temp {}", meta.name, c.name, netlist.display(), c.temp);
+    let _ = writeln!(d, "{head}\n{}", g.char_options());
+    let mut d2 = format!("{head}\n{}\n", g.dc_options());
     // Supplies: one source per instance so each instance's current is its own.
     let pin_node = |inst: &str, p: &str| -> String {
         match meta.pins.iter().find(|x| x.name == p).and_then(|x| x.pg) {

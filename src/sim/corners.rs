@@ -55,7 +55,11 @@ impl Grid {
     /// KLU: the sparse solver ngspice ships for circuit matrices; on the
     /// extracted cells it factors ~2x faster than the default Sparse 1.3,
     /// with the same results to ~0.3 % (fa_1, 49 points).
-    pub fn char_options(&self) -> String { format!(".options chgtol={:e} trtol={} klu", self.chgtol, self.trtol) }
+    pub fn char_options(&self) -> String { format!("{} klu", self.dc_options()) }
+    /// The same tolerances with ngspice's default solver, for the DC and
+    /// functional decks: KLU never returned from diode_2's DC point (its one
+    /// pin held only by a zero-biased diode), where Sparse 1.3 answers at once.
+    pub fn dc_options(&self) -> String { format!(".options chgtol={:e} trtol={}", self.chgtol, self.trtol) }
 }
 
 #[derive(Debug, Clone, Deserialize)]

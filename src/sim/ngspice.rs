@@ -5,8 +5,17 @@ use std::collections::BTreeMap;
 use std::path::Path;
 use std::process::Command;
 
+/// Wall-time limit of one ngspice run, s: the longest deck (fa_1's arcs on a
+/// loaded 2-core machine) takes a few minutes.
+const TIMEOUT_S: u64 = 1800;
+
 /// Run `deck` in `dir` (written as `name`.sp); return stdout's THM values in order.
 pub fn run(dir: &Path, name: &str, deck: &str) -> Result<Vec<(String, f64)>, String> {
+    run_within(dir, name, deck, TIMEOUT_S)
+}
+
+/// `run`, killed after `limit_s` seconds.
+pub fn run_within(dir: &Path, name: &str, deck: &str, limit_s: u64) -> Result<Vec<(String, f64)>, String> {
     std::fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
     // ngspice built with OpenMP evaluates devices on 2 threads by default and
     // sums in varying order; one thread makes results repeat to the last digit
@@ -14,14 +23,31 @@ pub fn run(dir: &Path, name: &str, deck: &str) -> Result<Vec<(String, f64)>, Str
     std::fs::write(dir.join(".spiceinit"), "set num_threads=1\n").map_err(|e| format!("{}: {e}", dir.display()))?;
     let sp = dir.join(format!("{name}.sp"));
     std::fs::write(&sp, deck).map_err(|e| format!("{}: {e}", sp.display()))?;
-    let out = Command::new("ngspice")
+    let child = Command::new("ngspice")
         .args(["-b", &format!("{name}.sp")])
         .current_dir(dir)
         // One thread per ngspice: we run many in parallel, and threaded
         // device evaluation sums in varying order (results must be repeatable).
         .env("OMP_NUM_THREADS", "1")
-        .output()
+        .stdout(std::process::Stdio::piped())
+        .stderr(std::process::Stdio::piped())
+        .spawn()
         .map_err(|e| format!("cannot run ngspice: {e}"))?;
+    // A run that never returns (KLU on diode_2's DC point spun for 45 min)
+    // would hang CI: past TIMEOUT_S it is killed and reported.
+    let (pid, (tx, rx)) = (child.id(), std::sync::mpsc::channel::<()>());
+    let watch = std::thread::spawn(move || {
+        if rx.recv_timeout(std::time::Duration::from_secs(limit_s)).is_err() {
+            let _ = Command::new("kill").args(["-9", &pid.to_string()]).status();
+            return true;
+        }
+        false
+    });
+    let out = child.wait_with_output().map_err(|e| format!("cannot run ngspice: {e}"))?;
+    let _ = tx.send(());
+    if watch.join().unwrap_or(false) {
+        return Err(format!("{}: ngspice did not finish in {limit_s} s (killed)", sp.display()));
+    }
     let stdout = String::from_utf8_lossy(&out.stdout);
     let stderr = String::from_utf8_lossy(&out.stderr);
     let log = dir.join(format!("{name}.log"));
@@ -89,6 +115,19 @@ pub fn read_wrdata(path: &Path) -> Result<Vec<(f64, Vec<f64>)>, String> {
 
 #[cfg(test)]
 mod tests {
+    /// A deck that never ends is killed and reported, not waited for.
+    #[test]
+    fn endless_run_is_killed() {
+        if std::process::Command::new("ngspice").arg("--version").output().is_err() { return; }
+        let dir = std::env::temp_dir().join(format!("thimble_endless_{}", std::process::id()));
+        let deck = "* endless\nV1 a 0 1\nR1 a 0 1k\n.control\nlet k = 0\nwhile k < 1\n  op\nend\n.endc\n.end\n";
+        let t = std::time::Instant::now();
+        let e = super::run_within(&dir, "endless", deck, 2).unwrap_err();
+        assert!(e.contains("did not finish in 2 s"), "{e}");
+        assert!(t.elapsed().as_secs() < 30);
+        let _ = std::fs::remove_dir_all(&dir);
+    }
+
     /// tests/cases/sim_floating_node.sp: a node reached by capacitors only.
     #[test]
     fn floating_node_is_caught() {
