@@ -157,7 +157,26 @@ fn supply_node(p: PgType) -> &'static str {
     }
 }
 
+/// One delay arc by its Liberty names: related pin, output and `when` (empty
+/// when the arc states none).
+#[derive(Debug, Clone)]
+pub struct ArcSel { pub pin: String, pub out: String, pub when: String }
+
 pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, dir: &Path) -> Result<CellChar, String> {
+    run(meta, netlist, area, c, all, dir, None)
+}
+
+/// The arc `sel` alone at every point of `all`'s grid (`thimble resim`): the
+/// same bench, deck options and reruns as `characterise`, without the other
+/// arcs, the functional test, leakage, pin power or (sequential cells) the
+/// constraint searches, pulse widths and input energy it would not compare.
+pub fn characterise_arc(meta: &CellMeta, netlist: &Path, c: &Corner, all: &Corners, dir: &Path, sel: &ArcSel) -> Result<Arc, String> {
+    let ch = run(meta, netlist, 0.0, c, all, dir, Some(sel))?;
+    ch.arcs.into_iter().find(|a| a.pin == sel.pin && a.out == sel.out && a.when == sel.when)
+        .ok_or(format!("{}: arc {}->{} (when {}) not found by simulation", meta.name, sel.pin, sel.out, sel.when))
+}
+
+fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, dir: &Path, sel: Option<&ArcSel>) -> Result<CellChar, String> {
     let netlist = &super::extract::for_timing(netlist, &meta.name, all.grid.merge_r_ohm, &dir.join("nets"))?;
     if ["flop", "latch", "icg"].contains(&meta.kind().as_str()) {
         // Sequential cells take their pulse widths and windows from the
@@ -170,7 +189,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
         a.grid.settle_ns *= k;
         a.grid.settle_ns_per_pf *= k;
         a.grid.time_scale = k; // and the setup/hold/pulse-width search range
-        return super::flop::characterise(meta, netlist, area, c, &a, dir);
+        return super::flop::characterise(meta, netlist, area, c, &a, dir, sel);
     }
     let g = &all.grid;
     let tst = &all.tests;
@@ -211,6 +230,9 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     let hold = tst.logic_hold_ns;
     if kind == "logic" && outs.is_empty() {
         return Err(format!("{}: logic cell without outputs in its Verilog model (set kind in cell.toml?)", meta.dir.display()));
+    }
+    if let (Some(s), false) = (sel, kind == "logic") {
+        return Err(format!("{}: arc {}->{}: a {kind} cell has no delay arcs", meta.name, s.pin, s.out));
     }
     match kind.as_str() {
         "logic" => {
@@ -307,14 +329,21 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     // cell cannot leak more than all its devices together do that way.
     // A power switch's off state IS its devices off at full VDS: the
     // ceiling would compare a number with itself (headers and footers alike).
-    let ceiling = kind != "header" && kind != "footer";
+    let ceiling = kind != "header" && kind != "footer" && sel.is_none();
     if ceiling {
         let (lines, sum) = off_copies(netlist, vdd)?;
         d2.push_str(&lines);
         let _ = writeln!(ctl2, "op\nlet ioff = {sum}\necho THM ioff $&ioff");
     }
     // Arc points.
-    let arcs = if kind == "logic" { find_arcs(meta)? } else { Vec::new() };
+    let mut arcs = if kind == "logic" { find_arcs(meta)? } else { Vec::new() };
+    if let Some(s) = sel {
+        // the `when` the Liberty states for it (below: every arc of a multi-input cell)
+        arcs.retain(|(pin, out, _, side)| *pin == s.pin && *out == s.out && s.when == if ins.len() > 1 { when_of(&ins, side, pin) } else { String::new() });
+        if arcs.is_empty() {
+            return Err(format!("{}: arc {}->{} (when {}) is not an arc of its Verilog model", meta.name, s.pin, s.out, s.when));
+        }
+    }
     let span = |s: f64| s / (g.slew_hi - g.slew_lo); // 0-100% ramp time for a 20-80 slew
     // One point: the input rises at t1 and falls back at t2; each edge gets
     // `settle` (times `stretch`) for the output to settle before the next.
@@ -377,7 +406,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     }
     // Input pins: each input toggles at every table slew, in one transient,
     // with the side inputs in a state that keeps every output still.
-    let quiet = if kind == "logic" { quiet_states(meta)? } else { Vec::new() };
+    let quiet = if kind == "logic" && sel.is_none() { quiet_states(meta)? } else { Vec::new() };
     for (qi, (pin, side)) in quiet.iter().enumerate() {
         let settle = g.settle(g.loads_pf[0]);
         let mut t = 0.1;
@@ -411,6 +440,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     let d_arcs = d.clone();
     for (name, mut deck, ctl) in [("test", d2, ctl2), ("char", d, ctl)] {
         if !ctl.contains("\ntran ") && !ctl.contains("\nop") { continue; } // nothing to simulate on this instance
+        if name == "test" && sel.is_some() { continue; } // one arc: no functional test, no leakage
         let _ = writeln!(deck, "{}echo THM done 1\nquit\n.endc\n.end", with_save(&ctl));
         res.extend(ngspice::to_map(&ngspice::run(&sim_dir, name, &deck).map_err(|e| format!("{} at {}: {e}", meta.name, c.name))?));
     }
@@ -439,6 +469,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     let mut leakage = Vec::new();
     let mut cap: BTreeMap<String, f64> = BTreeMap::new();
     match kind.as_str() {
+        _ if sel.is_some() => {}
         "logic" => {
             for v in 0..nvec {
                 let env = env_of(&ins, v);

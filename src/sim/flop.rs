@@ -289,7 +289,10 @@ impl Scene {
 
 // ---------------------------------------------------------------------------
 
-pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, dir: &Path) -> Result<CellChar, String> {
+/// `sel`: that arc alone (`char::characterise_arc`, for `thimble resim`): its
+/// transients and tables; the sequence test, constraint searches, pulse
+/// widths, input energy, leakage and capacitance runs are neither emitted nor run.
+pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, dir: &Path, sel: Option<&super::char::ArcSel>) -> Result<CellChar, String> {
     let (g, tst, vdd) = (&all.grid, &all.tests, c.vdd);
     let cell = classify(meta)?;
     let ins = cell.ins.clone();
@@ -428,14 +431,17 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     };
     // The sequence runs first and alone: its verdict decides whether X1's
     // deck (arcs, constraint searches: ~3x the sequence's time) runs at all.
-    let res2 = run_deck("test", only("_x1"), ctl2)?;
+    // One arc (resim) compares timing only: no sequence.
     let mut failures = Vec::new();
-    for (k, (t, o, want, what)) in checks.iter().enumerate() {
-        let v = res2.get(&format!("s{k}")).copied().filter(|v| v.is_finite())
-            .ok_or(format!("{}: measurement s{k} failed at {}", meta.name, c.name))?;
-        let ok = if *want { v > tst.logic_hi * vdd } else { v < tst.logic_lo * vdd };
-        if !ok {
-            failures.push(format!("{} t={t:.1} ns after {what}: {o} = {v:.3} V, model says {}", c.name, *want as u8));
+    if sel.is_none() {
+        let res2 = run_deck("test", only("_x1"), ctl2)?;
+        for (k, (t, o, want, what)) in checks.iter().enumerate() {
+            let v = res2.get(&format!("s{k}")).copied().filter(|v| v.is_finite())
+                .ok_or(format!("{}: measurement s{k} failed at {}", meta.name, c.name))?;
+            let ok = if *want { v > tst.logic_hi * vdd } else { v < tst.logic_lo * vdd };
+            if !ok {
+                failures.push(format!("{} t={t:.1} ns after {what}: {o} = {v:.3} V, model says {}", c.name, *want as u8));
+            }
         }
     }
     let test = format!("{} steps of pseudo-random inputs against the Verilog model, outputs sampled three times a step{}; 1 above {} VDD, 0 below {} VDD",
@@ -511,6 +517,17 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     let related = |a: usize| -> String {
         match a { 0 => cell.clock.clone(), 99 => if cell.kind == Kind::Latch { cell.data.clone() } else { cell.clock.clone() }, k => cell.asyncs[k - 1].0.clone() }
     };
+    // One arc: the one from sel's related pin (it drives every output, no `when`).
+    let arc_ids: Vec<usize> = match sel {
+        None => arc_ids,
+        Some(s) => {
+            let a: Vec<usize> = arc_ids.into_iter().filter(|&a| related(a) == s.pin).collect();
+            if a.is_empty() || !s.when.is_empty() || !cell.outs.iter().any(|o| o.0 == s.out) {
+                return Err(format!("{}: arc {}->{} (when {}) is not an arc of its Verilog model", meta.name, s.pin, s.out, s.when));
+            }
+            a
+        }
+    };
     for &a in &arc_ids {
         let rp = related(a);
         for (si, sl) in g.slews_ns.iter().enumerate() {
@@ -540,6 +557,63 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 }
             }
         }
+    }
+
+    // The tables of the arcs simulated, and their related pins' capacitance.
+    let arc_tables = |res: &BTreeMap<String, f64>| -> Result<(Vec<Arc>, BTreeMap<String, f64>), String> {
+        let get = |k: &str| -> Result<f64, String> {
+            res.get(k).copied().filter(|v| v.is_finite()).ok_or(format!("{}: measurement {k} failed at {}", meta.name, c.name))
+        };
+        let nl = g.loads_pf.len();
+        let z = || vec![vec![0.0; nl]; ns];
+        let mut arcs = Vec::new();
+        let mut cap: BTreeMap<String, f64> = BTreeMap::new();
+        for &a in &arc_ids {
+            let rp = related(a);
+            let (mut cr, mut cf, mut rt, mut ft, mut rpw, mut fpw) = (z(), z(), z(), z(), z(), z());
+            let (mut has_r, mut has_f) = (false, false);
+            for si in 0..ns {
+                for li in 0..nl {
+                    let (_, trig, _) = arc_scene(a, span(g.slews_ns[si]), g.settle(g.loads_pf[li]));
+                    let k = format!("a{a}_{si}_{li}");
+                    for (n, (_, _, up)) in trig.iter().enumerate() {
+                        let dl = get(&format!("{k}_d{n}"))? * 1e9;
+                        let tr = get(&format!("{k}_t{n}"))? * 1e9;
+                        let e = -get(&format!("{k}_q{n}"))? * vdd * 1e12;
+                        let cv2 = g.loads_pf[li] * vdd * vdd;
+                        if *up { cr[si][li] = dl; rt[si][li] = tr; rpw[si][li] = e - cv2; has_r = true; } else { cf[si][li] = dl; ft[si][li] = tr; fpw[si][li] = e; has_f = true; }
+                        if li == 0 && si == ns / 2 && n == 0 {
+                            let cin = get(&format!("{k}_c{n}"))?.abs() / vdd * 1e12;
+                            let ent = cap.entry(rp.clone()).or_insert(0.0);
+                            *ent = ent.max(cin);
+                        }
+                    }
+                }
+            }
+            let e = |b: bool, t: Vec<Vec<f64>>| if b { t } else { Vec::new() };
+            let (sense, tt) = match a {
+                0 => if cell.kind == Kind::Latch && !cell.en_high { ("falling_edge", "") } else { ("rising_edge", "") },
+                99 => ("positive_unate", "combinational"),
+                k => { let (_, _, val) = cell.asyncs[k - 1]; if val { ("negative_unate", "preset") } else { ("positive_unate", "clear") } }
+            };
+            let _ = tt;
+            let sense = if tt.is_empty() { sense.to_string() } else if tt == "combinational" { sense.to_string() } else { format!("{tt}:{sense}") };
+            for (o, pos) in &cell.outs {
+                let sw = *pos == cell.outs[0].1;
+                let (a_cr, a_cf, a_rt, a_ft) = if sw { (cr.clone(), cf.clone(), rt.clone(), ft.clone()) } else { (cf.clone(), cr.clone(), ft.clone(), rt.clone()) };
+                let (hr, hf) = if sw { (has_r, has_f) } else { (has_f, has_r) };
+                arcs.push(Arc { pin: rp.clone(), out: o.clone(), sense: sense.clone(), when: String::new(),
+                    cell_rise: e(hr, a_cr), cell_fall: e(hf, a_cf), rise_transition: e(hr, a_rt), fall_transition: e(hf, a_ft),
+                    rise_power: e(hr, if sw { rpw.clone() } else { fpw.clone() }), fall_power: e(hf, if sw { fpw.clone() } else { rpw.clone() }) });
+            }
+        }
+        Ok((arcs, cap))
+    };
+    if let Some(s) = sel {
+        let (arcs, cap) = arc_tables(&run_deck("char", only("_x2"), ctl)?)?;
+        return Ok(CellChar { name: meta.name.clone(), kind: meta.kind(), area, vdd, slews_ns: g.slews_ns.clone(), loads_pf: g.loads_pf.clone(), cap,
+            leakage: Vec::new(), arcs: arcs.into_iter().filter(|a| a.out == s.out).collect(), test: format!("arc {}->{} only", s.pin, s.out),
+            failures, constraints: Vec::new(), pin_power: Vec::new(), clock: None, next_state: None, seq: None });
     }
 
     // ---- X1: constraints and pulse widths, by bisection on x ----
@@ -831,49 +905,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     let get = |k: &str| -> Result<f64, String> {
         res.get(k).copied().filter(|v| v.is_finite()).ok_or(format!("{}: measurement {k} failed at {}", meta.name, c.name))
     };
-    let nl = g.loads_pf.len();
-    let z = || vec![vec![0.0; nl]; ns];
-    let mut arcs = Vec::new();
-    let mut cap: BTreeMap<String, f64> = BTreeMap::new();
-    for &a in &arc_ids {
-        let rp = related(a);
-        let (mut cr, mut cf, mut rt, mut ft, mut rpw, mut fpw) = (z(), z(), z(), z(), z(), z());
-        let (mut has_r, mut has_f) = (false, false);
-        for si in 0..ns {
-            for li in 0..nl {
-                let (_, trig, _) = arc_scene(a, span(g.slews_ns[si]), g.settle(g.loads_pf[li]));
-                let k = format!("a{a}_{si}_{li}");
-                for (n, (_, _, up)) in trig.iter().enumerate() {
-                    let dl = get(&format!("{k}_d{n}"))? * 1e9;
-                    let tr = get(&format!("{k}_t{n}"))? * 1e9;
-                    let e = -get(&format!("{k}_q{n}"))? * vdd * 1e12;
-                    let cv2 = g.loads_pf[li] * vdd * vdd;
-                    if *up { cr[si][li] = dl; rt[si][li] = tr; rpw[si][li] = e - cv2; has_r = true; } else { cf[si][li] = dl; ft[si][li] = tr; fpw[si][li] = e; has_f = true; }
-                    if li == 0 && si == ns / 2 && n == 0 {
-                        let cin = get(&format!("{k}_c{n}"))?.abs() / vdd * 1e12;
-                        let ent = cap.entry(rp.clone()).or_insert(0.0);
-                        *ent = ent.max(cin);
-                    }
-                }
-            }
-        }
-        let e = |b: bool, t: Vec<Vec<f64>>| if b { t } else { Vec::new() };
-        let (sense, tt) = match a {
-            0 => if cell.kind == Kind::Latch && !cell.en_high { ("falling_edge", "") } else { ("rising_edge", "") },
-            99 => ("positive_unate", "combinational"),
-            k => { let (_, _, val) = cell.asyncs[k - 1]; if val { ("negative_unate", "preset") } else { ("positive_unate", "clear") } }
-        };
-        let _ = tt;
-        let sense = if tt.is_empty() { sense.to_string() } else if tt == "combinational" { sense.to_string() } else { format!("{tt}:{sense}") };
-        for (o, pos) in &cell.outs {
-            let sw = *pos == cell.outs[0].1;
-            let (a_cr, a_cf, a_rt, a_ft) = if sw { (cr.clone(), cf.clone(), rt.clone(), ft.clone()) } else { (cf.clone(), cr.clone(), ft.clone(), rt.clone()) };
-            let (hr, hf) = if sw { (has_r, has_f) } else { (has_f, has_r) };
-            arcs.push(Arc { pin: rp.clone(), out: o.clone(), sense: sense.clone(), when: String::new(),
-                cell_rise: e(hr, a_cr), cell_fall: e(hf, a_cf), rise_transition: e(hr, a_rt), fall_transition: e(hf, a_ft),
-                rise_power: e(hr, if sw { rpw.clone() } else { fpw.clone() }), fall_power: e(hf, if sw { fpw.clone() } else { rpw.clone() }) });
-        }
-    }
+    let (arcs, mut cap) = arc_tables(&res)?;
     // constraints
     let mut tables: BTreeMap<(String, String, String), ConstraintTable> = BTreeMap::new();
     let mut min_pulse: BTreeMap<String, (Option<f64>, Option<f64>)> = BTreeMap::new();

@@ -213,7 +213,6 @@ pub fn run_resim(liberty: &Path, gds_path: &Path, template: &Path, cells: &Path,
     let all = corners::Corners::load(corners)?;
     let text = std::fs::read_to_string(liberty).map_err(|e| format!("{}: cannot read: {e}", liberty.display()))?;
     let ResimPlan { corner, slews, loads, s, l, jobs } = resim_plan(liberty, &text, &all, corners)?;
-    let g = crate::views::gds::Gds::load(gds_path)?;
     let mut grid = all.clone();
     grid.grid.slews_ns = vec![s];
     grid.grid.loads_pf = vec![l];
@@ -224,11 +223,14 @@ pub fn run_resim(liberty: &Path, gds_path: &Path, template: &Path, cells: &Path,
         let net = ext_dir.join(name).join(format!("{name}.spice"));
         let net = if net.exists() { net } else { extract::extract(gds_path, name, &ext_dir)? };
         let net = std::fs::canonicalize(&net).map_err(|e| format!("{}: {e}", net.display()))?;
-        let ch = char::characterise(&m, &net, area(&g, name), &corner, &grid, &dir)?;
-        let a = ch.arcs.iter().find(|a| &a.pin == rp && &a.out == out && &a.when == when).ok_or(format!("{name}: arc {rp}->{out} (when {when}) not found by simulation"))?;
+        // the chosen arc alone, on char's bench (same numerics as the table)
+        let sel = char::ArcSel { pin: rp.clone(), out: out.clone(), when: when.clone() };
+        let a = char::characterise_arc(&m, &net, &corner, &grid, &dir, &sel)?;
+        let at = |t: &[Vec<f64>], k: &str| t.first().and_then(|r| r.first()).copied().ok_or(format!("{name}: arc {rp}->{out} (when {when}) has no {k} edge in simulation"));
+        let (sr, sf) = (at(&a.cell_rise, "cell_rise")?, at(&a.cell_fall, "cell_fall")?);
         let tr = crate::views::liberty::interp(cr, &slews, &loads, s, l);
         let tf = crate::views::liberty::interp(cf, &slews, &loads, s, l);
-        Ok((name.clone(), format!("{rp}->{out}"), a.cell_rise[0][0], tr, a.cell_fall[0][0], tf))
+        Ok((name.clone(), format!("{rp}->{out}"), sr, tr, sf, tf))
     }).collect::<Result<Vec<_>, _>>()?;
     let _ = t;
     let mut fail = 0;

@@ -142,6 +142,11 @@ so the grid was made finer rather than the tolerance wider.
   (geometric middle of the second interval on both axes) must be within 10% of
   the table (bilinear interpolation, as STA does) for cell_rise and cell_fall;
   `tests/cases/halved_delay/` (the tt file with every delay halved) must fail.
+  Only that arc is simulated (`char::characterise_arc`: char's bench, deck
+  options and reruns, without the other arcs, the functional test, leakage,
+  pin power or a flop's constraint searches), so its number is the full
+  characterisation's (`tests/resim.rs`). On 2 cores, 3 corners: ~80 -> ~6
+  CPU s per corner, `lib_check.sh` 253 -> 43 CPU s.
 
 The rise/fall drift bound: `docs/risefall.md`.
 
