@@ -402,12 +402,19 @@ retention-mc: $(THIMBLE) $(RET_NET)
 #                   (tests/cases/seq_wrong_model/: the retention flop with inverted
 #                   data, dfrtp_1 resetting to 1) must fail the clocked sequence
 #                   at tt and at ss (src/sim/flop.rs), every cell at both corners.
+#                   Beside it, the retention flop's schematic with its balloon latch
+#                   saving the master instead of the state (tests/cases/seq_save_fault/):
+#                   it passes the sequence, and the SAVE search must fail (tt, exit 2).
 # (gcd mapped onto the tt Liberty alone, flops included: the abc stage below.)
 .PHONY: seq-test
 SEQ_WRONG := srdfxtp_1 dfrtp_1
 seq-test: $(THIMBLE) cells
-	@mkdir -p $(BUILD)/cases; $(THIMBLE) char --cells tests/cases/seq_wrong_model $(addprefix --cell ,$(SEQ_WRONG)) --corner tt --corner ss \
+	@mkdir -p $(BUILD)/cases; $(THIMBLE) char --cells tests/cases/seq_save_fault --cell srdfxtp_1 --corner tt --schematic \
+	  --build $(BUILD)/cases/seq_save > $(BUILD)/cases/seq_save.txt 2>&1 & sp=$$!; \
+	  $(THIMBLE) char --cells tests/cases/seq_wrong_model $(addprefix --cell ,$(SEQ_WRONG)) --corner tt --corner ss \
 	  --build $(BUILD)/cases/seq > $(BUILD)/cases/seq_wrong.txt 2>&1; r=$$?; n=$$(grep -c '^FAIL' $(BUILD)/cases/seq_wrong.txt); \
+	  wait $$sp; rs=$$?; if [ $$rs -eq 2 ] && grep -q 'SAVE vs SAVE fails even at' $(BUILD)/cases/seq_save.txt; then echo "pass the balloon latch saving the master fails the SAVE search ($(BUILD)/cases/seq_save.txt)"; \
+	  else echo "FAIL the balloon latch saving the master was not caught by the SAVE search (exit $$rs, $(BUILD)/cases/seq_save.txt)"; exit 1; fi; \
 	  grep -E '^(pass|FAIL)' $(BUILD)/cases/seq_wrong.txt | cut -c1-60; \
 	  if [ $$r -eq 1 ] && [ $$n -eq $$(( 2 * $(words $(SEQ_WRONG)) )) ]; then echo "pass every wrong model in tests/cases/seq_wrong_model fails at tt and ss ($$n of $$n)"; \
 	  else echo "FAIL a wrong sequential model was not caught (exit $$r, $$n failing cell-corners, $(BUILD)/cases/seq_wrong.txt)"; exit 1; fi

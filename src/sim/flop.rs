@@ -8,7 +8,8 @@
 //!  - X1, only when X2 passed, gives the NLDM tables of every arc
 //!    (clock->Q, async clear/preset, latch D->Q, clock gate CLK->GCLK),
 //!    setup/hold/recovery/removal as tables over (related, constrained)
-//!    transition and min_pulse_width, each found
+//!    transition and min_pulse_width (a retention flop's SAVE and RESTORE
+//!    too: their widths, SAVE's separation from CLK rising), each found
 //!    by bisection inside ngspice's control language (one transient per
 //!    step, no reset), the energy of input edges that move no output, and the
 //!    leakage of every state after it has settled (transient held still).
@@ -61,7 +62,8 @@ pub struct SeqView {
 pub struct ConstraintTable {
     pub pin: String,
     pub related: String,
-    /// setup_rising, hold_rising, recovery_rising, removal_rising, setup_falling, hold_falling.
+    /// setup_rising, hold_rising, recovery_rising, removal_rising, setup_falling, hold_falling,
+    /// non_seq_hold_rising (SAVE after CLK).
     pub kind: String,
     /// [related slew][constrained slew], ns; empty when that edge has no constraint.
     pub rise: Vec<Vec<f64>>,
@@ -232,10 +234,15 @@ fn classify(meta: &CellMeta) -> Result<Cell, String> {
 // ramp. A point may move with the bisection variable x (time + k x).
 
 #[derive(Clone)]
-struct Pwl { pts: Vec<(f64, f64, f64)> } // (t, k, v)
+struct Pwl {
+    pts: Vec<(f64, f64, f64)>, // (t, k, v)
+    /// (point, ngspice vector added to its time, its value in ns for ordering
+    /// the scene's edges): an edge that follows another search's result.
+    var: Vec<(usize, String, f64)>,
+}
 
 impl Pwl {
-    fn new(v0: f64) -> Pwl { Pwl { pts: vec![(0.0, 0.0, v0)] } }
+    fn new(v0: f64) -> Pwl { Pwl { pts: vec![(0.0, 0.0, v0)], var: Vec::new() } }
     fn last(&self) -> f64 { self.pts.last().unwrap().2 }
     /// Edge to v, centred at t + k x, ramp r.
     fn edge_k(&mut self, t: f64, k: f64, v: f64, r: f64) -> &mut Self {
@@ -248,7 +255,7 @@ impl Pwl {
     }
     /// A ramp of at least 10 ps keeps PWL times increasing.
     fn edge(&mut self, t: f64, v: f64, r: f64) -> &mut Self { self.edge_k(t, 0.0, v, r.max(0.01)) }
-    fn moves(&self) -> bool { self.pts.iter().any(|p| p.1 != 0.0) }
+    fn moves(&self) -> bool { self.pts.iter().any(|p| p.1 != 0.0) || !self.var.is_empty() }
     /// Fixed PWL as an `alter` (x unused) or, if it moves, as `let` lines.
     fn emit(&self, src: &str, ctl: &mut String) {
         if !self.moves() {
@@ -257,10 +264,11 @@ impl Pwl {
         } else {
             let _ = writeln!(ctl, "let pw = vector({}) * 0", 2 * self.pts.len());
             for (i, (t, k, v)) in self.pts.iter().enumerate() {
+                let add = self.var.iter().find(|e| e.0 == i).map(|e| format!(" + {}", e.1)).unwrap_or_default();
                 if *k == 0.0 {
-                    let _ = writeln!(ctl, "let pw[{}] = {:e}", 2 * i, t * 1e-9);
+                    let _ = writeln!(ctl, "let pw[{}] = {:e}{add}", 2 * i, t * 1e-9);
                 } else {
-                    let _ = writeln!(ctl, "let pw[{}] = {:e} + {k} * x", 2 * i, t * 1e-9);
+                    let _ = writeln!(ctl, "let pw[{}] = {:e} + {k} * x{add}", 2 * i, t * 1e-9);
                 }
                 let _ = writeln!(ctl, "let pw[{}] = {v}", 2 * i + 1);
             }
@@ -284,6 +292,24 @@ impl Scene {
     fn p(&mut self, pin: &str) -> &mut Pwl { self.w.get_mut(pin).unwrap() }
     fn emit(&self, ctl: &mut String) {
         for (p, w) in &self.w { w.emit(&format!("v{}_x1", p.to_lowercase()), ctl); }
+    }
+    /// What the Verilog model says `out` shows at the end of the scene with
+    /// the search at x (ns): every edge, in the order of its 50% time.
+    fn model_out(&self, m: &Model, out: &str, x: f64, vdd: f64) -> Result<Option<bool>, String> {
+        let init: BTreeMap<String, bool> = self.w.iter().map(|(p, w)| (p.clone(), w.pts[0].2 > vdd / 2.0)).collect();
+        let mut ev: Vec<(f64, &String, bool)> = Vec::new();
+        for (p, w) in &self.w {
+            // after the first point, every edge is a pair of points
+            for i in (1..w.pts.len()).step_by(2) {
+                let add = |j: usize| w.var.iter().find(|e| e.0 == j).map(|e| e.2).unwrap_or(0.0);
+                let (a, b) = (w.pts[i], w.pts[i + 1]);
+                ev.push(((a.0 + b.0) / 2.0 + a.1 * x + (add(i) + add(i + 1)) / 2.0, p, b.2 > vdd / 2.0));
+            }
+        }
+        ev.sort_by(|a, b| a.0.total_cmp(&b.0));
+        let mut sim = Sim::new(m, &init)?;
+        for (_, p, b) in ev { sim.set(p, b)?; }
+        sim.out(out)
     }
 }
 
@@ -556,6 +582,10 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     let ck = cell.clock.clone();
     let dp = cell.data.clone();
     let mk = |name: &str, pin: &str, rel: &str, kind: &str, rise: bool, lo: f64, hi: f64| Case { name: name.into(), pin: pin.into(), related: rel.into(), kind: kind.into(), rise, lo, hi };
+    let (ss, st) = (g.time_scale, 1.0 * g.time_scale); // retention scenes: time scale, a long control pulse
+    // SAVE after CLK: SAVE pulses of the measured min width (or its ramp),
+    // so the search may reach before the clock edge
+    let sh_lo = x_lo - x_hi;
     match cell.kind {
         Kind::Flop => {
             for rise in [true, false] {
@@ -570,6 +600,12 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
             }
             cases.push(mk("pwh", &ck, &ck, "min_pulse_width_high", true, W_LO, x_hi));
             cases.push(mk("pwl", &ck, &ck, "min_pulse_width_low", true, W_LO, x_hi));
+            if let (true, Some(sv), Some(rs)) = (cell.retention, &cell.save, &cell.restore) {
+                // each for both saved values (the table keeps the larger)
+                for v in 0..2 { cases.push(mk(&format!("spw{v}"), sv, sv, "min_pulse_width_high", true, W_LO, x_hi)); }
+                for v in 0..2 { cases.push(mk(&format!("sh{v}"), sv, &ck, "non_seq_hold_rising", true, sh_lo, x_hi)); }
+                for v in 0..2 { cases.push(mk(&format!("rpw{v}"), rs, rs, "min_pulse_width_high", true, W_LO, x_hi)); }
+            }
         }
         Kind::Latch => {
             let e = if cell.en_high { "falling" } else { "rising" };
@@ -590,9 +626,69 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
             cases.push(mk("pwl", &ck, &ck, "min_pulse_width_low", true, W_LO, x_hi));
         }
     }
+    let sample_at = if cell.kind == Kind::Icg { t1 + 0.8 } else { t_s };
+    let stop_c = t_s + 0.05;
+    // Retention scenes, built from the protocol of the cell's model: a value
+    // clocked in (D, then a CLK pulse), long SAVE / RESTORE pulses.
+    let clk_in = |s: &mut Scene, t: f64, v: bool| -> f64 {
+        s.p(&dp).edge(t, vof(v), 0.0);
+        s.p(&ck).edge(t + 0.2, vdd, 0.05).edge(t + 0.2 + 0.5 * ss, 0.0, 0.05);
+        t + 0.4 + 0.5 * ss
+    };
+    let pulse = |s: &mut Scene, pin: &str, t: f64| -> f64 { s.p(pin).edge(t, vdd, 0.05).edge(t + st, 0.0, 0.05); t + st + 0.2 };
+    let (sv, rs) = (cell.save.clone().unwrap_or_default(), cell.restore.clone().unwrap_or_default());
+    // val saved, !val clocked in over it: -> time it ends
+    let ret_pre = |s: &mut Scene, val: bool| -> f64 {
+        let t = clk_in(s, 0.1, val);
+        let t = pulse(s, &sv, t);
+        clk_in(s, t, !val)
+    };
+    // SAVE's width and hold, RESTORE's width, for saved value v: the bench
+    // clocks !v over a saved v (or v over a saved !v for SAVE), restores and
+    // samples -> (sample, stop). The Verilog model gives the expected output.
+    let ret_scene = |s: &mut Scene, n: &str, v: bool, rr: f64, rc: f64| -> (f64, f64) {
+        let mut t;
+        if n.starts_with("rpw") {
+            t = ret_pre(s, v);
+            let t1 = t + 0.1 + rc;
+            s.p(&rs).edge(t1, vdd, rc).edge_k(t1, 1.0, 0.0, rc);
+            let smp = t1 + x_hi + rc + settle0;
+            return (smp, smp + 0.05);
+        }
+        t = clk_in(s, 0.1, !v);
+        t = pulse(s, &sv, t);
+        if n.starts_with("spw") {
+            t = clk_in(s, t, v);
+            // D moves on: the state is saved, not D
+            s.p(&dp).edge(t, vof(!v), 0.0);
+            let t1 = t + 0.1 + rc;
+            s.p(&sv).edge(t1, vdd, rc).edge_k(t1, 1.0, 0.0, rc);
+            t = t1 + x_hi + rc + 0.2;
+        } else {
+            // v clocked in at t1; SAVE rises at t1 + x for the min width found
+            // above (wpulse, set per point). CLK stays high over the whole
+            // search: a SAVE rising at CLK's falling edge lost a saved 1 at tt
+            // (a hazard of that edge, not of the rising one measured here).
+            s.p(&dp).edge(t, vof(v), 0.0);
+            let wmax = x_hi.max(rc + 0.01);
+            let t1 = t + 0.2 - sh_lo + rc;
+            let t_off = t1 + x_hi + wmax + rc + 0.2;
+            s.p(&ck).edge(t1, vdd, rr).edge(t_off, 0.0, rr);
+            let w = s.p(&sv);
+            w.edge_k(t1, 1.0, vdd, rc).edge_k(t1, 1.0, 0.0, rc);
+            let np = w.pts.len();
+            for i in [np - 2, np - 1] { w.var.push((i, "wpulse".into(), wmax)); }
+            t = t_off + rr + 0.2;
+        }
+        t = clk_in(s, t, !v);
+        t = pulse(s, &rs, t);
+        (t + settle0, t + settle0 + 0.05)
+    };
     // The scene of a case at ramps rr (related) and rc (constrained); larger x passes.
-    let case_scene = |cs_: &Case, rr: f64, rc: f64| -> Result<(Scene, bool, bool), String> {
+    // -> (scene, output high?, MAX instead of FIND, sample time, stop time)
+    let case_scene = |cs_: &Case, rr: f64, rc: f64| -> Result<(Scene, bool, bool, f64, f64), String> {
         let mut s = Scene::new(&cell, vdd);
+        let (mut smp, mut stop) = (sample_at, stop_c);
         let (t0, tp) = (0.6, 1.6); // preamble: first clock edge, data settles
         let p0 = cell.outs[0].1;
         let q = |state: bool| state == p0; // the output level a state shows
@@ -620,6 +716,9 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                     s.p(&ap).edge_k(t1, sign, vof(low), rc);
                     // recovery: the edge is seen (D captured); removal: it is not
                     want = if sign < 0.0 { q(!val) } else { q(val) };
+                } else if let Some(v) = ["spw", "sh", "rpw"].iter().find_map(|p| n.strip_prefix(p)) {
+                    (smp, stop) = ret_scene(&mut s, n, v == "1", rr, rc);
+                    want = s.model_out(&meta.model, &o0, cs_.hi, vdd)?.ok_or(format!("{}: the model leaves {o0} unknown after the {n} scene", meta.name))?;
                 } else if n == "pwh" {
                     s.p(&ck).edge(t0, vdd, rr).edge(t0 + 0.9, 0.0, rr).edge(t1, vdd, rr).edge_k(t1, 1.0, 0.0, rr);
                     s.p(&dp).edge(tp, vdd, rc);
@@ -667,14 +766,20 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 }
             }
         }
-        Ok((s, want, max))
+        // A retention scene must be one the model passes at the search's
+        // end and (except a width) fails at its start.
+        if [&sv, &rs].contains(&&cs_.pin) {
+            let m = |x: f64| s.model_out(&meta.model, &o0, x, vdd);
+            if m(cs_.hi)? != Some(want) || (!cs_.kind.starts_with("min_pulse") && m(cs_.lo)? != Some(!want)) {
+                return Err(format!("{}: the {n} scene disagrees with the Verilog model", meta.name));
+            }
+        }
+        Ok((s, want, max, smp, stop))
     };
-    let sample_at = if cell.kind == Kind::Icg { t1 + 0.8 } else { t_s };
     // constraints at the smallest load (the arcs left the largest on)
     for (o, _) in &cell.outs {
         let _ = writeln!(ctl, "alter cl_{}_x1 = {:e}", o.to_lowercase(), g.loads_pf[0] * 1e-12);
     }
-    let stop_c = t_s + 0.05;
     let mut case_points: Vec<(usize, usize, usize)> = Vec::new(); // (case, related slew, constrained slew)
     // A probe is pass/fail at a sample long after its edges, searched to ~6 ps:
     // ngspice's default truncation control with a 50 ps ceiling finds the same
@@ -684,7 +789,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
         let pw = cs_.kind.starts_with("min_pulse");
         let pairs: Vec<(usize, usize)> = if pw { vec![(0, 0)] } else { (0..cs.len()).flat_map(|i| (0..cs.len()).map(move |j| (i, j))).collect() };
         for (i, j) in pairs {
-            let (s, want, max) = case_scene(cs_, span(cs[i]), span(cs[j]))?;
+            let (s, want, max, sample_at, stop_c) = case_scene(cs_, span(cs[i]), span(cs[j]))?;
             let key = format!("k{ci}_{i}_{j}");
             let probe = |ctl: &mut String, res: &str| {
                 s.emit(ctl);
@@ -705,6 +810,13 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
             // from a bracket of +-WARM around the previous point (tables are
             // smooth) and widen it to the range's end on the side that fails.
             let warm = i + j > 0;
+            if cs_.name == "spw0" {
+                let _ = writeln!(ctl, "setplot const\nlet wsave = 0");
+            }
+            if cs_.name.starts_with("sh") {
+                // SAVE pulses of the min width found, or their ramp if longer
+                let _ = writeln!(ctl, "setplot const\nlet wpulse = wsave\nif wpulse < {w:e}\n  let wpulse = {w:e}\nend", w = (span(cs[j]) + 0.01) * 1e-9);
+            }
             if warm {
                 let _ = writeln!(ctl, "setplot const\nlet lo = prev - {WARM:e}\nlet hi = prev + {WARM:e}\nlet it = {}", ITER - WARM_ITER);
             } else {
@@ -725,6 +837,9 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
             probe(&mut ctl, "pass");
             let _ = writeln!(ctl, "if pass > 0.5\n  let hi = x\nelse\n  let lo = x\nend\nlet it = it + 1\nend\nlet prev = hi");
             let _ = writeln!(ctl, "echo THM {key} $&hi\necho THM {key}_ok $&ok\necho THM {key}_okl $&okl");
+            if cs_.name.starts_with("spw") {
+                let _ = writeln!(ctl, "setplot const\nif hi > wsave\n  let wsave = hi\nend");
+            }
             case_points.push((ci, i, j));
         }
     }
@@ -892,15 +1007,17 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
         if pw {
             let e = min_pulse.entry(cs_.pin.clone()).or_insert((None, None));
             // pulse widths are 50%-50% by construction
-            if cs_.kind.ends_with("high") { e.0 = Some(x) } else { e.1 = Some(x) }
+            // two cases on one width (a retention control, per saved value): the larger
+            let mx = |o: Option<f64>| Some(o.map_or(x, |y| y.max(x)));
+            if cs_.kind.ends_with("high") { e.0 = mx(e.0) } else { e.1 = mx(e.1) }
             continue;
         }
         let n = cs.len();
         let t = tables.entry((cs_.pin.clone(), cs_.related.clone(), cs_.kind.clone())).or_insert(ConstraintTable {
             pin: cs_.pin.clone(), related: cs_.related.clone(), kind: cs_.kind.clone(), rise: Vec::new(), fall: Vec::new() });
         let tab = if cs_.rise { &mut t.rise } else { &mut t.fall };
-        if tab.is_empty() { *tab = vec![vec![0.0; n]; n]; }
-        tab[*i][*j] = x;
+        if tab.is_empty() { *tab = vec![vec![f64::NEG_INFINITY; n]; n]; }
+        tab[*i][*j] = tab[*i][*j].max(x);
     }
     // input energy (pJ per edge) over the slews
     let mut input_power = Vec::new();
