@@ -457,7 +457,8 @@ orfs-config-test:
 # --- PPA against the kit, the one list, the release (src/sim/ppa.rs, src/goals.rs; issue 18) ---
 # ppa:          thimble ppa: every cell of cells/* beside its nearest kit cell (hs of the same
 #               name, or cells/<name>/cell.toml `kit`), both Magic-extracted with R+C, one bench
-#               (flow/ppa.toml) at tt, few ngspice decks -> reports/ppa.md, build/ppa/ppa.json.
+#               (flow/ppa.toml) at tt, one ngspice deck per cell and arc -> reports/ppa.md,
+#               build/ppa/ppa.json.
 #               Skipped when its inputs are unchanged.
 # ppa-test:     a cell naming a missing kit cell is bad input; damaged copies of every measured
 #               file make their figure appear on the list (flow/goals_test.sh).

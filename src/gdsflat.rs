@@ -95,6 +95,33 @@ impl Parsed {
         self.names().filter(|n| !referenced.contains(n)).map(String::from).collect()
     }
 
+    /// `cell` and every structure it references, in file order, as a GDS
+    /// library of their own (the header as read): a tool that reads a whole
+    /// file (Magic) then reads kilobytes, not the whole kit library.
+    pub fn cut(&self, cell: &str) -> Result<Vec<u8>, String> {
+        let all: HashMap<&str, &GdsStruct> = self.lib.structs.iter().map(|s| (s.name.as_str(), s)).collect();
+        if !all.contains_key(cell) {
+            return Err(format!("{}: no cell {cell}", self.path.display()));
+        }
+        let mut keep: HashSet<&str> = HashSet::new();
+        let mut todo = vec![cell];
+        while let Some(n) = todo.pop() {
+            if !keep.insert(n) { continue; }
+            let s = all.get(n).ok_or(format!("{}: cell {cell} references {n}, which is not in the file", self.path.display()))?;
+            todo.extend(s.elems.iter().filter_map(|e| match e {
+                GdsElement::GdsStructRef(r) => Some(r.name.as_str()),
+                GdsElement::GdsArrayRef(r) => Some(r.name.as_str()),
+                _ => None,
+            }));
+        }
+        let l = &self.lib;
+        let lib = GdsLibrary { name: l.name.clone(), version: l.version, dates: l.dates.clone(), units: l.units.clone(),
+            structs: l.structs.iter().filter(|s| keep.contains(s.name.as_str())).cloned().collect(), ..Default::default() };
+        let mut out = Vec::new();
+        lib.write(&mut out).map_err(|e| format!("{}: cell {cell}: cannot write: {}", self.path.display(), short(&describe(&e))))?;
+        Ok(out)
+    }
+
     /// Flatten every structure in file order: `mk(name)` makes its sink,
     /// `done(name, sink)` takes the result. Errors name the file and cell.
     pub fn flatten_all<S: Sink>(&self, mut mk: impl FnMut(&str) -> S, mut done: impl FnMut(&str, S)) -> Result<(), String> {
@@ -260,5 +287,26 @@ mod tests {
         assert!(Tf::of_ref(&st(45.0), 0, 0).is_err());
         assert!(Tf::of_ref(&st(f64::NAN), 0, 0).is_err());
         assert_eq!(Tf::of_ref(&st(-90.0), 0, 0).unwrap().ap(1, 0), (0, -1));
+    }
+    /// A cut keeps the cell and what it references (through arrays too), nothing else.
+    #[test]
+    fn cut_keeps_the_cell_and_its_references() {
+        use gds21::{GdsArrayRef, GdsBoundary, GdsStructRef};
+        let boundary = GdsElement::GdsBoundary(GdsBoundary { layer: 68, datatype: 20, xy: GdsPoint::vec(&[(0, 0), (0, 10), (10, 10), (10, 0), (0, 0)]), ..Default::default() });
+        let sref = |n: &str| GdsElement::GdsStructRef(GdsStructRef { name: n.into(), xy: GdsPoint::new(0, 0), ..Default::default() });
+        let aref = GdsElement::GdsArrayRef(GdsArrayRef { name: "via".into(), xy: [GdsPoint::new(0, 0), GdsPoint::new(20, 0), GdsPoint::new(0, 20)], cols: 2, rows: 2, ..Default::default() });
+        let mut lib = GdsLibrary::new("kit");
+        lib.structs.push(GdsStruct { name: "other".into(), elems: vec![boundary.clone(), sref("via")], ..Default::default() });
+        lib.structs.push(GdsStruct { name: "via".into(), elems: vec![boundary.clone()], ..Default::default() });
+        lib.structs.push(GdsStruct { name: "mid".into(), elems: vec![aref], ..Default::default() });
+        lib.structs.push(GdsStruct { name: "top".into(), elems: vec![boundary, sref("mid")], ..Default::default() });
+        let dir = tempfile::tempdir().unwrap();
+        let f = dir.path().join("kit.gds");
+        lib.save(&f).unwrap();
+        let p = parse(&f).unwrap();
+        let g = dir.path().join("top.gds");
+        std::fs::write(&g, p.cut("top").unwrap()).unwrap();
+        assert_eq!(parse(&g).unwrap().names().collect::<Vec<_>>(), ["via", "mid", "top"]);
+        assert!(p.cut("nonesuch").unwrap_err().contains("kit.gds: no cell nonesuch"));
     }
 }

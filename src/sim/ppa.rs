@@ -6,9 +6,10 @@
 //! no edit here: its arcs come from its Verilog model (every input->output
 //! arc is simulated, the worst one is reported), flip-flops give CLK->Q.
 //!
-//! One ngspice deck per cell (cells in parallel) holding the cell and its kit
-//! cells: every arc at every point and at FO4, and leakage (DC operating
-//! points over the input vectors, `alter` between them).
+//! Per cell, one ngspice deck per arc holding the cell and its kit cells on
+//! that arc at every point and at FO4, and one deck of leakage (DC operating
+//! points over the input vectors, `alter` between them); all decks in
+//! parallel, longest first.
 use super::corners::{Corner, Corners};
 use super::ngspice;
 use crate::views::meta::{CellMeta, PgType};
@@ -155,7 +156,7 @@ fn role(meta: &CellMeta, port: &str) -> Role {
 /// One instance on the bench.
 struct Inst { dut: usize, cell: usize, arc: Option<usize>, point: Option<usize>, fo4: bool }
 
-struct Ctx<'a> { cfg: &'a Config, c: &'a Corner, all: &'a Corners, metas: &'a [CellMeta], duts: &'a [Vec<Dut>], arcs: &'a [Vec<ArcSpec>] }
+struct Ctx<'a> { cfg: &'a Config, c: &'a Corner, all: &'a Corners, metas: &'a [CellMeta], duts: &'a [Vec<Dut>], arcs: &'a [Vec<ArcSpec>], models: &'a BTreeMap<usize, String> }
 
 /// Times of the stimulus, ns: t1 first measured edge, t2 second, stop.
 fn times(slew: f64, hold: f64) -> (f64, f64, f64, f64) {
@@ -172,10 +173,12 @@ fn pwl(pts: &[(f64, f64)]) -> String {
 /// Write one deck: `insts` measured, plus one leakage copy per (cell, dut) in `leak`.
 fn deck(x: &Ctx, insts: &[Inst], leak: &[(usize, usize)], name: &str) -> Result<(String, usize), String> {
     let vdd = x.c.vdd;
-    let lib = super::corners::model_lib()?;
     let g = &x.all.grid;
     let hold = x.cfg.timing.hold_ns;
-    let mut d = format!("* thimble ppa: {name} at {}\n.lib {} {}\n{}\n.temp {}\n", x.c.name, lib.display(), x.c.lib, g.char_options(), x.c.temp);
+    // only the devices the cell and its kit cells use: ~0.1 s to load
+    // instead of ~4 s, the same figures to the last digit (corners::model_statements)
+    let models = &x.models[&insts.first().map(|i| i.cell).or(leak.first().map(|l| l.0)).ok_or(format!("{name}: empty deck"))?];
+    let mut d = format!("* thimble ppa: {name} at {}\n{models}\n{}\n.temp {}\n", x.c.name, g.char_options(), x.c.temp);
     let mut included = std::collections::BTreeSet::new();
     let mut inc = |d: &mut String, dut: &Dut| if included.insert(dut.net.clone()) { let _ = writeln!(d, ".include {}", dut.net.display()); };
     let mut ctl = String::from(".control\nset noaskquit\n");
@@ -316,7 +319,8 @@ fn deck(x: &Ctx, insts: &[Inst], leak: &[(usize, usize)], name: &str) -> Result<
         let _ = writeln!(ctl, "tran 1p {stop_max:.4}n 0 {}p\n{meas}", g.max_step_ps);
     }
     let _ = writeln!(ctl, "quit\n.endc\n.end");
-    Ok((d + &ctl, nvec))
+    // only the measured vectors kept (fa_1's deck held 2 GB without)
+    Ok((d + &super::char::with_save(&ctl), nvec))
 }
 
 pub struct Opts { pub gds: PathBuf, pub template: PathBuf, pub cells: PathBuf, pub corners: PathBuf, pub config: PathBuf, pub build: PathBuf, pub md: PathBuf, pub only: Vec<String> }
@@ -374,13 +378,18 @@ pub fn run(o: &Opts) -> Result<u8, String> {
         }
         kits.push(k);
     }
-    // extraction: ours every run, kit cells once (the kit does not change)
+    // Extraction; extract::extract reuses a netlist whose inputs are
+    // unchanged. Ours into char's folder, where `make char` left them (the
+    // same GDS, the same netlists). Each kit cell is cut from its library
+    // first: Magic reads a whole GDS, and the kit's 4 MB took ~2.5 s of each
+    // ~2.7 s extraction (the netlist is the same).
     let out = o.build.join("ppa");
+    let (our_dir, kit_dir) = (o.build.join("ext"), out.join("kit"));
     let mut jobs: Vec<(usize, String, PathBuf, PathBuf)> = Vec::new(); // (cell, name, gds, dir)
     for (i, m) in metas.iter().enumerate() {
-        jobs.push((i, m.name.clone(), o.gds.clone(), out.join("ext")));
+        jobs.push((i, m.name.clone(), o.gds.clone(), our_dir.clone()));
         for k in &kits[i] {
-            jobs.push((i, k.clone(), PathBuf::from(expand(&cfg.kit[kit_area[k].0].gds)), out.join("kit")));
+            jobs.push((i, k.clone(), PathBuf::from(expand(&cfg.kit[kit_area[k].0].gds)), kit_dir.clone()));
         }
     }
     // each cell extracted once: a kit cell that is the counterpart of two of
@@ -390,10 +399,16 @@ pub fn run(o: &Opts) -> Result<u8, String> {
     for (_, n, gds, dir) in &jobs {
         if !uniq.contains(&(n, gds, dir)) { uniq.push((n, gds, dir)); }
     }
+    let mut libs: Vec<&PathBuf> = uniq.iter().filter(|u| *u.2 == kit_dir).map(|u| u.1).collect();
+    libs.sort();
+    libs.dedup();
+    let libs: BTreeMap<&PathBuf, Result<crate::gdsflat::Parsed, String>> = libs.into_par_iter().map(|l| (l, crate::gdsflat::parse(l))).collect();
     let done = uniq.par_iter().map(|&(n, gds, dir)| {
-        let f = dir.join(n).join(format!("{n}.spice"));
-        let fresh = dir.ends_with("kit") && f.exists() && std::fs::metadata(&f).and_then(|a| a.modified()).ok() > std::fs::metadata(gds).and_then(|a| a.modified()).ok();
-        if fresh { std::fs::canonicalize(&f).map_err(|e| format!("{}: {e}", f.display())) } else { super::extract::extract(gds, n, dir) }
+        if *dir != kit_dir { return super::extract::extract(gds, n, dir); }
+        let bytes = libs[gds].as_ref().map_err(|e| e.clone())?.cut(n)?;
+        let cut = dir.join(n).join(format!("{n}.gds"));
+        if std::fs::read(&cut).ok().as_deref() != Some(bytes.as_slice()) { crate::outputs::write(&cut, &bytes)?; }
+        super::extract::extract(&cut, n, dir)
     }).collect::<Vec<_>>();
     let nets = jobs.iter().map(|(_, n, gds, dir)| done[uniq.iter().position(|u| *u == (n, gds, dir)).unwrap()].clone()).collect::<Vec<_>>();
     // ours must extract; a kit cell that does not is a note on its row
@@ -403,7 +418,7 @@ pub fn run(o: &Opts) -> Result<u8, String> {
     for (j, r) in jobs.into_iter().zip(nets) {
         match r {
             Ok(n) => { ok_jobs.push(j); ok_nets.push(n); }
-            Err(e) if j.3.ends_with("kit") => { kit_fail.entry(j.0).or_insert(format!("kit cell {} not extracted ({e})", j.1)); }
+            Err(e) if j.3 == kit_dir => { kit_fail.entry(j.0).or_insert(format!("kit cell {} not extracted ({e})", j.1)); }
             Err(e) => return Err(e),
         }
     }
@@ -434,43 +449,61 @@ pub fn run(o: &Opts) -> Result<u8, String> {
         }
         arcs.push(a);
     }
-    let x = Ctx { cfg: &cfg, c: &c, all: &all, metas: &metas, duts: &duts, arcs: &arcs };
-    // One deck per cell, with its kit cells: ngspice's time steps are shared
-    // by all instances of a deck, so a cell's figures depend on nothing but
-    // the cell and its kit cells (not on the other cells or the core count).
-    let per_cell = |w: &[usize]| -> Vec<Vec<usize>> {
-        let mut idx: Vec<usize> = (0..w.len()).collect();
-        idx.sort_by_key(|i| std::cmp::Reverse(w[*i])); // heaviest first
-        idx.into_iter().map(|i| vec![i]).collect()
-    };
-    let timed = |i: usize| !kits[i].is_empty() && !arcs[i].is_empty() && notes[i].is_empty();
-    // one deck per cell: every arc at every point and at FO4, leakage
-    let cells1: Vec<usize> = (0..metas.len()).filter(|i| !kits[*i].is_empty()).collect();
-    let np = cfg.point.len();
-    let w: Vec<usize> = cells1.iter().map(|i| duts[*i].len() * (1 + if timed(*i) { arcs[*i].len() * (np + 1 + cfg.fo4.fanout) } else { 0 })).collect();
     let sim = out.join("sim");
-    let r1 = per_cell(&w).into_par_iter().map(|grp| {
-        let gi = metas[cells1[grp[0]]].name.clone();
+    // decks of an earlier run (another split) would only mislead
+    let _ = std::fs::remove_dir_all(&sim);
+    let timed = |i: usize| !kits[i].is_empty() && !arcs[i].is_empty() && notes[i].is_empty();
+    let np = cfg.point.len();
+    // Decks, per cell with its kit cells: one per arc, holding ours and every
+    // kit cell on that arc at every point and at FO4, and one of DC operating
+    // points for leakage. ngspice steps all instances of a deck together, so
+    // ours and the kit cell share their time steps, and a figure depends on
+    // nothing but its cell, kit cells and arc (not on the other decks, their
+    // order or the core count). Small decks because ngspice's subcircuit
+    // expansion and parsing grow with the square of a deck's instances: fa_1
+    // as one deck of 86 spent 63 of its 90 s there, as six of 14 ~2.6 s each.
+    // (A deck per arc and point was ~15 % cheaper still, but moved transitions
+    // by up to 1.2 % and flip-flop leakage by 2 %: fewer edges, coarser steps.)
+    let mut jobs: Vec<(usize, Option<usize>)> = Vec::new(); // (cell, arc); None: leakage
+    for i in (0..metas.len()).filter(|i| !kits[*i].is_empty()) {
+        if metas[i].kind() != "flop" { jobs.push((i, None)); }
+        if timed(i) { jobs.extend((0..arcs[i].len()).map(|a| (i, Some(a)))); }
+    }
+    // model subsets once per cell (they read the kit's 2 MB fet models)
+    let mut cells1: Vec<usize> = jobs.iter().map(|j| j.0).collect();
+    cells1.dedup();
+    let models: BTreeMap<usize, String> = cells1.par_iter().map(|&i| {
+        let nets: Vec<&Path> = duts[i].iter().map(|d| d.net.as_path()).collect();
+        super::corners::model_statements(&c.lib, &nets, &sim.join("models")).map(|m| (i, m))
+    }).collect::<Result<_, String>>()?;
+    let x = Ctx { cfg: &cfg, c: &c, all: &all, metas: &metas, duts: &duts, arcs: &arcs, models: &models };
+    // Longest first (netlist bytes: a leakage deck has no transient), handed
+    // out one at a time, so the last decks to start are short ones.
+    let weight = |j: usize| -> u64 {
+        let (i, a) = jobs[j];
+        duts[i].iter().map(|d| std::fs::metadata(&d.net).map(|m| m.len()).unwrap_or(0)).sum::<u64>() * a.is_some() as u64
+    };
+    let mut order: Vec<usize> = (0..jobs.len()).collect();
+    order.sort_by_key(|&j| std::cmp::Reverse(weight(j)));
+    let mut r1 = order.into_iter().par_bridge().map(|j| {
+        let (i, arc) = jobs[j];
         let mut insts = Vec::new();
         let mut leak = Vec::new();
-        for &j in &grp {
-            let i = cells1[j];
-            for di in 0..duts[i].len() {
-                if metas[i].kind() != "flop" { leak.push((i, di)); }
-                if timed(i) {
-                    for a in 0..arcs[i].len() {
-                        for p in 0..=np {
-                            let fo4 = p == np;
-                            insts.push(Inst { dut: di, cell: i, arc: Some(a), point: if fo4 { None } else { Some(p) }, fo4 });
-                        }
-                    }
+        let name = match arc {
+            None => { leak.extend((0..duts[i].len()).map(|di| (i, di))); format!("{}_leak", metas[i].name) }
+            Some(a) => {
+                for di in 0..duts[i].len() {
+                    insts.extend((0..=np).map(|p| Inst { dut: di, cell: i, arc: Some(a), point: (p < np).then_some(p), fo4: p == np }));
                 }
+                format!("{}_a{a}", metas[i].name)
             }
-        }
-        let (text, nvec) = deck(&x, &insts, &leak, &gi)?;
-        let v = ngspice::to_map(&ngspice::run(&sim, &gi, &text)?);
-        Ok::<_, String>((insts, leak, nvec, v))
+        };
+        let (text, nvec) = deck(&x, &insts, &leak, &name)?;
+        let v = ngspice::to_map(&ngspice::run(&sim, &name, &text)?);
+        Ok::<_, String>((j, insts, leak, nvec, v))
     }).collect::<Result<Vec<_>, String>>()?;
+    // results in job order: a flop's leakage is its first arc's
+    r1.sort_by_key(|r| r.0);
     let mut res: BTreeMap<(usize, usize, usize, Option<usize>), [f64; 6]> = BTreeMap::new(); // (cell, dut, arc, point) -> values
     let mut leaks: BTreeMap<(usize, usize), f64> = BTreeMap::new();
     let get = |v: &BTreeMap<String, f64>, k: usize, name: &str| -> Result<[f64; 6], String> {
@@ -480,7 +513,7 @@ pub fn run(o: &Opts) -> Result<u8, String> {
         }
         Ok(r)
     };
-    for (insts, leak, _nvec, v) in &r1 {
+    for (_, insts, leak, _nvec, v) in &r1 {
         for (k, it) in insts.iter().enumerate() {
             res.insert((it.cell, it.dut, it.arc.unwrap(), it.point), get(v, k, &duts[it.cell][it.dut].name)?);
             if let (Some(a), Some(b)) = (v.get(&format!("m{k}l1")), v.get(&format!("m{k}l0"))) {

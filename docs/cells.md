@@ -141,7 +141,7 @@ every cell against its nearest kit cell: `make ppa` -> `reports/ppa.md`.
 
 | target | what | time (2 cores) |
 |---|---|---|
-| `make ppa` | `thimble ppa`: every cell of `cells/*` beside its nearest kit cell (hs of the same name, or `kit = [...]` in `cells/<name>/cell.toml`: hs `buf_N` and hd `lpflow_clkbufkapwr_N` for the always-on buffers, hs `dfxtp_1` for the retention flop, hs `tapvpwrvgnd_1` for the taps), both Magic-extracted with R+C from their GDS and simulated in the same ngspice decks at tt (`flow/ppa.toml`): 0.1 ns / 0.01 pF, 0.05 ns / 0.02 pF (issue 18's point) and FO4 -> `reports/ppa.md` | ~12 core-s per cell with a kit cell (one deck each, ~5 s of it loading the models): 11 such cells, 138 core-s |
+| `make ppa` | `thimble ppa`: every cell of `cells/*` beside its nearest kit cell (hs of the same name, or `kit = [...]` in `cells/<name>/cell.toml`: hs `buf_N` and hd `lpflow_clkbufkapwr_N` for the always-on buffers, hs `dfxtp_1` for the retention flop, hs `tapvpwrvgnd_1` for the taps), both Magic-extracted with R+C from their GDS and simulated in the same ngspice decks at tt (`flow/ppa.toml`): 0.1 ns / 0.01 pF, 0.05 ns / 0.02 pF (issue 18's point) and FO4 -> `reports/ppa.md` | ~100 s, ~170 core-s: 65 cells with a kit cell, 176 decks (one per cell and arc, one of leakage per cell; buf_16's the longest, ~11 s); a clean build adds ~30 core-s extracting the kit cells, and ours when `make char` has not left them in `build/ext` |
 | `make ppa-test` | a cell naming a missing kit cell is bad input (exit 2); damaged copies of each measured file put their figure on the list | ~2 s |
 | `make check-rate` | `thimble check` on 1,000 generated cells and on the library, on cpus 0,1 | ~3 s |
 | `make unmet` | `thimble goals`: `reports/goals.toml` against the measured files -> `reports/unmet.md`; fails when its rows differ from the committed list (`make test` runs it last) | <1 s |
@@ -151,9 +151,10 @@ every cell against its nearest kit cell: `make ppa` -> `reports/ppa.md`.
 The bench needs no edit for a new cell: its arcs come from its Verilog model
 (every input->output arc with the first sensitising side-input vector, each at
 every point; the arc with the largest delay of ours at the first point is
-reported, the kit cell on the same pins). One deck per cell, holding the cell
-and its kit cells, so a cell's figures depend on nothing else (ngspice's time
-steps are shared within a deck);
+reported, the kit cell on the same pins). One deck per cell and arc, holding
+the cell and its kit cells on that arc at every point, so ours and the kit cell
+share their time steps and a figure depends on nothing but its cell, kit cells
+and arc (not on other cells or the core count);
 flip-flops give CLK->Q with the side inputs that make the next state D
 (retention controls off, `_B`/`_N` pins inactive). Leakage: mean over the input
 vectors at DC (flip-flops: in the transient, clock low, holding 1 and 0).
