@@ -286,6 +286,12 @@ fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, di
                 let hi = meta.model.function(o).map(|f| f == Expr::Const(true)).unwrap_or(false);
                 let (a, b) = if hi { (format!("{}_x2", o.to_lowercase()), "0".to_string()) } else { ("vdd_x2".to_string(), format!("{}_x2", o.to_lowercase())) };
                 let _ = writeln!(d2, "Il_{o} {a} {b} {}", tst.tie_load_a);
+                // conb_1's HI pfet is gated by LO and its LO nfet by HI: the
+                // loaded pair has a second, unphysical DC solution (nodes off
+                // both rails), which ngspice took at ss_n40C_1v60 (HI -1.76 V,
+                // LO 167 V). The rail the output should hold is the solver's
+                // first guess; a cell that cannot hold it still ends elsewhere.
+                let _ = writeln!(d2, ".nodeset v({}_x2)={}", o.to_lowercase(), if hi { vdd } else { 0.0 });
                 let _ = writeln!(ctl2, "op\necho THM tie_{o} $&v({}_x2)", o.to_lowercase());
             }
             // Leakage without the test loads: they drew tie_load_a from the
@@ -540,7 +546,7 @@ fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, di
         let mut e = side.clone();
         e.insert(pin.clone(), true);
         let rises_first = f.eval(&e)?;
-        let mut t = |_: ()| vec![vec![0.0; nl]; ns];
+        let t = |_: ()| vec![vec![0.0; nl]; ns];
         let (mut cr, mut cf, mut rt, mut ft, mut rp, mut fp) = (t(()), t(()), t(()), t(()), t(()), t(()));
         for si in 0..ns {
             for li in 0..nl {

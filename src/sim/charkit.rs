@@ -11,7 +11,7 @@ use super::{char, corners, extract};
 use crate::views::libparse::{self, Group};
 use rayon::prelude::*;
 use std::fmt::Write;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 pub struct Opts {
     pub kit_gds: PathBuf,

@@ -111,7 +111,6 @@ struct ArcSpec {
 
 /// What the bench does with a cell, from its Verilog model.
 fn arcs_of(meta: &CellMeta) -> Result<Vec<ArcSpec>, String> {
-    let ins = meta.model.inputs();
     match meta.kind().as_str() {
         "logic" => Ok(super::char::find_arcs(meta)?.into_iter()
             // one arc per pin and output: a non-unate pin's first sensitising state

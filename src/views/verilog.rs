@@ -466,7 +466,7 @@ pub fn parse(text: &str) -> Result<Model, String> {
     p.next();
     m.module = p.next();
     let mut header_names = Vec::new();
-    let mut decl = |m: &mut Model, name: String, d: Dir| {
+    let decl = |m: &mut Model, name: String, d: Dir| {
         if let Some(x) = m.ports.iter_mut().find(|x| x.0 == name) { x.1 = d; } else { m.ports.push((name, d)); }
     };
     // Port list: either names or ANSI declarations.
