@@ -266,6 +266,7 @@ pub fn run_risefall(params: &Path, corners: &Path, cells: &Path, build: &Path) -
         let sch = std::fs::read_to_string(&m.spice).map_err(|e| format!("{}: {e}", m.spice.display()))?;
         let devs = risefall::devices_of(&sch, &name);
         let inputs: Vec<String> = base.arcs.iter().map(|a| a.pin.clone()).collect();
+        let rails: Vec<String> = m.pins.iter().filter(|p| p.pg.is_some()).map(|p| p.name.to_lowercase()).collect();
         let all_n: Vec<String> = devices::DEVICES.iter().filter(|d| !d.1).map(|d| d.0.to_string()).filter(|d| devs.iter().any(|x| &x.3 == d)).collect();
         let all_p: Vec<String> = devices::DEVICES.iter().filter(|d| d.1).map(|d| d.0.to_string()).filter(|d| devs.iter().any(|x| &x.3 == d)).collect();
         for c in all.corner.iter().filter(|c| &c.name != tt) {
@@ -275,7 +276,7 @@ pub fn run_risefall(params: &Path, corners: &Path, cells: &Path, build: &Path) -
                 // an arc with one edge only (asynchronous clear or preset) has no ratio to drift
                 let edges = |x: &char::Arc| !x.cell_rise.is_empty() && !x.cell_rise[0].is_empty() && !x.cell_fall.is_empty() && !x.cell_fall[0].is_empty();
                 if !edges(a0) || !edges(a) { continue }
-                let (ns, np, one) = risefall::output_stage(&devs, &a.out, &inputs);
+                let (ns, np, one) = risefall::output_stage(&devs, &a.out, &inputs, &rails);
                 // one stage: the rise is the pull-up's, the fall the pull-down's;
                 // more: each edge is some mix of both kinds' stages
                 let (ns, np) = if one && !ns.is_empty() && !np.is_empty() { (ns, np) } else { (all_n.clone(), all_p.clone()) };

@@ -187,11 +187,27 @@ pub fn devices_of(spice: &str, cell: &str) -> Vec<(String, String, String, Strin
     out
 }
 
-/// The flavours that drive `out` and whether every one of them is gated by
-/// an input pin (one stage: the rise is the pull-up's, the fall the pull-down's).
-pub fn output_stage(devs: &[(String, String, String, String)], out: &str, inputs: &[String]) -> (Vec<String>, Vec<String>, bool) {
-    let out = out.to_lowercase();
-    let on: Vec<_> = devs.iter().filter(|d| d.0 == out || d.2 == out).collect();
+/// The flavours of the stage that drives `out` and whether every device of
+/// it is gated by an input pin (one stage: the rise is the pull-up's, the
+/// fall the pull-down's). The stage is the channel-connected component of
+/// `out`: every device reached through sources and drains, stopping at the
+/// `rails`. A device in a stack counts as much as one on the output: mux2i_1's
+/// Y stack holds devices gated by its internal S inverter, so S->Y is two
+/// stages in one of its states (judged as one, it was flagged at tt_100C).
+pub fn output_stage(devs: &[(String, String, String, String)], out: &str, inputs: &[String], rails: &[String]) -> (Vec<String>, Vec<String>, bool) {
+    let rail = |n: &str| rails.iter().any(|r| r.eq_ignore_ascii_case(n));
+    let mut nodes = std::collections::BTreeSet::from([out.to_lowercase()]);
+    let mut on: Vec<&(String, String, String, String)> = Vec::new();
+    loop {
+        let more: Vec<_> = devs.iter().filter(|d| !on.contains(d) && (nodes.contains(&d.0) || nodes.contains(&d.2))).collect();
+        if more.is_empty() { break }
+        for d in more {
+            for t in [&d.0, &d.2] {
+                if !rail(t) { nodes.insert(t.clone()); }
+            }
+            on.push(d);
+        }
+    }
     let one = !on.is_empty() && on.iter().all(|d| inputs.iter().any(|i| i.to_lowercase() == d.1));
     let mut n: Vec<String> = on.iter().filter(|d| d.3.contains("nfet")).map(|d| d.3.clone()).collect();
     let mut p: Vec<String> = on.iter().filter(|d| d.3.contains("pfet")).map(|d| d.3.clone()).collect();
@@ -249,9 +265,17 @@ mod tests {
         let sp = ".subckt c A VGND VNB VPB VPWR X\nXN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\nXP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8\n+ w=1 l=0.15\nXN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\nXP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends\n";
         let d = devices_of(sp, "c");
         assert_eq!(d.len(), 4);
-        let (n, p, one) = output_stage(&d, "X", &["A".into()]);
+        let rails = ["VGND".to_string(), "VPWR".to_string()];
+        let (n, p, one) = output_stage(&d, "X", &["A".into()], &rails);
         assert!(!one);
         assert_eq!((n, p), (vec!["sky130_fd_pr__nfet_01v8".to_string()], vec!["sky130_fd_pr__pfet_01v8".to_string()]));
-        assert!(output_stage(&d, "n1", &["A".into()]).2);
+        assert!(output_stage(&d, "n1", &["A".into()], &rails).2);
+        // a stack device gated by an internal node makes it two stages (mux2i_1)
+        let mux = ".subckt m A0 A1 S VGND VNB VPB VPWR Y\nXMNS sb S VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\nXMPS sb S VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\nXMN0 Y A0 a VNB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\nXMN0S a sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\nXMN1 Y A1 b VNB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\nXMN1S b S VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\nXMP0 pm A0 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\nXMP0S pm sb VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\nXMP1 Y A1 pm VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\nXMP1S Y S pm VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends\n";
+        let ins = ["A0".to_string(), "A1".into(), "S".into()];
+        assert!(!output_stage(&devices_of(mux, "m"), "Y", &ins, &rails).2);
+        // a nand2's stack is all input-gated: one stage
+        let nand = ".subckt n A B VGND VNB VPB VPWR Y\nXN1 Y A m VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\nXN2 m B VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\nXP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\nXP2 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends\n";
+        assert!(output_stage(&devices_of(nand, "n"), "Y", &["A".into(), "B".into()], &rails).2);
     }
 }

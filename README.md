@@ -77,39 +77,39 @@ At tt_025C_1v80, input transition 0.1 ns, load 0.01 pF; delay = mean of cell_ris
 | cell | area um^2 | delay ns | energy pJ | nearest hs cell | hs area um^2 | hs delay ns | hs energy pJ |
 |---|---|---|---|---|---|---|---|
 | thm_sc__a211oi_1 | 12.787 | 0.2173 | 0.03037 | sky130_fd_sc_hs__a211oi_1 | 9.590 | 0.1878 | 0.03633 |
-| thm_sc__a21o_1 | 12.787 | 0.1697 | 0.03365 | sky130_fd_sc_hs__a21o_1 | 11.189 | 0.1463 | 0.03401 |
+| thm_sc__a21o_1 | 12.787 | 0.1696 | 0.03365 | sky130_fd_sc_hs__a21o_1 | 11.189 | 0.1463 | 0.03401 |
 | thm_sc__a21oi_1 | 7.992 | 0.1512 | 0.02531 | sky130_fd_sc_hs__a21oi_1 | 6.394 | 0.1350 | 0.03034 |
 | thm_sc__a22oi_1 | 11.189 | 0.1467 | 0.02872 | sky130_fd_sc_hs__a22oi_1 | 9.590 | 0.1305 | 0.03411 |
-| thm_sc__and2_1 | 7.992 | 0.1319 | 0.03033 | sky130_fd_sc_hs__and2_1 | 7.992 | 0.1210 | 0.02701 |
+| thm_sc__and2_1 | 7.992 | 0.1319 | 0.03032 | sky130_fd_sc_hs__and2_1 | 7.992 | 0.1210 | 0.02701 |
 | thm_sc__and3_1 | 9.590 | 0.1509 | 0.03293 | sky130_fd_sc_hs__and3_1 | 9.590 | 0.1366 | 0.02943 |
-| thm_sc__and4_1 | 12.787 | 0.1758 | 0.03605 | sky130_fd_sc_hs__and4_1 | 11.189 | 0.1455 | 0.03075 |
+| thm_sc__and4_1 | 12.787 | 0.1757 | 0.03605 | sky130_fd_sc_hs__and4_1 | 11.189 | 0.1455 | 0.03075 |
 | thm_sc__buf_1 | 6.394 | 0.1272 | 0.02753 | sky130_fd_sc_hs__buf_1 | 6.394 | 0.1128 | 0.02718 |
-| thm_sc__buf_16 | 33.566 | 0.1126 | 0.13861 | sky130_fd_sc_hs__buf_16 | 35.165 | 0.0948 | 0.13918 |
-| thm_sc__buf_2 | 7.992 | 0.1085 | 0.03409 | sky130_fd_sc_hs__buf_2 | 7.992 | 0.1116 | 0.03304 |
-| thm_sc__buf_4 | 12.787 | 0.0936 | 0.04927 | sky130_fd_sc_hs__buf_4 | 11.189 | 0.1090 | 0.04679 |
-| thm_sc__buf_8 | 19.181 | 0.1137 | 0.07710 | sky130_fd_sc_hs__buf_8 | 19.181 | 0.0986 | 0.07752 |
+| thm_sc__buf_16 | 33.566 | 0.1124 | 0.13866 | sky130_fd_sc_hs__buf_16 | 35.165 | 0.0948 | 0.13918 |
+| thm_sc__buf_2 | 7.992 | 0.1085 | 0.03408 | sky130_fd_sc_hs__buf_2 | 7.992 | 0.1116 | 0.03304 |
+| thm_sc__buf_4 | 12.787 | 0.0936 | 0.04928 | sky130_fd_sc_hs__buf_4 | 11.189 | 0.1090 | 0.04679 |
+| thm_sc__buf_8 | 19.181 | 0.1136 | 0.07712 | sky130_fd_sc_hs__buf_8 | 19.181 | 0.0986 | 0.07752 |
 | thm_sc__bufkapwr_1 | 6.394 | 0.1271 | 0.02766 | sky130_fd_sc_hs__buf_1 | 6.394 | 0.1128 | 0.02718 |
-| thm_sc__bufkapwr_2 | 9.590 | 0.1226 | 0.03513 | sky130_fd_sc_hs__buf_2 | 7.992 | 0.1116 | 0.03304 |
-| thm_sc__bufkapwr_4 | 11.189 | 0.1392 | 0.04908 | sky130_fd_sc_hs__buf_4 | 11.189 | 0.1090 | 0.04679 |
-| thm_sc__bufkapwr_8 | 19.181 | 0.1272 | 0.07816 | sky130_fd_sc_hs__buf_8 | 19.181 | 0.0986 | 0.07752 |
-| thm_sc__clkbuf_1 | 7.992 | 0.1150 | 0.02796 | sky130_fd_sc_hs__clkbuf_1 | 6.394 | 0.1204 | 0.02594 |
-| thm_sc__clkbuf_16 | 33.566 | 0.1126 | 0.13861 | sky130_fd_sc_hs__clkbuf_16 | 31.968 | 0.1156 | 0.11244 |
-| thm_sc__clkbuf_2 | 7.992 | 0.1085 | 0.03409 | sky130_fd_sc_hs__clkbuf_2 | 6.394 | 0.1176 | 0.03047 |
+| thm_sc__bufkapwr_2 | 9.590 | 0.1226 | 0.03514 | sky130_fd_sc_hs__buf_2 | 7.992 | 0.1116 | 0.03304 |
+| thm_sc__bufkapwr_4 | 11.189 | 0.1392 | 0.04909 | sky130_fd_sc_hs__buf_4 | 11.189 | 0.1090 | 0.04679 |
+| thm_sc__bufkapwr_8 | 19.181 | 0.1271 | 0.07817 | sky130_fd_sc_hs__buf_8 | 19.181 | 0.0986 | 0.07752 |
+| thm_sc__clkbuf_1 | 7.992 | 0.1150 | 0.02795 | sky130_fd_sc_hs__clkbuf_1 | 6.394 | 0.1204 | 0.02594 |
+| thm_sc__clkbuf_16 | 33.566 | 0.1124 | 0.13866 | sky130_fd_sc_hs__clkbuf_16 | 31.968 | 0.1156 | 0.11244 |
+| thm_sc__clkbuf_2 | 7.992 | 0.1085 | 0.03408 | sky130_fd_sc_hs__clkbuf_2 | 6.394 | 0.1176 | 0.03047 |
 | thm_sc__clkbuf_4 | 11.189 | 0.1235 | 0.04779 | sky130_fd_sc_hs__clkbuf_4 | 9.590 | 0.1272 | 0.04098 |
-| thm_sc__clkbuf_8 | 19.181 | 0.1137 | 0.07710 | sky130_fd_sc_hs__clkbuf_8 | 17.582 | 0.1193 | 0.06564 |
+| thm_sc__clkbuf_8 | 19.181 | 0.1136 | 0.07712 | sky130_fd_sc_hs__clkbuf_8 | 17.582 | 0.1193 | 0.06564 |
 | thm_sc__clkinv_1 | 4.795 | 0.0873 | 0.02004 | sky130_fd_sc_hs__clkinv_1 | 4.795 | 0.0846 | 0.02347 |
 | thm_sc__clkinv_2 | 4.795 | 0.0626 | 0.02189 | sky130_fd_sc_hs__clkinv_2 | 6.394 | 0.0651 | 0.03116 |
 | thm_sc__conb_1 | 4.795 | - | - | sky130_fd_sc_hs__conb_1 | 4.795 | - | - |
 | thm_sc__decap_12 | 19.181 | - | - | (none in the kit) | - | - | - |
 | thm_sc__decap_4 | 6.394 | - | - | sky130_fd_sc_hs__decap_4 | 6.394 | - | - |
 | thm_sc__decap_8 | 12.787 | - | - | sky130_fd_sc_hs__decap_8 | 12.787 | - | - |
-| thm_sc__dfrtp_1 | 47.952 | 0.3680 | 0.08497 | sky130_fd_sc_hs__dfrtp_1 | 36.763 | - | - |
-| thm_sc__dfstp_1 | 41.558 | 0.3239 | 0.08150 | sky130_fd_sc_hs__dfstp_1 | 36.763 | - | - |
-| thm_sc__dfxtp_1 | 36.763 | 0.3160 | 0.07902 | sky130_fd_sc_hs__dfxtp_1 | 27.173 | 0.2347 | 0.05890 |
+| thm_sc__dfrtp_1 | 47.952 | 0.3678 | 0.08498 | sky130_fd_sc_hs__dfrtp_1 | 36.763 | - | - |
+| thm_sc__dfstp_1 | 41.558 | 0.3237 | 0.08172 | sky130_fd_sc_hs__dfstp_1 | 36.763 | - | - |
+| thm_sc__dfxtp_1 | 36.763 | 0.3157 | 0.07857 | sky130_fd_sc_hs__dfxtp_1 | 27.173 | 0.2347 | 0.05890 |
 | thm_sc__diode_2 | 3.197 | - | - | sky130_fd_sc_hs__diode_2 | 2.502 | - | - |
-| thm_sc__dlclkp_1 | 35.165 | 0.1680 | 0.05956 | sky130_fd_sc_hs__dlclkp_1 | 22.378 | 0.1275 | 0.06776 |
-| thm_sc__dlxtp_1 | 25.574 | 0.2773 | 0.06407 | sky130_fd_sc_hs__dlxtp_1 | 25.574 | 0.2520 | 0.05657 |
-| thm_sc__fa_1 | 33.566 | 0.2134 | 0.07201 | sky130_fd_sc_hs__fa_1 | 28.771 | 0.2121 | 0.06679 |
+| thm_sc__dlclkp_1 | 35.165 | 0.1678 | 0.05957 | sky130_fd_sc_hs__dlclkp_1 | 22.378 | 0.1275 | 0.06776 |
+| thm_sc__dlxtp_1 | 25.574 | 0.2771 | 0.06407 | sky130_fd_sc_hs__dlxtp_1 | 25.574 | 0.2520 | 0.05657 |
+| thm_sc__fa_1 | 33.566 | 0.2132 | 0.07202 | sky130_fd_sc_hs__fa_1 | 28.771 | 0.2121 | 0.06679 |
 | thm_sc__fill_1 | 1.598 | - | - | (none in the kit) | - | - | - |
 | thm_sc__fill_2 | 3.197 | - | - | (none in the kit) | - | - | - |
 | thm_sc__fill_4 | 6.394 | - | - | (none in the kit) | - | - | - |
@@ -117,22 +117,22 @@ At tt_025C_1v80, input transition 0.1 ns, load 0.01 pF; delay = mean of cell_ris
 | thm_sc__ftrsleep_1 | 6.394 | - | - | (none in the kit) | - | - | - |
 | thm_sc__ftrsleep_2 | 9.590 | - | - | (none in the kit) | - | - | - |
 | thm_sc__ftrsleep_4 | 14.386 | - | - | (none in the kit) | - | - | - |
-| thm_sc__ha_1 | 22.378 | 0.1596 | 0.06548 | sky130_fd_sc_hs__ha_1 | 15.984 | 0.1492 | 0.05864 |
+| thm_sc__ha_1 | 22.378 | 0.1592 | 0.06550 | sky130_fd_sc_hs__ha_1 | 15.984 | 0.1492 | 0.05864 |
 | thm_sc__hdrsleep2h_4 | 28.771 | - | - | (none in the kit) | - | - | - |
 | thm_sc__hdrsleep_1 | 9.590 | - | - | (none in the kit) | - | - | - |
 | thm_sc__hdrsleep_2 | 14.386 | - | - | (none in the kit) | - | - | - |
 | thm_sc__hdrsleep_4 | 27.173 | - | - | (none in the kit) | - | - | - |
 | thm_sc__inv_1 | 4.795 | 0.0955 | 0.02002 | sky130_fd_sc_hs__inv_1 | 4.795 | 0.0777 | 0.02289 |
 | thm_sc__inv_2 | 4.795 | 0.0626 | 0.02189 | sky130_fd_sc_hs__inv_2 | 4.795 | 0.0566 | 0.02624 |
-| thm_sc__inv_4 | 7.992 | 0.0501 | 0.02736 | sky130_fd_sc_hs__inv_4 | 7.992 | 0.0451 | 0.03617 |
-| thm_sc__inv_8 | 14.386 | 0.0462 | 0.03866 | sky130_fd_sc_hs__inv_8 | 14.386 | 0.0395 | 0.05528 |
-| thm_sc__maj3_1 | 15.984 | 0.1811 | 0.03398 | sky130_fd_sc_hs__maj3_1 | 12.787 | 0.1874 | 0.03953 |
+| thm_sc__inv_4 | 7.992 | 0.0500 | 0.02736 | sky130_fd_sc_hs__inv_4 | 7.992 | 0.0451 | 0.03617 |
+| thm_sc__inv_8 | 14.386 | 0.0462 | 0.03867 | sky130_fd_sc_hs__inv_8 | 14.386 | 0.0395 | 0.05528 |
+| thm_sc__maj3_1 | 15.984 | 0.1810 | 0.03398 | sky130_fd_sc_hs__maj3_1 | 12.787 | 0.1874 | 0.03953 |
 | thm_sc__mux2_1 | 19.181 | 0.1749 | 0.03642 | sky130_fd_sc_hs__mux2_1 | 14.386 | 0.1603 | 0.03417 |
 | thm_sc__mux2i_1 | 15.984 | 0.1559 | 0.03081 | sky130_fd_sc_hs__mux2i_1 | 12.787 | 0.1240 | 0.02831 |
 | thm_sc__nand2_1 | 4.795 | 0.1009 | 0.02218 | sky130_fd_sc_hs__nand2_1 | 4.795 | 0.0888 | 0.02324 |
 | thm_sc__nand2_2 | 11.189 | 0.0845 | 0.03150 | sky130_fd_sc_hs__nand2_2 | 7.992 | 0.0692 | 0.02924 |
 | thm_sc__nand3_1 | 7.992 | 0.1243 | 0.02651 | sky130_fd_sc_hs__nand3_1 | 7.992 | 0.1031 | 0.02605 |
-| thm_sc__nand4_1 | 9.590 | 0.1446 | 0.02880 | sky130_fd_sc_hs__nand4_1 | 9.590 | 0.1115 | 0.02702 |
+| thm_sc__nand4_1 | 9.590 | 0.1445 | 0.02880 | sky130_fd_sc_hs__nand4_1 | 9.590 | 0.1115 | 0.02702 |
 | thm_sc__nor2_1 | 4.795 | 0.1290 | 0.02273 | sky130_fd_sc_hs__nor2_1 | 4.795 | 0.1111 | 0.02800 |
 | thm_sc__nor2_2 | 9.590 | 0.1082 | 0.02906 | sky130_fd_sc_hs__nor2_2 | 7.992 | 0.0995 | 0.03749 |
 | thm_sc__nor3_1 | 7.992 | 0.1887 | 0.02729 | sky130_fd_sc_hs__nor3_1 | 6.394 | 0.1610 | 0.03409 |
@@ -142,14 +142,14 @@ At tt_025C_1v80, input transition 0.1 ns, load 0.01 pF; delay = mean of cell_ris
 | thm_sc__o21ai_1 | 7.992 | 0.1501 | 0.02497 | sky130_fd_sc_hs__o21ai_1 | 7.992 | 0.1447 | 0.03143 |
 | thm_sc__o22ai_1 | 11.189 | 0.1653 | 0.02934 | sky130_fd_sc_hs__o22ai_1 | 9.590 | 0.1482 | 0.03455 |
 | thm_sc__or2_1 | 7.992 | 0.1469 | 0.03090 | sky130_fd_sc_hs__or2_1 | 7.992 | 0.1472 | 0.02998 |
-| thm_sc__or3_1 | 9.590 | 0.1845 | 0.03398 | sky130_fd_sc_hs__or3_1 | 9.590 | 0.1822 | 0.03690 |
-| thm_sc__or4_1 | 12.787 | 0.2309 | 0.03758 | sky130_fd_sc_hs__or4_1 | 11.189 | 0.2208 | 0.04155 |
-| thm_sc__srdfxtp_1 | 51.149 | 0.2965 | 0.08068 | sky130_fd_sc_hs__dfxtp_1 | 27.173 | 0.2347 | 0.05890 |
+| thm_sc__or3_1 | 9.590 | 0.1845 | 0.03399 | sky130_fd_sc_hs__or3_1 | 9.590 | 0.1822 | 0.03690 |
+| thm_sc__or4_1 | 12.787 | 0.2309 | 0.03759 | sky130_fd_sc_hs__or4_1 | 11.189 | 0.2208 | 0.04155 |
+| thm_sc__srdfxtp_1 | 51.149 | 0.2963 | 0.08068 | sky130_fd_sc_hs__dfxtp_1 | 27.173 | 0.2347 | 0.05890 |
 | thm_sc__tap_1 | 1.598 | - | - | (none in the kit) | - | - | - |
 | thm_sc__tapkapwr_1 | 1.598 | - | - | (none in the kit) | - | - | - |
 | thm_sc__tapvgnd_1 | 1.598 | - | - | (none in the kit) | - | - | - |
 | thm_sc__xnor2_1 | 15.984 | 0.1623 | 0.02710 | sky130_fd_sc_hs__xnor2_1 | 11.189 | 0.1464 | 0.03124 |
-| thm_sc__xor2_1 | 14.386 | 0.1967 | 0.03435 | sky130_fd_sc_hs__xor2_1 | 12.787 | 0.1736 | 0.03224 |
+| thm_sc__xor2_1 | 14.386 | 0.1966 | 0.03435 | sky130_fd_sc_hs__xor2_1 | 12.787 | 0.1736 | 0.03224 |
 <!-- views-table:end -->
 
 ## Checks
@@ -174,7 +174,7 @@ it a damaged input and sees it fail (the last column).
 | `kitqa` | thimble on the kit's hs and hd libraries, cross-view LEF/Liberty/Verilog/SPICE; judged by each library's own conventions (`--thm-sc`: by ours); every geometric finding measured again by KLayout (`make kitqa-confirm`, outside `make test`: OpenROAD pin access and the kit's deck on the rest; `docs/kitqa_confirm.md`) | `src/kitqa/` | `tests/kitqa.rs`, a planted false finding |
 | `libcheck`, `libcheck-test` | `thimble libcheck LIB...`: a library's Liberty across its corners (units, corner, same structure, table sanity, causal delays, monotonic in load, ss >= tt >= ff where the kit's device models order the corners, leakage rising with temperature) on hd's 16 NLDM corners and ours (`reports/libcheck.md`, `docs/checks.md`) | `src/libcheck.rs` | `tests/libcheck.rs`: a missing pin, ss faster than tt, non-monotonic table, negative delay, leakage falling with temperature, missing units, truncated file |
 | `tapkapwr-mutant` | the switched-row tap strapped to the rail fails LVS and `always-on`; the footer-row tap strapped to VIRTGND fails LVS; a two-row header with an unmirrored upper row fails `wells` | `flow/tapkapwr_mutant.sh` | itself |
-| `char`, `risefall`, `risefall-test`, `lib-check` | extracted (R+C) cells vs Verilog at the corners of `lib/corners.toml` (tt, ss, ff today); leakage per state under a ceiling (all devices off at full VDD); rise/fall drift bound (`docs/risefall.md`); views regenerate byte for byte, OpenSTA reads them and runs `report_power`, one arc per cell per corner re-simulates within 10 % | `src/sim/`, `src/views/` | halved delay, wrong model, weak header, floating node, DC path (`char_leaky`), power table on the wrong axis, arcs made slower at ff/ss |
+| `char`, `risefall`, `risefall-test`, `lib-check` | extracted (R+C) cells vs Verilog at the corners of `lib/corners.toml` (6 of hd's 16 NLDM corners: tt, ss and ff at both ends of the temperature range); leakage per state under a ceiling (all devices off at full VDD); rise/fall drift bound (`docs/risefall.md`); views regenerate byte for byte, OpenSTA reads them and runs `report_power`, one arc per cell per corner re-simulates within 10 % | `src/sim/`, `src/views/` | halved delay, wrong model, weak header, floating node, DC path (`char_leaky`), power table on the wrong axis, arcs made slower at ff/ss |
 | `char-bench`, `char-kit` (not in `make test`) | core-s per cell-corner of `thimble char` on 2 cores; our characteriser on hs cells vs the kit's tt Liberty (`reports/charkit.md`) | `flow/char_bench.sh`, `src/sim/charkit.rs` | exit 1 above 2 core-s / below 95 % |
 | `abc` | Yosys + ABC map ORFS's gcd onto the tt Liberty alone, flip-flops included | `flow/synth/` | the Liberty without nand/nor/and/or, without flip-flops |
 | `mutants` | damaged copies of landed cells and views, each caught by its owner check | `flow/mutants.py` | itself |

@@ -48,11 +48,14 @@ corner and away from it at a slow one, by an amount the step-only model
 (the former bound of this check, `|ln drift| <= |ln D_step|`) did not contain.
 
 **Which device drives which edge.** `thimble risefall` reads the cell's
-hand-written schematic. When every transistor on the output net is gated by an
-input pin (one stage: inverters, NAND, NOR, AOI/OAI), the rise is the pull-up's
+hand-written schematic. When every transistor of the output's stage (the
+channel-connected component of the output net: every device reached through
+sources and drains, up to the rails) is gated by an input pin (one stage:
+inverters, NAND, NOR, AOI/OAI), the rise is the pull-up's
 and the fall the pull-down's: `S_r` from the pfet flavour(s) on the output,
 `S_f` from the nfet flavour(s). Otherwise (buffers, AND/OR, mux, a21o ...)
-each output edge is a sum of stages of both kinds in unknown proportion, so
+each output edge is a sum of stages of both kinds in unknown proportion (mux2i_1:
+its Y stack holds devices gated by the internal S inverter), so
 each of `S_r`, `S_f` may be anything between the smallest and largest `S` of
 the cell's devices, and the prediction is the interval this spans.
 
@@ -128,6 +131,18 @@ was read from the nominal device's source.)
 | ff_n40C_1v95 | 1.95 | -40 | pfet_01v8 | 0.844 | 57.3 | 1.595 | 0.774 |
 | ff_n40C_1v95 | 1.95 | -40 | pfet_01v8_hvt | 0.932 | 54.0 | 1.883 | 0.749 |
 | ff_n40C_1v95 | 1.95 | -40 | nfet_01v8_lvt | 0.647 | 345.7 | 1.156 | 0.566 |
+| tt_100C_1v80 | 1.80 | 100 | nfet_01v8 | 0.700 | 172.7 | 1.490 | 1.193 |
+| tt_100C_1v80 | 1.80 | 100 | pfet_01v8 | 0.592 | 38.1 | 1.242 | 0.906 |
+| tt_100C_1v80 | 1.80 | 100 | pfet_01v8_hvt | 0.723 | 37.1 | 1.555 | 0.900 |
+| tt_100C_1v80 | 1.80 | 100 | nfet_01v8_lvt | 0.614 | 177.3 | 1.289 | 1.230 |
+| ss_n40C_1v60 | 1.60 | -40 | nfet_01v8 | 0.822 | 268.0 | 2.641 | 1.362 |
+| ss_n40C_1v60 | 1.60 | -40 | pfet_01v8 | 0.927 | 49.6 | 3.522 | 1.974 |
+| ss_n40C_1v60 | 1.60 | -40 | pfet_01v8_hvt | 1.049 | 50.4 | 5.148 | 2.193 |
+| ss_n40C_1v60 | 1.60 | -40 | nfet_01v8_lvt | 0.742 | 283.3 | 2.173 | 1.297 |
+| ff_100C_1v95 | 1.95 | 100 | nfet_01v8 | 0.692 | 204.1 | 1.239 | 0.840 |
+| ff_100C_1v95 | 1.95 | 100 | pfet_01v8 | 0.552 | 41.2 | 1.012 | 0.683 |
+| ff_100C_1v95 | 1.95 | 100 | pfet_01v8_hvt | 0.662 | 39.1 | 1.183 | 0.650 |
+| ff_100C_1v95 | 1.95 | 100 | nfet_01v8_lvt | 0.561 | 197.9 | 1.024 | 0.876 |
 
 Table point: input slew 0.1 ns (20%-80%), tau_in = 0.1333 ns (10%-90%).
 
@@ -141,4 +156,16 @@ Table point: input slew 0.1 ns (20%-80%), tau_in = 0.1333 ns (10%-90%).
 | ff_n40C_1v95 | nfet_01v8 / pfet_01v8_hvt | 0.246 | 0.246 | 0.373 | 0.507 | 0.507 | 0.930 | 0.930 (x = 4.19) |
 | ff_n40C_1v95 | nfet_01v8_lvt / pfet_01v8 | 0.252 | 0.252 | 0.379 | 0.486 | 0.940 | 0.940 | 0.940 (x = 3.54) |
 | ff_n40C_1v95 | nfet_01v8_lvt / pfet_01v8_hvt | 0.246 | 0.246 | 0.416 | 0.503 | 1.021 | 1.077 | 1.077 (x = 4.01) |
+| tt_100C_1v80 | nfet_01v8 / pfet_01v8 | 0.115 | 0.115 | 0.163 | 0.271 | 0.398 | 0.609 | 0.609 (x = 3.38) |
+| tt_100C_1v80 | nfet_01v8 / pfet_01v8_hvt | 0.126 | 0.126 | 0.173 | 0.230 | 0.305 | 0.305 | 0.305 (x = 2.41) |
+| tt_100C_1v80 | nfet_01v8_lvt / pfet_01v8 | 0.141 | 0.141 | 0.204 | 0.277 | 0.400 | 0.592 | 0.592 (x = 3.91) |
+| tt_100C_1v80 | nfet_01v8_lvt / pfet_01v8_hvt | 0.152 | 0.152 | 0.152 | 0.185 | 0.250 | 0.344 | 0.344 (x = 4.01) |
+| ss_n40C_1v60 | nfet_01v8 / pfet_01v8 | 0.125 | 0.169 | 0.371 | 0.371 | 0.371 | 0.459 | 0.459 (x = 3.38) |
+| ss_n40C_1v60 | nfet_01v8 / pfet_01v8_hvt | 0.165 | 0.201 | 0.468 | 0.539 | 0.539 | 0.539 | 0.539 (x = 2.18) |
+| ss_n40C_1v60 | nfet_01v8_lvt / pfet_01v8 | 0.179 | 0.253 | 0.386 | 0.476 | 0.582 | 0.582 | 1.048 (x = 13.43) |
+| ss_n40C_1v60 | nfet_01v8_lvt / pfet_01v8_hvt | 0.218 | 0.284 | 0.455 | 0.573 | 0.770 | 0.770 | 1.223 (x = 14.58) |
+| ff_100C_1v95 | nfet_01v8 / pfet_01v8 | 0.130 | 0.137 | 0.282 | 0.392 | 0.641 | 1.168 | 1.168 (x = 3.38) |
+| ff_100C_1v95 | nfet_01v8 / pfet_01v8_hvt | 0.280 | 0.280 | 0.298 | 0.382 | 0.382 | 0.736 | 0.736 (x = 4.19) |
+| ff_100C_1v95 | nfet_01v8_lvt / pfet_01v8 | 0.156 | 0.156 | 0.229 | 0.333 | 0.663 | 0.663 | 0.878 (x = 7.19) |
+| ff_100C_1v95 | nfet_01v8_lvt / pfet_01v8_hvt | 0.303 | 0.303 | 0.311 | 0.429 | 0.897 | 0.897 | 2.685 (x = 7.85) |
 <!-- risefall:end -->

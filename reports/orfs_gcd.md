@@ -4,32 +4,32 @@ Written by `make orfs DESIGN=gcd` (flow/orfs/compare.py); machine-readable: buil
 
 | figure | thm_sc | sky130hs |
 |---|---|---|
-| cell area (um^2, no taps/fill) | 4956.6 | 3844.2 |
+| cell area (um^2, no taps/fill) | 4600.2 | 3844.2 |
 | core area (um^2) | 6713.3 | 6213.0 |
-| cell count (no taps/fill) | 564 | 365 |
+| cell count (no taps/fill) | 513 | 365 |
 | target clock period (ns) | 2.50 | 2.50 |
-| worst setup slack at the target (ns) | -1.045 | 0.158 |
-| WNS at the target (ns) | -1.045 | 0.000 |
-| TNS at the target (ns) | -11.786 | 0.000 |
-| smallest closing period, STA bisection (ns) | 3.808 | 2.329 |
-| fmax = 1 / smallest closing period (MHz) | 263 | 429 |
-| total power at the target (mW, activity 0.2 on inputs) | 5.660 | 4.400 |
-| wirelength (um, detailed route) | 8872 | 6151 |
+| worst setup slack at the target (ns) | -0.935 | 0.158 |
+| WNS at the target (ns) | -0.935 | 0.000 |
+| TNS at the target (ns) | -9.758 | 0.000 |
+| smallest closing period, STA bisection (ns) | 3.671 | 2.329 |
+| fmax = 1 / smallest closing period (MHz) | 272 | 429 |
+| total power at the target (mW, activity 0.2 on inputs) | 5.250 | 4.400 |
+| wirelength (um, detailed route) | 8254 | 6151 |
 | Magic DRC (full) errors | 0 | 0 |
 | KLayout sky130A_mr.drc errors (feol=1 beol=1 offgrid=1) | 0 | 0 |
 | LVS (netgen) | pass | n/a |
-| ORFS run time, synthesis to finish (s) | 247 | 261 |
-|   stage 1 synth: wall / CPU (s) | 2 / 2 | 7 / 7 |
-|   stage 2 floorplan: wall / CPU (s) | 2 / 2 | 18 / 12 |
-|   stage 3 place: wall / CPU (s) | 92 / 289 | 113 / 302 |
-|   stage 4 cts: wall / CPU (s) | 43 / 28 | 13 / 8 |
-|   stage 5 route: wall / CPU (s) | 72 / 121 | 65 / 108 |
-|   stage 6 finish: wall / CPU (s) | 7 / 7 | 12 / 12 |
-| sign-off time: DRC x2, LVS, figures (s) | 20 | 14 |
+| ORFS run time, synthesis to finish (s) | 69 | 86 |
+|   stage 1 synth: wall / CPU (s) | 1 / 1 | 5 / 5 |
+|   stage 2 floorplan: wall / CPU (s) | 1 / 1 | 9 / 9 |
+|   stage 3 place: wall / CPU (s) | 5 / 23 | 14 / 34 |
+|   stage 4 cts: wall / CPU (s) | 16 / 17 | 4 / 4 |
+|   stage 5 route: wall / CPU (s) | 24 / 68 | 29 / 63 |
+|   stage 6 finish: wall / CPU (s) | 4 / 4 | 7 / 7 |
+| sign-off time: DRC x2, LVS, figures (s) | 8 | 7 |
 | period search time (s) | 1 | 3 |
 
 | goal (thm_sc vs sky130hs) | thm_sc / hs | met |
 |---|---|---|
-| cell area at most hs's | 1.289 | NO |
-| total power at most hs's | 1.286 | NO |
-| smallest closing period (fmax) at most hs's | 1.635 | NO |
+| cell area at most hs's | 1.197 | NO |
+| total power at most hs's | 1.193 | NO |
+| smallest closing period (fmax) at most hs's | 1.576 | NO |
