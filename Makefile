@@ -112,7 +112,7 @@ xor-test:
 # char:      Magic R+C extraction (flow/pex.tcl) once per cell + two ngspice runs
 #            per cell and corner (one per instance; the kit's models cut to the
 #            devices the cell uses, ~0.1 s to load), at the corners of
-#            lib/corners.toml (6 of hd's 16 NLDM corners), cells x corners in parallel -> build/char/:
+#            lib/corners.toml (7 of hd's 16 NLDM corners), cells x corners in parallel -> build/char/:
 #            Verilog comparison over all input vectors (stated DC test for tap,
 #            fill, tie; swing for headers), leakage per state under the ceiling
 #            of all devices off, NLDM tables, input-pin energy.

@@ -11,18 +11,18 @@ set -u
 log=build/stages; mkdir -p "$log"
 names=(); secs=(); cpus=(); results=()
 pass=0; fail=0; ms() { echo $(( $(date +%s%N) / 1000000 )); }
-# CPU ms (user + system) of every finished child so far (bash's `times`):
-# a stage's CPU over its wall time says how many cores it kept busy.
-# Sets CPU; `times` must run in this shell: a $(...) subshell has no children.
-cpu() { times > "$1"; CPU=$(tail -1 "$1" | tr 'ms' '  ' | awk '{printf "%d", ($1 * 60 + $2 + $3 * 60 + $4) * 1000}'); }
+# CPU ms (user + system) of a stage: `times` in a subshell around its make
+# counts that make and everything it waited for, and nothing else (the main
+# shell's own count also takes the side lane's CPU whenever bash reaps it).
+cpu() { CPU=$(tail -1 "$1" | tr 'ms' '  ' | awk '{printf "%d", ($1 * 60 + $2 + $3 * 60 + $4) * 1000}'); }
 # one stage; appends "name ms cpu_ms pass|FAIL" to file $2
 stage() {
-  local a b ca r
+  local a b r
   echo "=== stage $1"
-  a=$(ms); cpu "$2.times"; ca=$CPU
-  if ${MAKE:-make} --no-print-directory "$1"; then r=pass; else r=FAIL; fi
+  a=$(ms)
+  if ( ${MAKE:-make} --no-print-directory "$1"; rc=$?; times > "$2.times"; exit $rc ); then r=pass; else r=FAIL; fi
   b=$(ms); cpu "$2.times"
-  echo "$1 $(( b - a )) $(( CPU - ca )) $r" >> "$2"
+  echo "$1 $(( b - a )) $CPU $r" >> "$2"
 }
 main=$log/main.tsv; side=$log/side.tsv; rm -f "$main" "$side" "$log/side.log"
 side_pid=

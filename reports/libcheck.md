@@ -55,7 +55,7 @@ What the findings are: reports/libcheck_notes.md.
 
 ## thm_sc (lib/)
 
-6 libraries (ff_100C_1v95, ff_n40C_1v95, ss_100C_1v60, ss_n40C_1v60, tt_025C_1v80, tt_100C_1v80), 74 cells; 8 corner pairs ordered by the device models (slower > faster): ss_100C_1v60 > ff_100C_1v95, ss_100C_1v60 > ff_n40C_1v95, ss_100C_1v60 > tt_025C_1v80, ss_100C_1v60 > tt_100C_1v80, ss_n40C_1v60 > ff_n40C_1v95, tt_025C_1v80 > ff_n40C_1v95, tt_100C_1v80 > ff_100C_1v95, tt_100C_1v80 > ff_n40C_1v95.
+7 libraries (ff_100C_1v65, ff_100C_1v95, ff_n40C_1v95, ss_100C_1v60, ss_n40C_1v60, tt_025C_1v80, tt_100C_1v80), 74 cells; 11 corner pairs ordered by the device models (slower > faster): ff_100C_1v65 > ff_100C_1v95, ff_100C_1v65 > ff_n40C_1v95, ss_100C_1v60 > ff_100C_1v65, ss_100C_1v60 > ff_100C_1v95, ss_100C_1v60 > ff_n40C_1v95, ss_100C_1v60 > tt_025C_1v80, ss_100C_1v60 > tt_100C_1v80, ss_n40C_1v60 > ff_n40C_1v95, tt_025C_1v80 > ff_n40C_1v95, tt_100C_1v80 > ff_100C_1v95, tt_100C_1v80 > ff_n40C_1v95.
 
 | rule | findings | cells with findings |
 |---|---:|---:|

@@ -18,15 +18,15 @@ Written by `make orfs DESIGN=gcd` (flow/orfs/compare.py); machine-readable: buil
 | Magic DRC (full) errors | 0 | 0 |
 | KLayout sky130A_mr.drc errors (feol=1 beol=1 offgrid=1) | 0 | 0 |
 | LVS (netgen) | pass | n/a |
-| ORFS run time, synthesis to finish (s) | 69 | 86 |
-|   stage 1 synth: wall / CPU (s) | 1 / 1 | 5 / 5 |
-|   stage 2 floorplan: wall / CPU (s) | 1 / 1 | 9 / 9 |
-|   stage 3 place: wall / CPU (s) | 5 / 23 | 14 / 34 |
-|   stage 4 cts: wall / CPU (s) | 16 / 17 | 4 / 4 |
-|   stage 5 route: wall / CPU (s) | 24 / 68 | 29 / 63 |
+| ORFS run time, synthesis to finish (s) | 63 | 80 |
+|   stage 1 synth: wall / CPU (s) | 1 / 1 | 4 / 4 |
+|   stage 2 floorplan: wall / CPU (s) | 1 / 1 | 8 / 8 |
+|   stage 3 place: wall / CPU (s) | 4 / 13 | 14 / 37 |
+|   stage 4 cts: wall / CPU (s) | 15 / 16 | 4 / 4 |
+|   stage 5 route: wall / CPU (s) | 23 / 63 | 28 / 62 |
 |   stage 6 finish: wall / CPU (s) | 4 / 4 | 7 / 7 |
 | sign-off time: DRC x2, LVS, figures (s) | 8 | 7 |
-| period search time (s) | 1 | 3 |
+| period search time (s) | 1 | 2 |
 
 | goal (thm_sc vs sky130hs) | thm_sc / hs | met |
 |---|---|---|
