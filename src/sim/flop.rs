@@ -997,13 +997,17 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
         }
         let stop = t;
         s.emit(&mut ctl);
-        // a 1 ns step ceiling left +-60 nA of integration noise in the tail; 100 ps none visible.
-        // ngspice's default truncation control here: the tight one moved these
-        // nW averages by up to 4x (dfstp_1 at ff) and which is nearer the truth is unmeasured.
-        let _ = writeln!(ctl, "option chgtol=1e-14 trtol=7\ntran 20p {stop}n 0 100p");
+        // Gear integration with the tight tolerances: the trapezoidal rule's
+        // ringing biased these pA-nA averages of a circuit held still. Against
+        // trapezoidal steps of 2 ps (dlxtp_1, ss_n40C_1v76), the former default
+        // control at 100 ps read up to 3.1x and one state's sign wrong
+        // (libcheck: negative leakage), the tight control 26 % off; Gear at
+        // 100 ps is within 0.2 % at a fifth of the 2 ps run's cost.
+        let _ = writeln!(ctl, "{} method=gear\ntran 20p {stop}n 0 100p", g.dc_options().replacen(".options", "option", 1));
         for (k, (_, t_end)) in lk_keys.iter().enumerate() {
             let _ = writeln!(ctl, "meas tran lk{k} AVG i(Vdd_x1) FROM={}n TO={}n\necho THM lk{k} $&lk{k}", t_end - 2.0, t_end);
         }
+        let _ = writeln!(ctl, "option method=trap");
     }
     // ---- X1: capacitance of every input: charge drawn by one ramp ----
     let _ = writeln!(ctl, "{}", g.char_options().replacen(".options", "option", 1));
