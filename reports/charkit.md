@@ -9,29 +9,29 @@ Goal: 95% of delay and transition points pass.
 |---|---|---|---|---|---|
 | sky130_fd_sc_hs__inv_1 | A->Y | 1040 | 480 (46.2%) | -683.6% | cell_fall slew 0.6667 load 0: ours -0.0179 kit 0.0031 |
 | sky130_fd_sc_hs__nand2_1 | A->Y | 1040 | 489 (47.0%) | -367.7% | cell_fall slew 1 load 0: ours -0.0117 kit 0.0044 |
-| sky130_fd_sc_hs__nand2_1 | B->Y | 1040 | 489 (47.0%) | -806.5% | cell_fall slew 1 load 0: ours -0.0143 kit 0.0020 |
-| sky130_fd_sc_hs__nor2_1 | A->Y | 832 | 385 (46.3%) | -200.5% | cell_fall slew 1 load 0: ours -0.0095 kit 0.0095 |
-| sky130_fd_sc_hs__nor2_1 | B->Y | 832 | 369 (44.4%) | +112.7% | cell_fall slew 0.6667 load 0: ours -0.0133 kit -0.0063 |
-| sky130_fd_sc_hs__xor2_1 | A->X when (!B) | 780 | 51 (6.5%) | +37.8% | fall_transition slew 0.03903 load 0: ours 0.0240 kit 0.0174 |
-| sky130_fd_sc_hs__xor2_1 | A->X when (B) | 780 | 526 (67.4%) | -274.0% | cell_fall slew 1.5 load 0: ours -0.0033 kit 0.0019 |
-| sky130_fd_sc_hs__xor2_1 | B->X when (!A) | 780 | 247 (31.7%) | +38.1% | fall_transition slew 0.01735 load 0: ours 0.0240 kit 0.0174 |
-| sky130_fd_sc_hs__xor2_1 | B->X when (A) | 780 | 326 (41.8%) | -138.2% | cell_fall slew 1.5 load 0: ours 0.0020 kit -0.0052 |
+| sky130_fd_sc_hs__nand2_1 | B->Y | 1040 | 489 (47.0%) | -806.4% | cell_fall slew 1 load 0: ours -0.0143 kit 0.0020 |
+| sky130_fd_sc_hs__nor2_1 | A->Y | 832 | 386 (46.4%) | -200.7% | cell_fall slew 1 load 0: ours -0.0096 kit 0.0095 |
+| sky130_fd_sc_hs__nor2_1 | B->Y | 832 | 370 (44.5%) | +112.9% | cell_fall slew 0.6667 load 0: ours -0.0133 kit -0.0063 |
+| sky130_fd_sc_hs__xor2_1 | A->X when (!B) | 780 | 53 (6.8%) | +38.7% | fall_transition slew 0.01 load 0: ours 0.0241 kit 0.0174 |
+| sky130_fd_sc_hs__xor2_1 | A->X when (B) | 780 | 533 (68.3%) | -285.3% | cell_fall slew 1.5 load 0: ours -0.0035 kit 0.0019 |
+| sky130_fd_sc_hs__xor2_1 | B->X when (!A) | 780 | 250 (32.1%) | +38.1% | fall_transition slew 0.01735 load 0: ours 0.0240 kit 0.0174 |
+| sky130_fd_sc_hs__xor2_1 | B->X when (A) | 780 | 330 (42.3%) | -133.8% | cell_fall slew 1.5 load 0: ours 0.0018 kit -0.0052 |
 | sky130_fd_sc_hs__mux2_1 | A0->X when (!A1&!S) | 988 | 701 (71.0%) | +31.8% | rise_transition slew 0.01 load 0: ours 0.0225 kit 0.0171 |
-| sky130_fd_sc_hs__mux2_1 | A1->X when (!A0&S) | 988 | 687 (69.5%) | +23.5% | rise_transition slew 0.01 load 0: ours 0.0221 kit 0.0179 |
+| sky130_fd_sc_hs__mux2_1 | A1->X when (!A0&S) | 988 | 685 (69.3%) | +23.5% | rise_transition slew 0.01 load 0: ours 0.0221 kit 0.0179 |
 | sky130_fd_sc_hs__mux2_1 | S->X when (!A0&A1) | 988 | 648 (65.6%) | +24.5% | fall_transition slew 0.03903 load 0: ours 0.0254 kit 0.0204 |
 | sky130_fd_sc_hs__mux2_1 | S->X when (A0&!A1) | 988 | 459 (46.5%) | +33.8% | fall_transition slew 0.29634 load 0: ours 0.0257 kit 0.0192 |
-| sky130_fd_sc_hs__dfxtp_1 | CLK->Q | 1040 | 530 (51.0%) | +34.2% | rise_transition slew 0.05855 load 0: ours 0.0216 kit 0.0161 |
+| sky130_fd_sc_hs__dfxtp_1 | CLK->Q | 1040 | 534 (51.3%) | +33.9% | rise_transition slew 0.01 load 0: ours 0.0215 kit 0.0161 |
 
 By table:
 
 | table | points | within 10% | worst |
 |---|---|---|---|
-| cell_fall | 3224 | 2655 (82.4%) | -806.5% (cell_fall slew 1 load 0: ours -0.0143 kit 0.0020) |
-| cell_rise | 3224 | 1212 (37.6%) | +64.0% (cell_rise slew 1.5 load 0: ours 0.2208 kit 0.1346) |
-| fall_transition | 3224 | 2376 (73.7%) | +40.8% (fall_transition slew 0.01 load 0: ours 0.0086 kit 0.0061) |
-| rise_transition | 3224 | 144 (4.5%) | +73.0% (rise_transition slew 0.01 load 0: ours 0.0187 kit 0.0108) |
+| cell_fall | 3224 | 2657 (82.4%) | -806.4% (cell_fall slew 1 load 0: ours -0.0143 kit 0.0020) |
+| cell_rise | 3224 | 1213 (37.6%) | +64.0% (cell_rise slew 1.5 load 0: ours 0.2208 kit 0.1346) |
+| fall_transition | 3224 | 2388 (74.1%) | +40.7% (fall_transition slew 0.01 load 0: ours 0.0086 kit 0.0061) |
+| rise_transition | 3224 | 149 (4.6%) | +73.0% (rise_transition slew 0.01 load 0: ours 0.0187 kit 0.0108) |
 
-**Total: 6387 of 12896 delay and transition points within 10% (49.5%); goal 95%: MISSED.**
+**Total: 6407 of 12896 delay and transition points within 10% (49.7%); goal 95%: MISSED.**
 
 Leakage (reported, not gated; the kit's is 5-20x below what today's models give), mean over input states, nW:
 
@@ -42,7 +42,7 @@ Leakage (reported, not gated; the kit's is 5-20x below what today's models give)
 | sky130_fd_sc_hs__nor2_1 | 0.1946 | 0.0510 | 3.8 |
 | sky130_fd_sc_hs__xor2_1 | 0.4319 | 0.0769 | 5.6 |
 | sky130_fd_sc_hs__mux2_1 | 0.7802 | 0.0858 | 9.1 |
-| sky130_fd_sc_hs__dfxtp_1 | 1.7874 | 0.3715 | 4.8 |
+| sky130_fd_sc_hs__dfxtp_1 | 2.1795 | 0.3715 | 5.9 |
 
 - sky130_fd_sc_hs__mux2_1: arc A0->X (A1&!S) of the kit's Liberty was not characterised
 - sky130_fd_sc_hs__mux2_1: arc A1->X (A0&S) of the kit's Liberty was not characterised

@@ -253,8 +253,8 @@ Written by `make test` (`thimble goals`) from the goals in `reports/goals.toml`.
 | xor2_1 B->X fall delay at 0.05 ns / 0.02 pF vs hs__xor2_1 | <= 1.00x | 1.049x (192.1 vs 183.0 ps) | `make ppa` |
 | xor2_1 B->X rise delay at FO4 vs hs__xor2_1 | <= 1.00x | 1.154x (429.9 vs 372.4 ps) | `make ppa` |
 | xor2_1 B->X fall delay at FO4 vs hs__xor2_1 | <= 1.00x | 1.136x (221.5 vs 195.0 ps) | `make ppa` |
-| thimble char core-seconds per cell-corner | <= 2.0 | 4.33 (2242 CPU s / 518 cell-corners) | `make char` |
-| char-kit: kit hs cells' delay and transition points within 10 % of the kit's Liberty | >= 95 % | 49.5 % | `make char-kit` |
+| thimble char core-seconds per cell-corner | <= 2.0 | 5.36 (2775 CPU s / 518 cell-corners) | `make char` |
+| char-kit: kit hs cells' delay and transition points within 10 % of the kit's Liberty | >= 95 % | 49.7 % | `make char-kit` |
 | Liberty corners of sky130_fd_sc_hd's NLDM set | all 16 | 7 of 16 | `make lib` |
 | gcd cell area (um2) | <= hs | 4600.2 vs 3844.15 (1.197x) | `make orfs DESIGN=gcd` |
 | gcd fmax (MHz) | >= hs | 272.4 vs 429.4 (0.634x) | `make orfs DESIGN=gcd` |
