@@ -403,13 +403,17 @@ retention-mc: $(THIMBLE) $(RET_NET)
 #                   data, dfrtp_1 resetting to 1) must fail the clocked sequence
 #                   at tt and at ss (src/sim/flop.rs), every cell at both corners.
 #                   Beside it, the retention flop's schematic with its balloon latch
-#                   saving the master instead of the state (tests/cases/seq_save_fault/):
-#                   it passes the sequence, and the SAVE search must fail (tt, exit 2).
+#                   saving the master instead of the state (tests/cases/seq_save_fault/,
+#                   the schematic only: the cell's model and cell.toml are copied beside
+#                   it at run time): it passes the sequence, and the SAVE search must
+#                   fail (tt, exit 2).
 # (gcd mapped onto the tt Liberty alone, flops included: the abc stage below.)
 .PHONY: seq-test
 SEQ_WRONG := srdfxtp_1 dfrtp_1
 seq-test: $(THIMBLE) cells
-	@mkdir -p $(BUILD)/cases; $(THIMBLE) char --cells tests/cases/seq_save_fault --cell srdfxtp_1 --corner tt --schematic \
+	@c=$(BUILD)/cases/seq_save_cells/srdfxtp_1; rm -rf $$c; mkdir -p $$c; \
+	  cp cells/srdfxtp_1/cell.toml cells/srdfxtp_1/thm_sc__srdfxtp_1.v tests/cases/seq_save_fault/thm_sc__srdfxtp_1.spice $$c/; \
+	  $(THIMBLE) char --cells $(BUILD)/cases/seq_save_cells --cell srdfxtp_1 --corner tt --schematic \
 	  --build $(BUILD)/cases/seq_save > $(BUILD)/cases/seq_save.txt 2>&1 & sp=$$!; \
 	  $(THIMBLE) char --cells tests/cases/seq_wrong_model $(addprefix --cell ,$(SEQ_WRONG)) --corner tt --corner ss \
 	  --build $(BUILD)/cases/seq > $(BUILD)/cases/seq_wrong.txt 2>&1; r=$$?; n=$$(grep -c '^FAIL' $(BUILD)/cases/seq_wrong.txt); \
