@@ -304,7 +304,8 @@ KITQA_HD = --lef $(KIT_HD)/lef/sky130_fd_sc_hd.lef --gds $(KIT_HD)/gds/sky130_fd
 #        (OpenROAD's pin access on every hs/hd cell in its windows takes tens of minutes
 #        on 2 cores; the kit deck on the wells departures ~30 s): OpenROAD pin access vs
 #        thimble's pin findings (fails if OpenROAD finds a pin thimble does not), the
-#        kit's sky130A_mr.drc on every wells-band departure abutted to inv_1 and itself
+#        kit's sky130A_mr.drc (flow/drc_klayout.sh: -rd feol=1 -rd beol=1 -rd offgrid=1) on every
+#        wells-band departure abutted to inv_1 and itself
 #        -> reports/kitqa_confirm.md. The KLayout measurement runs in kitqa.
 .PHONY: kitqa kitqa-confirm
 kitqa: $(THIMBLE)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The kit's DRC deck on kitqa's `wells` findings (see wells_pairs.py).
 usage: confirm_wells.py LIB GDS FINDINGS REF OUTDIR
-Runs wells_pairs.py, then sky130A_mr.drc with -rd feol=1 beol=1 offgrid=1 (the deck checks nothing without all three; wells and implants
+Runs wells_pairs.py, then sky130A_mr.drc through flow/drc_klayout.sh (-rd feol=1 -rd beol=1 -rd offgrid=1: the deck checks nothing without all three; wells and implants
 are front-end layers) on the pairs, and blames each marker on its row: a cell's
 wells-band departure is flagged when the deck marks its row within 0.5 um of an
 abutment edge; the control row (REF between REF) must be clean there.
@@ -19,10 +19,11 @@ r = subprocess.run(["klayout", "-b", "-r", os.path.join(os.path.dirname(os.path.
 if r.returncode != 0:
     print(r.stdout.strip() or r.stderr.strip()[-300:]); sys.exit(2)
 rows = [l.split() for l in open(pairs[:-4] + ".rows")]
-deck = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"), "libs.tech/klayout/drc/sky130A_mr.drc")
+# the kit deck through the project's one runner (flow/drc_klayout.sh: feol, beol, offgrid on)
 rep = pairs[:-4] + ".lyrdb"
-r = subprocess.run(["klayout", "-b", "-r", deck, "-rd", f"input={pairs}", "-rd", f"top_cell={lib}_wells_pairs",
-                    "-rd", f"report={rep}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=2"], capture_output=True, text=True)
+env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK=os.environ.get("PDK", "sky130A"))
+r = subprocess.run([os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "drc_klayout.sh"), pairs, f"{lib}_wells_pairs", rep],
+                   capture_output=True, text=True, env=env)
 if r.returncode != 0 or not os.path.exists(rep):
     print(f"confirm_wells: the kit deck failed on {pairs}: {r.stderr.strip()[-300:]}"); sys.exit(2)
 marks = []  # (rule, x, y) centres in um
