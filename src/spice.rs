@@ -192,6 +192,22 @@ fn collect(p: &Path, out: &mut Vec<PathBuf>) -> Result<(), String> {
     Ok(())
 }
 
+/// The logical lines of a SPICE text: trimmed, `+` continuations joined to
+/// the line before, comment (`*`) and blank lines dropped. (`parse` keeps
+/// `*.PININFO` and inline comments in view, so it joins on its own.)
+pub fn logical_lines(text: &str) -> Vec<String> {
+    let mut out: Vec<String> = Vec::new();
+    for l in text.lines() {
+        let l = l.trim();
+        if l.is_empty() || l.starts_with('*') { continue; }
+        match (l.strip_prefix('+'), out.last_mut()) {
+            (Some(rest), Some(last)) => { last.push(' '); last.push_str(rest); }
+            _ => out.push(l.to_string()),
+        }
+    }
+    out
+}
+
 /// Parse .subckt blocks (continuation lines joined, comments dropped).
 pub fn parse(text: &str) -> Vec<Subckt> {
     let mut lines: Vec<String> = Vec::new();

@@ -161,19 +161,9 @@ fn pairs(toks: &[String]) -> Vec<(&str, &str)> {
     toks.windows(3).filter(|w| w[1] == "=").map(|w| (w[0].as_str(), w[2].as_str())).collect()
 }
 
-/// Lines with their `+` continuations joined, comments dropped, `=` spaced
-/// out, lower case, split into tokens.
+/// `spice::logical_lines` with `=` spaced out, lower case, split into tokens.
 fn logical_lines(text: &str) -> Vec<Vec<String>> {
-    let mut out: Vec<String> = Vec::new();
-    for l in text.lines() {
-        let t = l.trim_start();
-        if t.starts_with('*') || t.is_empty() { continue; }
-        match (t.strip_prefix('+'), out.last_mut()) {
-            (Some(rest), Some(last)) => { last.push(' '); last.push_str(rest); }
-            _ => out.push(t.to_string()),
-        }
-    }
-    out.iter().map(|l| l.to_lowercase().replace('=', " = ").split_whitespace().map(str::to_string).collect()).collect()
+    crate::spice::logical_lines(text).iter().map(|l| l.to_lowercase().replace('=', " = ").split_whitespace().map(str::to_string).collect()).collect()
 }
 
 /// Record in `sizes` every instance of a `used` device in `text`: an X or M

@@ -127,14 +127,8 @@ pub fn for_timing(netlist: &Path, cell: &str, ohms: f64, dir: &Path) -> Result<P
 /// shorting those under 10 ohm made fa_1's transients 2.6x cheaper with every
 /// delay, transition and energy within 0.8 % (lib/corners.toml [grid]).
 pub fn merge_small_r(text: &str, cell: &str, ohms: f64) -> Result<String, String> {
-    // joined lines (continuations) of the whole file
-    let mut lines: Vec<String> = Vec::new();
-    for l in text.lines() {
-        match (l.strip_prefix('+'), lines.last_mut()) {
-            (Some(rest), Some(last)) => { last.push(' '); last.push_str(rest); }
-            _ => lines.push(l.to_string()),
-        }
-    }
+    // the logical lines of the whole file (comments go: the result is for simulation)
+    let lines = crate::spice::logical_lines(text);
     let low = |l: &str| l.trim_start().to_ascii_lowercase();
     let start = lines.iter().position(|l| { let t: Vec<&str> = l.split_whitespace().collect(); t.len() >= 2 && t[0].eq_ignore_ascii_case(".subckt") && t[1].eq_ignore_ascii_case(cell) })
         .ok_or(format!("no .subckt {cell}"))?;

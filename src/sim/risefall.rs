@@ -161,15 +161,7 @@ pub fn judge(ratio_tt: f64, ratio: f64, pred: (f64, f64), ln_margin: f64) -> Dri
 
 /// Devices of a schematic subcircuit: (drain, gate, source, model), lower case.
 pub fn devices_of(spice: &str, cell: &str) -> Vec<(String, String, String, String)> {
-    let mut lines: Vec<String> = Vec::new();
-    for l in spice.lines() {
-        let l = l.trim();
-        if let Some(rest) = l.strip_prefix('+') {
-            if let Some(last) = lines.last_mut() { last.push(' '); last.push_str(rest); }
-        } else if !l.starts_with('*') {
-            lines.push(l.to_lowercase());
-        }
-    }
+    let lines: Vec<String> = crate::spice::logical_lines(spice).iter().map(|l| l.to_lowercase()).collect();
     let mut out = Vec::new();
     let mut inside = false;
     let cell = cell.to_lowercase();
