@@ -172,6 +172,25 @@ char-bench: $(THIMBLE) cells
 char-kit: $(THIMBLE)
 	@$(THIMBLE) char-kit --build $(BUILD)/charkit --md reports/charkit.md > $(BUILD)/charkit.txt 2>&1; rc=$$?; \
 	  grep -E '^\*\*Total|^\| (cell_|rise_|fall_)' $(BUILD)/charkit.txt || cat $(BUILD)/charkit.txt; exit $$rc
+# verify:      the independent bench (src/verify/, flow/verify.toml, docs/verify.md):
+#              its sample's Magic R+C netlists (build/ext, as char left them) measured
+#              with its own decks at tt, one ss and one ff corner; every Liberty entry
+#              type compared within the tolerance of its type -> reports/verify.md,
+#              $(BUILD)/verify/findings.json. Entries out of tolerance are rows of the
+#              one list (reports/unmet.md), so they do not fail this target; bad
+#              input (exit 2) does.
+# verify-test: copies of each corner's Liberty with ONE entry damaged (a factor of 2,
+#              rise and fall swapped, the sense swapped, a minimum for a maximum), each
+#              compared with the stored measurements: every fault must be caught and
+#              every other entry keep its verdict.
+.PHONY: verify verify-test
+verify: char-data
+	@$(THIMBLE) verify --build $(BUILD)/verify --ext $(BUILD)/ext --md reports/verify.md > $(BUILD)/verify.log 2>&1; rc=$$?; \
+	  grep -E '^(pass|OUT) |^verify:' $(BUILD)/verify.log; [ $$rc -le 1 ] || { cat $(BUILD)/verify.log; exit $$rc; }
+verify-test: $(THIMBLE)
+	@test -f $(BUILD)/verify/findings.json || { echo "verify-test: $(BUILD)/verify/findings.json missing (make verify)"; exit 2; }
+	@$(THIMBLE) verify --build $(BUILD)/verify --plant > $(BUILD)/verify_test.log 2>&1; rc=$$?; \
+	  cut -c1-160 $(BUILD)/verify_test.log; exit $$rc
 # --- end views ------------------------------------------------------------------
 
 # --- Library checker: thimble check (src/library.rs, src/rules/; issue 3) ------
@@ -521,7 +540,7 @@ abc:
 # runs alone.
 TEST_FIRST := rust rust-test stamps-test cells
 TEST_SIDE := access-openroad block block-mutant platform orfs-aon orfs-config-test orfs
-TEST_MAIN := solve-test drc lvs drc-mutant xor xor-test check headers aopt pswitch-test pg-test access kitqa libcheck libcheck-test tapkapwr-mutant char risefall risefall-test lib-check abc mutants retention retention-test seq-test ppa ppa-test
+TEST_MAIN := solve-test drc lvs drc-mutant xor xor-test check headers aopt pswitch-test pg-test access kitqa libcheck libcheck-test tapkapwr-mutant char risefall risefall-test lib-check verify verify-test abc mutants retention retention-test seq-test ppa ppa-test
 TEST_LAST := fuzz check-rate release-test
 TEST_STAGES := $(TEST_FIRST) $(TEST_SIDE) $(TEST_MAIN) $(TEST_LAST)
 test:

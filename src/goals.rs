@@ -229,6 +229,37 @@ fn charkit(sec: &Value, gp: &Path, root: &Path, rows: &mut Vec<Row>) -> Result<(
     Ok(())
 }
 
+/// The independent bench (docs/verify.md): one row per cell and entry type
+/// with an entry out of tolerance, and one per cell of `cells` (the sample
+/// the specification asks for) the bench did not measure.
+fn verify(sec: &Value, gp: &Path, root: &Path, rows: &mut Vec<Row>) -> Result<(), String> {
+    let (m, cmd) = (s(sec, gp, "measured")?, s(sec, gp, "command")?);
+    let want: Vec<String> = get(sec, gp, "cells")?.as_array().ok_or(format!("{}: verify.cells must be an array", gp.display()))?
+        .iter().map(|x| x.as_str().map(|s| s.to_string()).ok_or(format!("{}: verify.cells must hold strings", gp.display()))).collect::<Result<_, _>>()?;
+    let goal = "within tolerance (flow/verify.toml)".to_string();
+    let p = root.join(&m);
+    let fs: Vec<thimble::verify::compare::Finding> = match std::fs::read_to_string(&p) {
+        Ok(t) => serde_json::from_str(&t).map_err(|e| format!("{}: {e}", p.display()))?,
+        Err(_) => Vec::new(),
+    };
+    let mut by: std::collections::BTreeMap<(String, String), Vec<&thimble::verify::compare::Finding>> = std::collections::BTreeMap::new();
+    for f in &fs {
+        by.entry((thimble::verify::compare::short(&f.cell).to_string(), f.entry.clone())).or_default().push(f);
+    }
+    for c in &want {
+        if !fs.iter().any(|f| thimble::verify::compare::short(&f.cell) == c) {
+            rows.push(Row { figure: format!("{c}: every Liberty entry against the independent bench"), goal: goal.clone(), measured: format!("not measured (no {c} in {m})"), command: cmd.clone() });
+        }
+    }
+    for ((cell, entry), v) in &by {
+        let bad: Vec<&&thimble::verify::compare::Finding> = v.iter().filter(|f| !f.ok).collect();
+        let Some(w) = bad.iter().max_by(|a, b| thimble::verify::compare::dev(a).total_cmp(&thimble::verify::compare::dev(b))) else { continue };
+        rows.push(Row { figure: format!("{cell} {entry} against the independent bench"), goal: goal.clone(),
+            measured: format!("{} of {} out; worst {} {}: {} vs {}", bad.len(), v.len(), w.corner, w.at, w.lib, w.bench), command: cmd.clone() });
+    }
+    Ok(())
+}
+
 pub fn evaluate(goals: &Path, root: &Path) -> Result<Vec<Row>, String> {
     let text = std::fs::read_to_string(goals).map_err(|e| format!("{}: cannot read: {e}", goals.display()))?;
     let v = doc(&text).map_err(|e| format!("{}: {e}", goals.display()))?;
@@ -243,6 +274,7 @@ pub fn evaluate(goals: &Path, root: &Path) -> Result<Vec<Row>, String> {
             "check" => check_rate(sec, goals, root, &mut rows)?,
             "corners" => corners(sec, goals, root, &mut rows)?,
             "charkit" => charkit(sec, goals, root, &mut rows)?,
+            "verify" => verify(sec, goals, root, &mut rows)?,
             _ => return Err(format!("{}: unknown goal section [{k}]", goals.display())),
         }
     }

@@ -23,6 +23,7 @@ pub mod sim;
 pub mod spice;
 pub mod synth;
 pub mod template;
+pub mod verify;
 pub mod views;
 
 thread_local!(static QUIET: std::cell::Cell<bool> = const { std::cell::Cell::new(false) });

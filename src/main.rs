@@ -211,6 +211,33 @@ enum Cmd {
         #[arg(long, default_value = ".")]
         root: std::path::PathBuf,
     },
+    /// The independent bench (docs/verify.md): measure the sample of CONFIG on
+    /// the Magic R+C netlists with its own decks and compare every Liberty entry
+    /// type it covers within its tolerance. With --lib: compare one Liberty with
+    /// the stored measurements; with --plant: damage copies of the Liberty one
+    /// entry at a time and check each is caught.
+    /// Exit 0 all within tolerance (--plant: every fault caught), 1 not, 2 bad input.
+    Verify {
+        #[arg(long, default_value = "flow/verify.toml")]
+        config: std::path::PathBuf,
+        #[arg(long, default_value = "lib/corners.toml")]
+        corners: std::path::PathBuf,
+        /// Folder of the Liberty views (thm_sc__<corner>.lib).
+        #[arg(long, default_value = "lib")]
+        lib_dir: std::path::PathBuf,
+        /// Folder of the extracted netlists (<cell>/<cell>.spice).
+        #[arg(long, default_value = "build/ext")]
+        ext: std::path::PathBuf,
+        #[arg(long, default_value = "build/verify")]
+        build: std::path::PathBuf,
+        /// Also write the Markdown report here.
+        #[arg(long)]
+        md: Option<std::path::PathBuf>,
+        #[arg(long, conflicts_with = "plant")]
+        lib: Option<std::path::PathBuf>,
+        #[arg(long)]
+        plant: bool,
+    },
     /// Print one cell's flattened rects on one layer (dbu), for debugging inputs.
     #[command(hide = true)]
     Dump { gds: std::path::PathBuf, cell: String, layer: i16, datatype: i16 },
@@ -258,6 +285,8 @@ fn main() -> ExitCode {
         Cmd::Libcheck { libs, build, corners, md, title, no_order } => thimble::libcheck::run(&thimble::libcheck::Opts { libs, build, corners, md, title, no_order }),
         Cmd::Goals { goals, out, compare, root } => goals::run(&goals::Opts { goals, out, compare, root }),
         Cmd::KitqaViews { lef, liberty, verilog, spice } => kitqa::run_views(&lef, &liberty, &verilog, &spice),
+        Cmd::Verify { config, corners, lib_dir, ext, build, md, lib, plant } =>
+            thimble::verify::run(&thimble::verify::Opts { config, corners, lib_dir, ext, build, md, lib, plant }),
         Cmd::Dump { gds, cell, layer, datatype } => thimble::gdsread::read(&gds).map(|g| {
             if let Some(c) = g.cells.get(&cell) {
                 println!("outline {:?}", c.outline);

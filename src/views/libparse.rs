@@ -7,6 +7,8 @@ pub struct Group {
     pub kind: String,
     pub args: Vec<String>,
     pub attrs: Vec<(String, Vec<String>)>,
+    /// Per attribute: written `name (args);` (complex) rather than `name : value;`.
+    pub complex: Vec<bool>,
     pub groups: Vec<Group>,
 }
 
@@ -21,6 +23,41 @@ impl Group {
     pub fn table(&self) -> Result<Vec<Vec<f64>>, String> {
         let v = self.attr("values").ok_or(format!("{} without values", self.kind))?;
         v.iter().map(|row| row.split(',').map(|x| x.trim().parse::<f64>().map_err(|_| format!("bad number '{}' in {}", show(x.trim()), self.kind))).collect()).collect()
+    }
+}
+
+impl Group {
+    /// The group as Liberty text (each level indented two spaces): what
+    /// `parse` reads back to an equal group. Values are quoted where they
+    /// hold anything but a plain word or number.
+    pub fn write(&self, depth: usize) -> String {
+        let q = |v: &str| if !v.is_empty() && v.chars().all(|c| c.is_alphanumeric() || "_.+-".contains(c)) { v.to_string() } else { format!("\"{v}\"") };
+        let pad = "  ".repeat(depth);
+        let mut o = format!("{pad}{} ({}) {{\n", self.kind, self.args.iter().map(|a| q(a)).collect::<Vec<_>>().join(", "));
+        for (k, (name, vals)) in self.attrs.iter().enumerate() {
+            if self.complex.get(k).copied().unwrap_or(vals.len() != 1) {
+                o += &format!("{pad}  {name} ({});\n", vals.iter().map(|a| q(a)).collect::<Vec<_>>().join(", "));
+            } else {
+                o += &format!("{pad}  {name} : {};\n", q(&vals[0]));
+            }
+        }
+        for g in &self.groups { o += &g.write(depth + 1); }
+        o + &format!("{pad}}}\n")
+    }
+    /// Set attribute `k` to one simple value (added when absent).
+    pub fn set(&mut self, k: &str, v: &str) {
+        match self.attrs.iter().position(|a| a.0 == k) {
+            Some(i) => self.attrs[i].1 = vec![v.to_string()],
+            None => { self.attrs.push((k.to_string(), vec![v.to_string()])); self.complex.push(false); }
+        }
+    }
+    /// Replace a table's `values` (rows of numbers).
+    pub fn set_table(&mut self, t: &[Vec<f64>]) {
+        let rows: Vec<String> = t.iter().map(|r| r.iter().map(|x| format!("{x}")).collect::<Vec<_>>().join(", ")).collect();
+        match self.attrs.iter().position(|a| a.0 == "values") {
+            Some(i) => { self.attrs[i].1 = rows; self.complex[i] = true; }
+            None => { self.attrs.push(("values".into(), rows)); self.complex.push(true); }
+        }
     }
 }
 
@@ -101,6 +138,7 @@ fn group(t: &[String], i: &mut usize, depth: usize) -> Result<Group, String> {
                 *i += 3;
                 if t.get(*i).map(|s| s.as_str()) == Some(";") { *i += 1; }
                 g.attrs.push((tok, vec![v]));
+                g.complex.push(false);
             }
             Some("(") => {
                 // complex attribute `name (args);` or a group `name (args) { ... }`
@@ -110,6 +148,7 @@ fn group(t: &[String], i: &mut usize, depth: usize) -> Result<Group, String> {
                     g.groups.push(group(t, i, depth + 1)?);
                 } else {
                     g.attrs.push((tok, t[*i + 2..j].iter().map(|s| unq(s)).collect()));
+                    g.complex.push(true);
                     *i = j + 1;
                     if t.get(*i).map(|s| s.as_str()) == Some(";") { *i += 1; }
                 }
@@ -180,6 +219,12 @@ mod tests {
         assert_eq!(g.attr("a").unwrap()[0], "1");
         let t = g.children("cell").next().unwrap().children("t").next().unwrap();
         assert_eq!(t.table().unwrap(), vec![vec![1.0, 2.0], vec![3.0, 4.0]]);
+    }
+    #[test]
+    fn written_group_reads_back_equal() {
+        let g = super::parse("library (x) {\n  a : 1;\n  f : \"!(A&B)\";\n  index_1 (\"1\");\n  capacitive_load_unit (1, pf);\n  cell (c) {\n    t (tmpl) {\n      values (\"1, 2\", \"3, 4\");\n    }\n  }\n}").unwrap();
+        let back = super::parse(&g.write(0)).unwrap();
+        assert_eq!(format!("{back:?}"), format!("{g:?}"));
     }
     #[test]
     fn broken_input_is_an_error() {

@@ -3,6 +3,7 @@ pub mod antenna;
 pub mod gds;
 pub mod lef;
 pub mod liberty;
+pub mod libexpr;
 pub mod libparse;
 pub mod libseq;
 pub mod readme;

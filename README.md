@@ -175,6 +175,7 @@ it a damaged input and sees it fail (the last column).
 | `libcheck`, `libcheck-test` | `thimble libcheck LIB...`: a library's Liberty across its corners (units, corner, same structure, table sanity, causal delays, monotonic in load, ss >= tt >= ff where the kit's device models order the corners, leakage rising with temperature) on hd's 16 NLDM corners and ours (`reports/libcheck.md`, `docs/checks.md`) | `src/libcheck.rs` | `tests/libcheck.rs`: a missing pin, ss faster than tt, non-monotonic table, negative delay, leakage falling with temperature, missing units, truncated file |
 | `tapkapwr-mutant` | the switched-row tap strapped to the rail fails LVS and `always-on`; the footer-row tap strapped to VIRTGND fails LVS; a two-row header with an unmirrored upper row fails `wells` | `flow/tapkapwr_mutant.sh` | itself |
 | `char`, `risefall`, `risefall-test`, `lib-check` | extracted (R+C) cells vs Verilog at the corners of `lib/corners.toml` (7 of hd's 16 NLDM corners: tt, ss and ff at both ends of the temperature range, and ff_100C_1v65); leakage per state under a ceiling (all devices off at full VDD); rise/fall drift bound (`docs/risefall.md`); views regenerate byte for byte, OpenSTA reads them and runs `report_power`, one arc per cell per corner re-simulates within 10 % | `src/sim/`, `src/views/` | halved delay, wrong model, weak header, floating node, DC path (`char_leaky`), power table on the wrong axis, arcs made slower at ff/ss |
+| `verify`, `verify-test` | the independent bench: the sample (inv_1, nand2_1, a21oi_1, xor2_1, mux2_1, conb_1, hdrsleep_1, bufkapwr_1) measured at tt, ss and ff with decks of its own (one edge per transient from a DC point, waveforms read by the bench, leakage at gmin 1e-18 S), every Liberty entry type against it within the tolerance of its type (`reports/verify.md`, `docs/verify.md`); entries out of tolerance are rows of the one list | `src/verify/`, `flow/verify.toml` | a copy of each corner's Liberty with one entry doubled, rise/fall swapped, sense swapped or a minimum for a maximum (87 cases) |
 | `char-bench`, `char-kit` (not in `make test`) | core-s per cell-corner of `thimble char` on 2 cores; our characteriser on hs cells vs the kit's tt Liberty (`reports/charkit.md`) | `flow/char_bench.sh`, `src/sim/charkit.rs` | exit 1 above 2 core-s / below 95 % |
 | `abc` | Yosys + ABC map ORFS's gcd onto the tt Liberty alone, flip-flops included | `flow/synth/` | the Liberty without nand/nor/and/or, without flip-flops |
 | `mutants` | damaged copies of landed cells and views, each caught by its owner check | `flow/mutants.py` | itself |
@@ -214,7 +215,7 @@ byte.
 - `docs/checks.md`: originality (XOR), mutants, kit QA. `docs/block.md`: the
   power-gated block. `docs/orfs.md`: thm_sc as an OpenROAD-flow-scripts platform.
 - `docs/template.md`, `docs/generator.md`, `docs/views.md`, `docs/power_gating.md`,
-  `docs/pin_access.md`, `docs/risefall.md`: how things are made and why.
+  `docs/pin_access.md`, `docs/risefall.md`, `docs/verify.md`: how things are made and why.
 - `reports/`: `unmet.md` (every goal figure not met; no release while it holds
   a row), `ppa.md` (every cell beside its nearest kit cell, one bench),
-  `headers.md`, `footers.md`, `aopt.md`, `kitqa.md`, `kitqa_confirm.md`, `libcheck.md` (+ `libcheck_notes.md`), `charkit.md`, `orfs_gcd.md`.
+  `verify.md` (the independent bench against the Liberty), `headers.md`, `footers.md`, `aopt.md`, `kitqa.md`, `kitqa_confirm.md`, `libcheck.md` (+ `libcheck_notes.md`), `charkit.md`, `orfs_gcd.md`.

@@ -1,0 +1,149 @@
+# The independent bench (`make verify`)
+
+A signoff tool believes every number of a Liberty file. `thimble verify`
+(src/verify/, settings in `flow/verify.toml`) measures a sample of the
+library again, with code that shares nothing with the characteriser
+(`src/sim/char.rs`) but the readers (netlist ports, the Liberty, the corners,
+the model subset of `sim::corners`), and compares every entry type of the
+sample's Liberty with its own number, within a tolerance stated per entry
+type. What is out of tolerance is a row of `reports/unmet.md` (one per cell
+and entry type) until a change fixes it; `reports/verify.md` lists every
+cell and entry type with its worst point.
+
+Sample: `inv_1`, `nand2_1`, `a21oi_1`, `xor2_1`, `mux2_1` (logic: unate,
+multi-input, non-unate, a select), `conb_1` (tie), `hdrsleep_1` (a power
+switch) and `bufkapwr_1` (an always-on buffer), at `tt_025C_1v80`,
+`ss_100C_1v60` and `ff_n40C_1v95`. The flip-flops, latch, clock gate and
+retention flop are on the list as "not measured" until the bench has
+sequential decks.
+
+## What it simulates
+
+The Magic R+C netlist of the build (`build/ext/<cell>/<cell>.spice`, as
+Magic wrote it: no resistor is shorted, the default solver, not KLU), every
+power pin of the Liberty's `pg_pin`s (primary, backup, nwell) on its own
+source at VDD, grounds at 0 V, every input on a PWL source, every output on a
+capacitor. ngspice with one thread, the time step at most 2 ps, and
+`gmin = 1e-18 S` (below).
+
+1. **DC points** at every input vector: the output levels (the truth table),
+   and the power every supply delivers (leakage per state). Then, with each
+   power pin at 0 V in turn and ngspice's default gmin (a node with no supply
+   floats), the output levels again: a supply without which an output that
+   gave 1 never does is one the output hangs from.
+2. **Arcs and quiet states, from the simulated truth table** (not from the
+   Verilog model or the characteriser's arc list): an input and a side-input
+   state in which toggling the input moves an output is an arc, with the sense
+   the simulation shows; a state in which no output moves is a quiet state of
+   that input.
+3. **One edge per transient**, started from the DC point of its state: every
+   arc state at five points of the delay tables' own axes (on the grid:
+   `points`), for the input rising and falling; every quiet state at three
+   input transitions (`pin_slews`); every arc state at the slowest input
+   transition and the largest load (max_capacitance). The whole waveform is
+   written out (`wrdata`) and read by the bench. A window runs the input ramp
+   and then `settle_ns + settle_ns_per_pf x load`; when the outputs are not
+   within 0.2 % of VDD of the final state's DC level at its end, the edge runs
+   again with 4x (then 16x) the window.
+4. **A power switch** (a cell with an `internal_power` pg_pin): the switched
+   rail at DC, loaded by 1 uA, with the switch pin at 0 and at 1; with it on,
+   each power pin lowered by a tenth of VDD in turn (the rail follows one);
+   the off-state leakage with the rail held at 0 V (the whole supply across
+   the switch); the switch pin's charge for both edges with the rail held at
+   VDD, as a powered domain holds it.
+
+## How each quantity is read, and why that is the Liberty's definition
+
+The thresholds are the Liberty header's own (`input_threshold_pct_*`,
+`output_threshold_pct_*`, `slew_lower/upper_threshold_pct_*`,
+`slew_derate_from_library`): a table's input transition `s` is a linear ramp
+whose 20 %-80 % time is `s x derate`, so the full ramp is `s x derate / 0.6`.
+
+| entry | the bench's number |
+|---|---|
+| cell_rise, cell_fall | input crossing 50 % to output crossing 50 % (linear interpolation between the simulator's points), for the edge that makes the output rise (fall) |
+| rise/fall_transition | output 20 % to 80 % (80 % to 20 %), divided by the derate |
+| output rise/fall_power | internal energy per output transition: what the supplies delivered beyond their static currents over the whole edge, less, on a rising output, the `C_load VDD^2` the supply spent on the load. A cycle then costs rise + fall + `C VDD^2`, which is what a power tool adds up (internal energy plus `C VDD^2 / 2` per transition) |
+| pin rise/fall_power | the same energy for an input edge in a quiet state (no output moves, so nothing is subtracted); the `when` names which quiet states, the table value is their mean |
+| capacitance, rise/fall_capacitance | the charge the input source delivered over the edge, divided by VDD, at the cap point (0.1 ns, the smallest load) in every state the input was driven in (its arc states and quiet states); the largest, as a load to its driver |
+| leakage_power | static power of every supply at the DC point of each state the `when` holds in (their mean) |
+| cell_leakage_power | mean over all input states (of a power switch: its off state; on, the current is the domain's) |
+| max_capacitance | the load at which the worst output transition over every arc state and both edges reaches `max_output_slew_ns` of `lib/corners.toml` at the slowest table input transition (regula falsi on simulations), or the table's last load when it does not reach it there (the stated definition, `docs/views.md`) |
+| max_transition | the slowest input transition of the tables related to the pin |
+| function | evaluated at every input vector against the simulated level |
+| timing_sense, timing_type | the sense the simulation shows in the states the `when` holds in (mixed: non_unate); combinational |
+| related_power_pin, always_on | the supply the output hangs from; always_on when no output hangs from a primary_power pin |
+| switch_cell_type, switch_function, pg_function, switch_pin | the rail is off where switch_function is true (Liberty: the condition that turns the partition off), on (above 0.9 VDD) where it is false; pg_function names the supply the rail follows |
+
+Where several states match one table (a group without `when`), delays,
+transitions and capacitances take the largest, energies and leakage the
+mean. Every arc state the bench finds must be covered by a timing group
+(a unate arc stated in one side state only leaves the others unstated: STA
+takes the stated groups' worst, and a slower unstated state is not in it).
+Energies subtract each supply's static current: the start state's before the
+input crosses its threshold, the end state's after (a nand2's states differ
+by 0.5 nA, 1 % of a small pin energy over a 5 ns window).
+
+## Accuracy of the bench, and the tolerances
+
+Against 0.25 ps steps (nand2_1, xor2_1, mux2_1 at tt, every point): delays
+within 0.08 %, transitions 0.34 %, output and pin energies 0.7 % (2.6 % of a
+0.2 fJ fall energy), input charge 0.06 %. Leakage at `gmin = 1e-18 S` is
+within 1e-4 of the value at 1e-21 S with tighter abstol/reltol; at ngspice's
+default 1e-12 S, inv_1's A=0 state at tt reads 3.48 pW where it is 0.236 pW:
+gmin's own current across the junctions.
+
+| entry type | tolerance (`flow/verify.toml`) |
+|---|---|
+| delay, transition | 3 % + 1 ps |
+| output energy | 5 % + 0.2 fJ |
+| pin energy | 5 % + 0.01 fJ |
+| capacitance | 3 % + 0.05 fF |
+| leakage | 10 % + 0.01 pW |
+| max_capacitance | 3 % |
+| max_transition | exact |
+| attributes | exact |
+
+`make verify-test` (thimble verify --plant) shows each is tight enough: at
+every corner, a copy of the Liberty with one entry damaged is compared like
+the Liberty itself, and must put that entry out of tolerance while every
+other entry keeps its verdict. Faults: every table and number doubled (delay,
+transition, output and pin energy, the three capacitances, leakage per state
+and of the cell, max_capacitance, max_transition); rise and fall swapped
+(delay, transition, output and pin energy tables); the sense swapped
+(timing_sense, function, always_on, switch_function); a wrong supply named
+(related_power_pin, pg_function); a minimum taken for a maximum (capacitance:
+the smallest state's; cell_leakage_power: the lowest state's;
+max_capacitance and max_transition: the axis's first value). The target is
+the first entry of its type that is within tolerance and where the fault
+makes a difference larger than the tolerance; where every entry of a type is
+out of tolerance (pin energies today), the target is first set to the bench's
+values, and must then be within tolerance.
+
+## What it found (first run)
+
+- Input-pin energy, every table: the characteriser's one-transient ramp
+  sequence starts each rise at the end of the previous fall, so part of the
+  next edge lands in the previous window (nand2_1 A when !B at tt, 0.025 ns:
+  the bench reads -0.0044 pJ rising and +0.0044 pJ falling, the Liberty
+  -0.00008 and +0.00023); mux2_1 S at ss has the wrong sign.
+- Leakage of the low states: the Liberty's values carry ngspice's default
+  gmin (inv_1 A=0 at ff: 3.8 pW where the cell leaks 0.008 pW; hdrsleep_1 off
+  at tt 23.6 pW where it leaks 10.6 pW).
+- Unate arcs stated in one side state: a21oi_1 B1 (stated at A1=0 A2=0,
+  also an arc at A1=1 A2=0 and A1=0 A2=1), mux2_1 A0 and A1 (each also an arc
+  with the other data input at 1).
+- History: xor2_1's rising output after B (or A) falls with the other input
+  at 1 is up to 5 % slower from a settled state than the Liberty says, and its
+  energy up to 9 % higher. The node between the two pfets of its nor2
+  (`a_139_382#`) floats with both inputs at 1 and sits at 1.65 V at DC, but
+  at 0.59 V 1.5 ns after B rose; the characteriser's falling edge follows its
+  rising edge by the settle time and so starts from the unsettled node.
+  mux2_1's falling output after A0 falls (A1 = 0, S = 0) is 4 % slower from a
+  settled state likewise.
+
+## Cost
+
+One DC deck and one or two edge decks per cell and corner (24 in parallel),
+plus a few runs for a max_capacitance crossing: about 3 CPU minutes for the
+sample at three corners; the planted copies ~5 CPU s.
