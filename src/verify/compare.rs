@@ -58,6 +58,15 @@ impl Out<'_> {
         };
         self.f.push(Finding { corner: self.corner.into(), cell: self.cell.into(), entry: entry.into(), at, lib: lib_s, bench: fmt(bench), ok, ratio, loc, point, expect: Some(bench) });
     }
+    /// A bound that must not be optimistic: the Liberty at least the bench less the tolerance.
+    #[allow(clippy::too_many_arguments)]
+    fn at_least(&mut self, entry: &str, at: String, loc: Loc, point: Option<(f64, f64)>, lib: Option<f64>, bench: f64, tol: Tol) {
+        let (ok, lib_s, ratio) = match lib {
+            Some(l) => (l >= bench - tol.allow(bench), fmt(l), Some(l / bench).filter(|r| r.is_finite())),
+            None => (false, "missing".into(), None),
+        };
+        self.f.push(Finding { corner: self.corner.into(), cell: self.cell.into(), entry: entry.into(), at, lib: lib_s, bench: format!(">= {}", fmt(bench)), ok, ratio, loc, point, expect: Some(bench) });
+    }
     fn text(&mut self, entry: &str, at: String, loc: Loc, lib: &str, bench: &str, ok: bool) {
         self.f.push(Finding { corner: self.corner.into(), cell: self.cell.into(), entry: entry.into(), at, lib: lib.into(), bench: bench.into(), ok, ratio: None, loc, point: None, expect: None });
     }
@@ -124,8 +133,8 @@ pub fn compare_lib(cfg: &Config, build: &Path, corner: &str, lib: &Path, head: &
 }
 
 /// Edge of an arc state moved by the input's rising (true) or falling edge.
-fn by_input(a: &super::measure::Point, sense_pos: bool, rising: bool) -> &Edge {
-    if sense_pos == rising { &a.out_rise } else { &a.out_fall }
+fn by_input(a: &super::measure::Point, sense_pos: bool, rising: bool) -> Option<&Edge> {
+    if sense_pos == rising { a.out_rise.as_ref() } else { a.out_fall.as_ref() }
 }
 
 fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Finding>, String> {
@@ -137,7 +146,9 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
     // Outputs: function, supply, max_capacitance, timing and power groups.
     for (oi, out) in m.outputs.iter().enumerate() {
         let Some(pg) = g.children("pin").find(|p| p.args.first() == Some(out)) else { continue };
-        match s1(pg, "function") {
+        match s1(pg, "function").or(s1(pg, "state_function")) {
+            // a sequential output: its behaviour is checked by the walk (m.checks)
+            _ if m.truth.is_empty() => {}
             None => o.text("function", format!("{out} function"), pin_loc(out, "function"), "missing", "a logic output", false),
             Some(fs) => {
                 let f = libexpr::parse(fs)?;
@@ -160,6 +171,7 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
         }
         // timing groups
         let arcs_of = |pin: &str, w: Option<&str>| -> Result<Vec<&super::measure::ArcMeas>, String> {
+            // a `when` may name the state's outputs too (Q); the pin itself reads 0
             let mut v = Vec::new();
             for a in m.arcs.iter().filter(|a| a.out == *out && a.pin == pin) {
                 let mut env = a.side.clone();
@@ -173,24 +185,36 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
             let w = s1(t, "when");
             let name = format!("{rp}->{out}{}", w.map(|w| format!(" when {w}")).unwrap_or_default());
             let loc = |attr: &str| Loc { pin: out.clone(), group: "timing".into(), index: k, attr: attr.into() };
-            let arcs = arcs_of(&rp, w)?;
-            if arcs.is_empty() {
+            let tt = s1(t, "timing_type").unwrap_or("combinational");
+            if is_constraint(tt) { continue; }
+            let all_arcs = arcs_of(&rp, w)?;
+            if all_arcs.is_empty() {
                 o.text("timing arc", format!("{name}: arc"), loc(""), "stated", "the output does not follow the pin in that state", false);
                 continue;
             }
+            // the timing type the simulation shows (the stated one where it is among them)
+            let want_tt = if all_arcs.iter().any(|a| a.kind == tt) { tt.to_string() } else { all_arcs[0].kind.clone() };
+            o.text("timing_type", format!("{name} timing_type"), loc("timing_type"), tt, &want_tt, tt == want_tt);
+            let arcs: Vec<&super::measure::ArcMeas> = all_arcs.into_iter().filter(|a| a.kind == want_tt).collect();
             let senses: Vec<&str> = arcs.iter().map(|a| a.sense.as_str()).collect();
             let want = if senses.iter().all(|s| *s == senses[0]) { senses[0] } else { "non_unate" };
-            let got = s1(t, "timing_sense").unwrap_or("missing");
-            o.text("timing_sense", format!("{name} timing_sense"), loc("timing_sense"), got, want, got == want);
-            let tt = s1(t, "timing_type").unwrap_or("combinational");
-            o.text("timing_type", format!("{name} timing_type"), loc("timing_type"), tt, "combinational", tt == "combinational");
+            // an edge-triggered arc need not state its sense
+            if want_tt == "combinational" || t.attr("timing_sense").is_some() {
+                let got = s1(t, "timing_sense").unwrap_or("missing");
+                o.text("timing_sense", format!("{name} timing_sense"), loc("timing_sense"), got, want, got == want);
+            }
             for (kind, up, what) in [("cell_rise", true, "delay"), ("cell_fall", false, "delay"), ("rise_transition", true, "transition"), ("fall_transition", false, "transition")] {
                 let tb = table(head, t, kind);
-                for (pi, _) in cfg.points.iter().enumerate() {
-                    let vals: Vec<f64> = arcs.iter().map(|a| { let p = &a.points[pi]; let e = if up { &p.out_rise } else { &p.out_fall }; if what == "delay" { e.delay_ns } else { e.trans_ns }.unwrap_or(f64::NAN) }).collect();
+                for pi in 0..arcs.iter().map(|a| a.points.len()).min().unwrap_or(0) {
+                    let vals: Vec<f64> = arcs.iter().filter_map(|a| { let p = &a.points[pi]; let e = if up { p.out_rise.as_ref() } else { p.out_fall.as_ref() }?; if what == "delay" { e.delay_ns } else { e.trans_ns } }).collect();
                     let p = &arcs[0].points[pi];
+                    let at = format!("{name} {kind} at {} ns / {} pF", p.slew_ns, p.load_pf);
+                    if vals.is_empty() {
+                        if tb.is_some() && pi == 0 { o.text(kind, at, loc(kind), "stated", "the output has no such edge on this arc", false); }
+                        continue;
+                    }
                     let lib = tb.as_ref().and_then(|t| read(t, p.slew_ns, p.load_pf));
-                    o.number(kind, format!("{name} {kind} at {} ns / {} pF", p.slew_ns, p.load_pf), loc(kind), Some((p.slew_ns, p.load_pf)), lib, max(&vals), cfg.tol(what));
+                    o.number(kind, at, loc(kind), Some((p.slew_ns, p.load_pf)), lib, max(&vals), cfg.tol(what));
                 }
             }
         }
@@ -206,12 +230,17 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
             }
             for (kind, up) in [("rise_power", true), ("fall_power", false)] {
                 let tb = table(head, ip, kind);
-                for (pi, _) in cfg.points.iter().enumerate() {
+                for pi in 0..arcs.iter().map(|a| a.points.len()).min().unwrap_or(0) {
                     let p = &arcs[0].points[pi];
                     // internal energy: the supplies' energy less what the load took from them (C V^2 on a rise)
-                    let vals: Vec<f64> = arcs.iter().map(|a| { let q = &a.points[pi]; if up { q.out_rise.supply_pj - q.load_pf * vdd * vdd } else { q.out_fall.supply_pj } }).collect();
+                    let vals: Vec<f64> = arcs.iter().filter_map(|a| { let q = &a.points[pi]; if up { q.out_rise.as_ref().map(|e| e.supply_pj - q.load_pf * vdd * vdd) } else { q.out_fall.as_ref().map(|e| e.supply_pj) } }).collect();
+                    let at = format!("{name} {kind} at {} ns / {} pF", p.slew_ns, p.load_pf);
+                    if vals.is_empty() {
+                        if tb.is_some() && pi == 0 { o.text(&format!("output {kind}"), at, loc(kind), "stated", "the output has no such edge on this arc", false); }
+                        continue;
+                    }
                     let lib = tb.as_ref().and_then(|t| read(t, p.slew_ns, p.load_pf));
-                    o.number(&format!("output {kind}"), format!("{name} {kind} at {} ns / {} pF", p.slew_ns, p.load_pf), loc(kind), Some((p.slew_ns, p.load_pf)), lib, mean(&vals), cfg.tol("output_energy"));
+                    o.number(&format!("output {kind}"), at, loc(kind), Some((p.slew_ns, p.load_pf)), lib, mean(&vals), cfg.tol("output_energy"));
                 }
             }
         }
@@ -220,12 +249,12 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
             let mut env = a.side.clone();
             env.insert(a.pin.clone(), false);
             let mut covered = false;
-            for t in pg.children("timing").filter(|t| s1(t, "related_pin") == Some(a.pin.as_str())) {
+            for t in pg.children("timing").filter(|t| s1(t, "related_pin") == Some(a.pin.as_str()) && s1(t, "timing_type").unwrap_or("combinational") == a.kind) {
                 if holds(s1(t, "when"), &env)? { covered = true; }
             }
             if !covered {
                 o.text("timing arc", format!("{}->{out} at {}: arc", a.pin, state(&a.side)), Loc { pin: out.clone(), group: "timing".into(), index: usize::MAX, attr: String::new() },
-                    "missing", &format!("{} arc measured", a.sense), false);
+                    "missing", &format!("{} {} arc measured", a.sense, a.kind), false);
             }
         }
     }
@@ -233,7 +262,7 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
     for pin in &m.inputs {
         let Some(pg) = g.children("pin").find(|p| p.args.first() == Some(pin)) else { continue };
         let q = cap_states(cfg, m, pin);
-        if !q.0.is_empty() {
+        if !q.0.is_empty() || !q.1.is_empty() {
             let (r, f) = (max(&q.0), max(&q.1));
             let tol = cfg.tol("capacitance");
             o.number("capacitance", format!("{pin} capacitance"), pin_loc(pin, "capacitance"), None, num(pg, "capacitance"), r.max(f), tol);
@@ -255,12 +284,15 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
         if let Some(sl) = slow {
             o.number("max_transition", format!("{pin} max_transition (slowest table input transition)"), pin_loc(pin, "max_transition"), None, num(pg, "max_transition"), sl, cfg.tol("max_transition"));
         }
+        if pg.children("internal_power").next().is_none() && m.pin_energy.iter().any(|e| &e.pin == pin) {
+            o.text("pin power", format!("{pin} internal_power"), pin_loc(pin, "internal_power"), "missing", "edges that move no output measured", false);
+        }
         for (k, ip) in pg.children("internal_power").enumerate() {
             let w = s1(ip, "when");
             let name = format!("{pin}{}", w.map(|w| format!(" when {w}")).unwrap_or_default());
             let loc = |attr: &str| Loc { pin: pin.clone(), group: "internal_power".into(), index: k, attr: attr.into() };
             let mut states = Vec::new();
-            for e in m.pin_energy.iter().filter(|e| &e.pin == pin) {
+            for e in m.pin_energy.iter().filter(|e| &e.pin == pin && e.in_rise.as_ref().or(e.in_fall.as_ref()).is_some()) {
                 let mut env = e.side.clone();
                 env.insert(pin.clone(), false);
                 if holds(w, &env)? { states.push(e); }
@@ -274,12 +306,65 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
                 let mut slews: Vec<f64> = states.iter().map(|e| e.slew_ns).collect();
                 slews.dedup();
                 for sl in slews {
-                    let vals: Vec<f64> = states.iter().filter(|e| e.slew_ns == sl).map(|e| if up { e.in_rise.supply_pj } else { e.in_fall.supply_pj }).collect();
+                    let vals: Vec<f64> = states.iter().filter(|e| e.slew_ns == sl).filter_map(|e| if up { e.in_rise.as_ref() } else { e.in_fall.as_ref() }.map(|x| x.supply_pj)).collect();
+                    if vals.is_empty() { continue; }
                     let lib = tb.as_ref().and_then(|t| read(t, sl, f64::NAN));
                     o.number(&format!("pin {kind}"), format!("{name} {kind} at {sl} ns"), loc(kind), Some((sl, f64::NAN)), lib, mean(&vals), cfg.tol("pin_energy"));
                 }
             }
         }
+    }
+    // Constraints: setup, hold, recovery, removal by the stated criterion
+    // (two-sided) and by the 10 % push-out one (the Liberty no smaller).
+    for pg in g.children("pin") {
+        let pin = pg.args.first().cloned().unwrap_or_default();
+        for (k, t) in pg.children("timing").enumerate() {
+            let tt = s1(t, "timing_type").unwrap_or("");
+            if !is_constraint(tt) { continue; }
+            let rel = s1(t, "related_pin").unwrap_or("");
+            for (edge, tab) in [("rise", "rise_constraint"), ("fall", "fall_constraint")] {
+                let Some(tb) = table(head, t, tab) else { continue };
+                let loc = Loc { pin: pin.clone(), group: "timing".into(), index: k, attr: tab.into() };
+                let Some(c) = m.constraints.iter().find(|c| c.pin == pin && c.related == rel && c.kind == tt && c.edge == edge) else {
+                    o.text("constraint", format!("{pin} {tt} {tab} vs {rel}"), loc, "stated", "not measured (no scene in the bench for it)", false);
+                    continue;
+                };
+                let lib = read(&tb, c.related_slew_ns, c.constrained_slew_ns);
+                let at = |what: &str| format!("{pin} {tt} {tab} vs {rel} at {} / {} ns ({what})", c.related_slew_ns, c.constrained_slew_ns);
+                let pt = Some((c.related_slew_ns, c.constrained_slew_ns));
+                if c.stated_ns.is_nan() {
+                    o.text("constraint", at("stated criterion"), loc.clone(), &lib.map(fmt).unwrap_or("missing".into()), "no margin passes in the search range", false);
+                } else {
+                    o.number("constraint", at("stated criterion"), loc.clone(), pt, lib, c.stated_ns, cfg.tol("constraint"));
+                }
+                if c.pushout_ns.is_nan() {
+                    o.text("constraint push-out", at("10 % push-out"), loc, &lib.map(fmt).unwrap_or("missing".into()), "no margin passes in the search range", false);
+                } else {
+                    o.at_least("constraint push-out", at("10 % push-out"), loc, pt, lib, c.pushout_ns, cfg.tol("constraint"));
+                }
+            }
+        }
+        for (attr, high) in [("min_pulse_width_high", true), ("min_pulse_width_low", false)] {
+            let Some(lib) = num(pg, attr) else { continue };
+            let loc = pin_loc(&pin, attr);
+            match m.pulses.iter().find(|p| p.pin == pin && p.high == high) {
+                Some(p) if p.width_ns.is_finite() => o.number("min_pulse_width", format!("{pin} {attr}"), loc, None, Some(lib), p.width_ns, cfg.tol("pulse_width")),
+                _ => o.text("min_pulse_width", format!("{pin} {attr}"), loc, &fmt(lib), "not measured (no state in which the pulse changes an output, or none passes)", false),
+            }
+        }
+        if let Some(v) = pg.attr("retention_pin") {
+            let stated = v.get(1).cloned().unwrap_or_default();
+            let (bench, ok) = match m.retention_disable.get(&pin) {
+                Some(d) => (d.to_string(), stated == d.to_string()),
+                None => ("the save-restore sequence failed".to_string(), false),
+            };
+            o.text("retention_pin", format!("{pin} retention_pin ({}) disable value", v.first().cloned().unwrap_or_default()), pin_loc(&pin, "retention_pin"), &stated, &bench, ok);
+        }
+    }
+    if let Some(kind) = s1(g, "clock_gating_integrated_cell") {
+        // latch_posedge: the latch holds while the clock is high, the output is clock & state
+        let want = g.children("latch").next().and_then(|l| s1(l, "enable")).map(|e| if e.trim_start().starts_with('!') { "latch_posedge" } else { "latch_negedge" }).unwrap_or("a latch");
+        o.text("clock_gating_integrated_cell", "clock_gating_integrated_cell".into(), Loc { pin: String::new(), group: "cell".into(), index: 0, attr: "clock_gating_integrated_cell".into() }, kind, want, kind == want);
     }
     // Leakage.
     let states: Vec<usize> = match &m.switch {
@@ -287,12 +372,19 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
         Some(sw) => vec![if sw.rail_v[0] < sw.rail_v[1] { 0 } else { 1 }],
         None => (0..nvec).collect(),
     };
+    let env_at = |v: usize| if m.leak_states.is_empty() { env_of(&m.inputs, v) } else { m.leak_states[v].clone() };
+    // a group's supply: its related_pg_pin with the bias pins the Liberty relates to it
+    let supply_of = |v: usize, pgp: Option<&str>| -> f64 {
+        let Some(p) = pgp.filter(|_| !m.leak_supply.is_empty()) else { return m.leakage_nw[v] };
+        let bias: Vec<&str> = g.children("pg_pin").filter(|x| x.args.first().map(|a| a.as_str()) == Some(p)).filter_map(|x| s1(x, "related_bias_pin")).collect();
+        m.leak_supply[v].iter().filter(|(k, _)| k.as_str() == p || bias.contains(&k.as_str())).map(|x| x.1).sum()
+    };
     for (k, lp) in g.children("leakage_power").enumerate() {
         let w = s1(lp, "when");
         let loc = Loc { pin: String::new(), group: "leakage_power".into(), index: k, attr: "value".into() };
         let mut vs = Vec::new();
         for v in 0..nvec {
-            if holds(w, &env_of(&m.inputs, v))? { vs.push(m.leakage_nw[v]); }
+            if holds(w, &env_at(v))? { vs.push(supply_of(v, s1(lp, "related_pg_pin"))); }
         }
         let at = format!("leakage_power when {}", w.unwrap_or("(always)"));
         if vs.is_empty() {
@@ -301,9 +393,20 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
         }
         o.number("leakage_power", at, loc, None, num(lp, "value"), mean(&vs), cfg.tol("leakage"));
     }
+    // a backup supply that leaks needs its own leakage_power
+    for p in g.children("pg_pin").filter(|x| s1(x, "pg_type") == Some("backup_power")).filter_map(|x| x.args.first()) {
+        let own: Vec<f64> = m.leak_supply.iter().filter_map(|s| s.get(p).copied()).collect();
+        if own.is_empty() || mean(&own) <= 10.0 * cfg.tol("leakage").abs { continue; }
+        let named = g.children("leakage_power").any(|lp| s1(lp, "related_pg_pin") == Some(p.as_str()));
+        o.text("leakage_power", format!("leakage_power of {p}"), Loc { pin: String::new(), group: "cell".into(), index: 0, attr: format!("leakage of {p}") },
+            if named { "stated" } else { "missing" }, &format!("{} nW (mean over states)", fmt(mean(&own))), named);
+    }
     let cl: Vec<f64> = states.iter().map(|&v| m.leakage_nw[v]).collect();
     o.number("cell_leakage_power", "cell_leakage_power (mean over input states)".into(), Loc { pin: String::new(), group: "cell".into(), index: 0, attr: "cell_leakage_power".into() },
         None, num(g, "cell_leakage_power"), mean(&cl), cfg.tol("leakage"));
+    for (what, stated, sim, ok) in &m.checks {
+        o.text("behaviour", what.clone(), Loc { pin: String::new(), group: "cell".into(), index: 0, attr: what.clone() }, stated, sim, *ok);
+    }
     // Always-on: an output that needs no primary_power pin.
     let prim: Vec<&String> = g.children("pg_pin").filter(|p| s1(p, "pg_type") == Some("primary_power")).filter_map(|p| p.args.first()).collect();
     if m.supplies.values().any(|n| !n.is_empty()) {
@@ -347,17 +450,25 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
 pub fn cap_states(cfg: &Config, m: &CellMeas, pin: &str) -> (Vec<f64>, Vec<f64>) {
     let mut q = (Vec::new(), Vec::new());
     let Some(pi) = cfg.points.iter().position(|p| *p == cfg.cap_point) else { return q };
+    // a sequential arc has the points of seq_points only
+    let spi = super::seq::seq_points(cfg).iter().position(|p| *p == cfg.cap_point);
     for a in m.arcs.iter().filter(|a| a.pin == pin) {
+        let Some(pi) = (if a.points.len() == cfg.points.len() { Some(pi) } else { spi }) else { continue };
         let pos = a.sense == "positive_unate";
-        q.0.push(by_input(&a.points[pi], pos, true).q_in_pc / m.vdd);
-        q.1.push(-by_input(&a.points[pi], pos, false).q_in_pc / m.vdd);
+        if let Some(e) = by_input(&a.points[pi], pos, true) { q.0.push(e.q_in_pc / m.vdd); }
+        if let Some(e) = by_input(&a.points[pi], pos, false) { q.1.push(-e.q_in_pc / m.vdd); }
     }
-    let cap_slew = m.arcs.iter().find(|a| a.pin == pin).map(|a| a.points[pi].slew_ns);
+    let cap_slew = m.arcs.iter().find(|a| a.pin == pin).and_then(|a| a.points.get(if a.points.len() == cfg.points.len() { pi } else { spi.unwrap_or(usize::MAX) })).map(|p| p.slew_ns);
     for e in m.pin_energy.iter().filter(|e| e.pin == pin && cap_slew.is_none_or(|s| (s - e.slew_ns).abs() < 1e-12)) {
-        q.0.push(e.in_rise.q_in_pc / m.vdd);
-        q.1.push(-e.in_fall.q_in_pc / m.vdd);
+        if let Some(x) = &e.in_rise { q.0.push(x.q_in_pc / m.vdd); }
+        if let Some(x) = &e.in_fall { q.1.push(-x.q_in_pc / m.vdd); }
     }
     q
+}
+
+/// Timing types of constraint groups (compared apart from the arcs).
+pub fn is_constraint(tt: &str) -> bool {
+    ["setup_", "hold_", "recovery_", "removal_", "non_seq_", "skew_", "nochange_"].iter().any(|p| tt.starts_with(p))
 }
 
 /// An input state in words: "A=1 B=0".

@@ -34,9 +34,10 @@ pub struct Edge {
 pub struct Point {
     pub slew_ns: f64,
     pub load_pf: f64,
-    /// The input edge that makes the output rise, and the one that makes it fall.
-    pub out_rise: Edge,
-    pub out_fall: Edge,
+    /// The input edge that makes the output rise, and the one that makes it
+    /// fall (a sequential arc may have one only: a clear makes Q fall).
+    pub out_rise: Option<Edge>,
+    pub out_fall: Option<Edge>,
 }
 
 /// One input -> output arc in one side-input state.
@@ -47,8 +48,14 @@ pub struct ArcMeas {
     pub side: BTreeMap<String, bool>,
     /// positive_unate when the output follows the input in this state.
     pub sense: String,
+    /// The Liberty timing_type this arc is: combinational, rising_edge,
+    /// falling_edge, clear, preset.
+    #[serde(default = "combinational")]
+    pub kind: String,
     pub points: Vec<Point>,
 }
+
+fn combinational() -> String { "combinational".into() }
 
 /// An input toggling in a state where no output moves.
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -56,8 +63,9 @@ pub struct PinEnergy {
     pub pin: String,
     pub side: BTreeMap<String, bool>,
     pub slew_ns: f64,
-    pub in_rise: Edge,
-    pub in_fall: Edge,
+    /// The input rising and falling (a sequential state: the one edge it has).
+    pub in_rise: Option<Edge>,
+    pub in_fall: Option<Edge>,
 }
 
 /// The load at which an output's worst transition reaches the limit.
@@ -84,7 +92,7 @@ pub struct Switch {
     pub follows: String,
 }
 
-#[derive(Debug, Clone, Serialize, Deserialize)]
+#[derive(Debug, Clone, Default, Serialize, Deserialize)]
 pub struct CellMeas {
     pub cell: String,
     pub corner: String,
@@ -103,9 +111,27 @@ pub struct CellMeas {
     pub switch: Option<Switch>,
     /// The Liberty header's thresholds the bench measured with (fractions).
     pub thresholds: Thresholds,
+    /// Sequential cells: the state (inputs and the state's outputs) of each
+    /// leakage_nw entry (combinational cells: the input vectors in order).
+    #[serde(default)]
+    pub leak_states: Vec<BTreeMap<String, bool>>,
+    /// Per leakage_nw entry: each power pin's own static power, nW.
+    #[serde(default)]
+    pub leak_supply: Vec<BTreeMap<String, f64>>,
+    #[serde(default)]
+    pub constraints: Vec<super::seq::ConstraintMeas>,
+    #[serde(default)]
+    pub pulses: Vec<super::seq::PulseMeas>,
+    /// Behaviour against the Liberty's ff / latch / clock-gating and
+    /// retention statements: (what, as stated, as simulated, agrees).
+    #[serde(default)]
+    pub checks: Vec<(String, String, String, bool)>,
+    /// Retention controls: the level that leaves the cell in normal mode.
+    #[serde(default)]
+    pub retention_disable: BTreeMap<String, u8>,
 }
 
-#[derive(Debug, Clone, Serialize, Deserialize)]
+#[derive(Debug, Clone, Default, Serialize, Deserialize)]
 pub struct Thresholds { pub in_rise: f64, pub in_fall: f64, pub out_rise: f64, pub out_fall: f64, pub lo_rise: f64, pub hi_rise: f64, pub lo_fall: f64, pub hi_fall: f64, pub derate: f64 }
 
 impl Thresholds {
@@ -121,7 +147,7 @@ impl Thresholds {
         })
     }
     /// 0-100 % ramp time of a table input transition `slew`.
-    fn ramp(&self, slew: f64, rising: bool) -> f64 {
+    pub fn ramp(&self, slew: f64, rising: bool) -> f64 {
         let (lo, hi) = if rising { (self.lo_rise, self.hi_rise) } else { (self.lo_fall, self.hi_fall) };
         slew * self.derate / (hi - lo)
     }
@@ -154,11 +180,11 @@ pub fn roles(g: &Group) -> Roles {
     r
 }
 
-fn is_power(t: &str) -> bool { matches!(t, "primary_power" | "backup_power" | "nwell") }
-fn is_ground(t: &str) -> bool { matches!(t, "primary_ground" | "pwell" | "internal_ground") }
-fn node(p: &str) -> String { format!("p_{}", p.to_lowercase()) }
-fn src(p: &str) -> String { format!("vs_{}", p.to_lowercase()) }
-fn inp(p: &str) -> String { format!("vi_{}", p.to_lowercase()) }
+pub(super) fn is_power(t: &str) -> bool { matches!(t, "primary_power" | "backup_power" | "nwell") }
+pub(super) fn is_ground(t: &str) -> bool { matches!(t, "primary_ground" | "pwell" | "internal_ground") }
+pub(super) fn node(p: &str) -> String { format!("p_{}", p.to_lowercase()) }
+pub(super) fn src(p: &str) -> String { format!("vs_{}", p.to_lowercase()) }
+pub(super) fn inp(p: &str) -> String { format!("vi_{}", p.to_lowercase()) }
 
 /// Bits of vector `v` over `names` (MSB first).
 pub fn env_of(names: &[String], v: usize) -> BTreeMap<String, bool> {
@@ -168,19 +194,19 @@ pub fn vec_of(names: &[String], env: &BTreeMap<String, bool>) -> usize {
     names.iter().fold(0, |a, p| a << 1 | env.get(p).copied().unwrap_or(false) as usize)
 }
 
-struct Deck<'a> {
-    cell: &'a str,
-    head: String,
-    roles: Roles,
-    powers: Vec<String>,
-    vdd: f64,
+pub(super) struct Deck<'a> {
+    pub cell: &'a str,
+    pub head: String,
+    pub roles: Roles,
+    pub powers: Vec<String>,
+    pub vdd: f64,
 }
 
 impl Deck<'_> {
     /// The deck's circuit: every power pin on its own source, grounds at 0,
     /// every input on a PWL source, every output on a capacitor; the switched
     /// rail (if any) given by `rail`.
-    fn circuit(&self, ports: &[String], rail: &str) -> Result<String, String> {
+    pub fn circuit(&self, ports: &[String], rail: &str) -> Result<String, String> {
         let mut d = self.head.clone();
         for p in &self.powers {
             let _ = writeln!(d, "{} {} 0 {}", src(p), node(p), self.vdd);
@@ -206,26 +232,30 @@ impl Deck<'_> {
         let _ = writeln!(d, "xdut {} {}", nodes.join(" "), self.cell);
         Ok(d)
     }
-    fn save(&self, extra: &str) -> String {
+    pub fn save(&self, extra: &str) -> String {
         let mut v: Vec<String> = self.powers.iter().map(|p| format!("i({})", src(p))).collect();
         v.extend(self.roles.inputs.iter().map(|p| format!("v({}) i({})", node(p), inp(p))));
         v.extend(self.roles.outputs.iter().map(|p| format!("v({})", node(p))));
         format!("save {} {extra}", v.join(" "))
     }
-    fn set_inputs(&self, env: &BTreeMap<String, bool>) -> String {
+    pub fn set_inputs(&self, env: &BTreeMap<String, bool>) -> String {
         self.roles.inputs.iter().map(|p| {
             let x = if env[p] { self.vdd } else { 0.0 };
             format!("alter @{}[pwl] = [ 0 {x} 1 {x} ]\n", inp(p))
         }).collect()
     }
+    /// Each power pin's own power at a DC point (echoed as `key`_k), W.
+    pub fn echo_supplies(&self, key: &str) -> String {
+        self.powers.iter().enumerate().map(|(k, p)| format!("let {key}_{k} = -i({})*{}\necho THM {key}_{k} $&{key}_{k}\n", src(p), self.vdd)).collect()
+    }
     /// Supply power delivered at a DC point (echoed as `key`), W.
-    fn echo_power(&self, key: &str) -> String {
+    pub fn echo_power(&self, key: &str) -> String {
         let sum = self.powers.iter().map(|p| format!("-i({})*{}", src(p), self.vdd)).collect::<Vec<_>>().join(" + ");
         format!("let {key} = {sum}\necho THM {key} $&{key}\n")
     }
 }
 
-fn run(dir: &Path, name: &str, deck: String, ctl: &str) -> Result<BTreeMap<String, f64>, String> {
+pub(super) fn run(dir: &Path, name: &str, deck: String, ctl: &str) -> Result<BTreeMap<String, f64>, String> {
     let text = format!("{deck}.control\nset noaskquit\n{ctl}echo THM done 1\nquit\n.endc\n.end\n");
     Ok(crate::sim::ngspice::to_map(&crate::sim::ngspice::run(dir, name, &text)?))
 }
@@ -236,8 +266,14 @@ struct EdgeJob { pin: String, rising: bool, env: BTreeMap<String, bool>, slew: f
 
 /// Linear interpolation of the first crossing of `level` by column `col`
 /// in direction `rising` (at or after sample `from`).
-fn cross(w: &[(f64, Vec<f64>)], col: usize, level: f64, rising: bool) -> Option<f64> {
+pub(super) fn cross(w: &[(f64, Vec<f64>)], col: usize, level: f64, rising: bool) -> Option<f64> {
+    cross_after(w, col, level, rising, f64::NEG_INFINITY)
+}
+
+/// `cross` from time `from` on.
+pub(super) fn cross_after(w: &[(f64, Vec<f64>)], col: usize, level: f64, rising: bool, from: f64) -> Option<f64> {
     for k in 1..w.len() {
+        if w[k].0 < from { continue; }
         let (a, b) = (w[k - 1].1[col], w[k].1[col]);
         let hit = if rising { a < level && b >= level } else { a > level && b <= level };
         if hit {
@@ -249,13 +285,13 @@ fn cross(w: &[(f64, Vec<f64>)], col: usize, level: f64, rising: bool) -> Option<
 }
 
 /// Trapezoidal integral of f(t, row) over the waveform.
-fn integ(w: &[(f64, Vec<f64>)], f: impl Fn(f64, &[f64]) -> f64) -> f64 {
+pub(super) fn integ(w: &[(f64, Vec<f64>)], f: impl Fn(f64, &[f64]) -> f64) -> f64 {
     w.windows(2).map(|p| 0.5 * (f(p[0].0, &p[0].1) + f(p[1].0, &p[1].1)) * (p[1].0 - p[0].0)).sum()
 }
 
 /// The input-transition and load axes of the cell's delay tables (the
 /// library's first delay template when the cell has none).
-fn axes(head: &Group, g: &Group) -> Result<(Vec<f64>, Vec<f64>), String> {
+pub(super) fn axes(head: &Group, g: &Group) -> Result<(Vec<f64>, Vec<f64>), String> {
     let cell = g.args.first().cloned().unwrap_or_default();
     let tmpl = g.children("pin").flat_map(|p| p.children("timing").collect::<Vec<_>>())
         .flat_map(|t| t.groups.iter().filter(|x| x.kind == "cell_rise").collect::<Vec<_>>()).next().and_then(|x| x.args.first().cloned());
@@ -288,10 +324,14 @@ pub fn measure(cfg: &Config, c: &Corner, head: &Group, g: &Group, net: &Path, li
     let outs = dk.roles.outputs.clone();
     let nvec = 1usize << ins.len();
     let mut m = CellMeas { cell: cell.clone(), corner: c.name.clone(), vdd, inputs: ins.clone(), outputs: outs.clone(), truth: Vec::new(), leakage_nw: Vec::new(),
-        supplies: BTreeMap::new(), arcs: Vec::new(), pin_energy: Vec::new(), max_cap: Vec::new(), switch: None, thresholds: th.clone() };
+        supplies: BTreeMap::new(), arcs: Vec::new(), pin_energy: Vec::new(), max_cap: Vec::new(), switch: None, thresholds: th.clone(), ..Default::default() };
 
     let (slews, loads) = axes(head, g)?;
     let at = |v: &[f64], i: usize| v.get(i).copied().ok_or(format!("{}: point index {i} beyond the Liberty's axis of {} values", cell, v.len()));
+    if let Some(sem) = super::seq::Sem::of(g, &ins, &outs).map_err(|e| format!("{cell}: {e}"))? {
+        super::seq::measure(cfg, &dk, &ports, &th, head, g, &sem, &dir, &mut m)?;
+        return Ok(m);
+    }
     if let Some(rail) = rail {
         let cap_slew = at(&slews, cfg.cap_point[0])?;
         m.switch = Some(switch(&dk, &ports, &rail, s, &th, cap_slew, &dir, &mut m)?);
@@ -308,6 +348,7 @@ pub fn measure(cfg: &Config, c: &Corner, head: &Group, g: &Group, net: &Path, li
             let _ = writeln!(ctl, "echo THM t{v}_{o} $&v({})", node(o));
         }
         ctl += &dk.echo_power(&format!("p{v}"));
+        ctl += &dk.echo_supplies(&format!("q{v}"));
     }
     // Levels only from here: with a supply at 0 V some nodes float, and the
     // solver needs ngspice's default gmin to find them.
@@ -328,6 +369,7 @@ pub fn measure(cfg: &Config, c: &Corner, head: &Group, g: &Group, net: &Path, li
     for v in 0..nvec {
         m.truth.push(outs.iter().map(|o| get(&r, &format!("t{v}_{o}"))).collect::<Result<_, _>>()?);
         m.leakage_nw.push(get(&r, &format!("p{v}"))? * 1e9);
+        m.leak_supply.push(dk.powers.iter().enumerate().map(|(k, p)| Ok((p.clone(), get(&r, &format!("q{v}_{k}"))? * 1e9))).collect::<Result<_, String>>()?);
     }
     let level = |x: f64| x > 0.5 * vdd;
     for (oi, o) in outs.iter().enumerate() {
@@ -411,13 +453,13 @@ pub fn measure(cfg: &Config, c: &Corner, head: &Group, g: &Group, net: &Path, li
             let (a, b) = (edges[k].clone(), edges[k + 1].clone()); // input rising, falling
             k += 2;
             let (out_rise, out_fall) = if *pos { (a, b) } else { (b, a) };
-            points.push(Point { slew_ns: slews[pt[0]], load_pf: loads[pt[1]], out_rise, out_fall });
+            points.push(Point { slew_ns: slews[pt[0]], load_pf: loads[pt[1]], out_rise: Some(out_rise), out_fall: Some(out_fall) });
         }
-        m.arcs.push(ArcMeas { pin: p.clone(), out: o.clone(), side: side.clone(), sense: if *pos { "positive_unate" } else { "negative_unate" }.into(), points });
+        m.arcs.push(ArcMeas { pin: p.clone(), out: o.clone(), side: side.clone(), sense: if *pos { "positive_unate" } else { "negative_unate" }.into(), kind: combinational(), points });
     }
     for (p, side) in &quiet {
         for &sl in &pin_slews {
-            m.pin_energy.push(PinEnergy { pin: p.clone(), side: side.clone(), slew_ns: sl, in_rise: edges[k].clone(), in_fall: edges[k + 1].clone() });
+            m.pin_energy.push(PinEnergy { pin: p.clone(), side: side.clone(), slew_ns: sl, in_rise: Some(edges[k].clone()), in_fall: Some(edges[k + 1].clone()) });
             k += 2;
         }
     }
@@ -588,9 +630,11 @@ fn switch(dk: &Deck, ports: &[String], rail: &str, s: &SimCfg, th: &Thresholds, 
         ctl += &dk.set_inputs(&env_of(&dk.roles.inputs, v));
         ctl += "op\n";
         ctl += &dk.echo_power(&format!("p{v}"));
+        ctl += &dk.echo_supplies(&format!("q{v}"));
     }
     let r = run(dir, "sw_leak", dk.circuit(ports, &hold)?, &ctl)?;
     let leak = vec![get(&r, "p0")? * 1e9, get(&r, "p1")? * 1e9];
+    m.leak_supply = (0..2).map(|v| dk.powers.iter().enumerate().map(|(k, p)| Ok((p.clone(), get(&r, &format!("q{v}_{k}"))? * 1e9))).collect::<Result<_, String>>()).collect::<Result<_, String>>()?;
     // the switch pin's charge, both edges, rail held at VDD (its static power as the base)
     let held = format!("vrail {} 0 {vdd}\n", node(rail));
     let mut ctl = dk.save("") + "\n";
@@ -605,6 +649,6 @@ fn switch(dk: &Deck, ports: &[String], rail: &str, s: &SimCfg, th: &Thresholds, 
     let jobs: Vec<EdgeJob> = [true, false].iter().map(|&rising| EdgeJob { pin: pin.clone(), rising, env: env_of(&dk.roles.inputs, if rising { 0 } else { 1 }), slew: cap_slew, load: 0.0, watch: None, stretch: 1.0 }).collect();
     let e = run_edges_with(dk, ports, &held, th, s, dir, "sw_edge", &jobs, m)?;
     m.leakage_nw = leak;
-    m.pin_energy.push(PinEnergy { pin: pin.clone(), side: BTreeMap::new(), slew_ns: cap_slew, in_rise: e[0].clone(), in_fall: e[1].clone() });
+    m.pin_energy.push(PinEnergy { pin: pin.clone(), side: BTreeMap::new(), slew_ns: cap_slew, in_rise: Some(e[0].clone()), in_fall: Some(e[1].clone()) });
     Ok(Switch { pin, rail: rail.to_string(), rail_v, follows })
 }

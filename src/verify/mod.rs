@@ -9,6 +9,7 @@
 pub mod compare;
 pub mod measure;
 pub mod plant;
+pub mod seq;
 
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -25,6 +26,9 @@ impl Tol {
 #[derive(Debug, Clone, Deserialize)]
 pub struct SimCfg {
     pub max_step_ps: f64,
+    pub seq_max_step_ps: f64,
+    pub seq_options: String,
+    pub leak_hold_us: f64,
     pub gmin: f64,
     pub settle_ns: f64,
     pub settle_ns_per_pf: f64,
@@ -38,13 +42,18 @@ pub struct Config {
     pub corners: Vec<String>,
     pub points: Vec<[usize; 2]>,
     pub pin_slews: Vec<usize>,
+    /// Sequential cells' input-pin energy: fewer input transitions (each
+    /// state's edge is a flop transient with its prefix).
+    pub seq_pin_slews: Vec<usize>,
+    /// Sequential arcs: which of `points` (indices), the cap point among them.
+    pub seq_points: Vec<usize>,
     pub cap_point: [usize; 2],
     pub sim: SimCfg,
     pub tolerance: BTreeMap<String, Tol>,
 }
 
 /// The entry types the bench compares, each with its tolerance key.
-pub const TOLERANCES: [&str; 8] = ["delay", "transition", "output_energy", "pin_energy", "capacitance", "leakage", "max_capacitance", "max_transition"];
+pub const TOLERANCES: [&str; 10] = ["delay", "transition", "output_energy", "pin_energy", "capacitance", "leakage", "max_capacitance", "max_transition", "constraint", "pulse_width"];
 
 impl Config {
     pub fn load(path: &Path) -> Result<Config, String> {
@@ -60,7 +69,7 @@ impl Config {
             return Err(format!("{}: cells, corners and points must not be empty", path.display()));
         }
         let s = &c.sim;
-        if !(s.max_step_ps > 0.0 && s.gmin > 0.0 && s.settle_ns > 0.0 && s.settle_ns_per_pf >= 0.0 && s.settled_frac > 0.0 && s.rail_load_a > 0.0) {
+        if !(s.max_step_ps > 0.0 && s.seq_max_step_ps > 0.0 && s.leak_hold_us > 0.0 && s.gmin > 0.0 && s.settle_ns > 0.0 && s.settle_ns_per_pf >= 0.0 && s.settled_frac > 0.0 && s.rail_load_a > 0.0) {
             return Err(format!("{}: [sim] values must be positive", path.display()));
         }
         Ok(c)

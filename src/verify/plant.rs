@@ -14,36 +14,43 @@ use crate::views::libparse::Group;
 use std::path::Path;
 
 #[derive(Clone, Copy, PartialEq, Debug)]
-enum Fault { Double, Swap, Sense, MinForMax }
+enum Fault { Double, Swap, Sense, MinForMax, Optimistic }
 
 impl Fault {
     fn name(&self) -> &'static str {
-        match self { Fault::Double => "x2", Fault::Swap => "swapped", Fault::Sense => "sense", Fault::MinForMax => "min-for-max" }
+        match self { Fault::Double => "x2", Fault::Swap => "swapped", Fault::Sense => "sense", Fault::MinForMax => "min-for-max", Fault::Optimistic => "20ps-optimistic" }
     }
 }
 
-/// Every (entry type, fault) pair planted at every corner.
-const CASES: &[(&str, Fault)] = &[
-    ("cell_rise", Fault::Double), ("cell_rise", Fault::Swap), ("cell_fall", Fault::Double),
-    ("rise_transition", Fault::Double), ("rise_transition", Fault::Swap), ("fall_transition", Fault::Double),
-    ("timing_sense", Fault::Sense),
-    ("output rise_power", Fault::Double), ("output rise_power", Fault::Swap), ("output fall_power", Fault::Double),
-    ("pin rise_power", Fault::Double), ("pin rise_power", Fault::Swap), ("pin fall_power", Fault::Double),
-    ("capacitance", Fault::Double), ("capacitance", Fault::MinForMax), ("rise_capacitance", Fault::Double), ("fall_capacitance", Fault::Double),
-    ("leakage_power", Fault::Double), ("cell_leakage_power", Fault::Double), ("cell_leakage_power", Fault::MinForMax),
-    ("max_capacitance", Fault::Double), ("max_capacitance", Fault::MinForMax),
-    ("max_transition", Fault::Double), ("max_transition", Fault::MinForMax),
-    ("function", Fault::Sense), ("related_power_pin", Fault::Swap), ("always_on", Fault::Sense),
-    ("switch_function", Fault::Sense), ("pg_function", Fault::Swap),
+/// Every (entry type, fault) pair planted at every corner; where a cell is
+/// named, in that cell's entries (a sequential arc, table or limit).
+const CASES: &[(&str, Fault, Option<&str>)] = &[
+    ("cell_rise", Fault::Double, None), ("cell_rise", Fault::Swap, None), ("cell_fall", Fault::Double, None), ("rise_transition", Fault::Double, None),
+    ("rise_transition", Fault::Swap, None), ("fall_transition", Fault::Double, None), ("timing_sense", Fault::Sense, None),
+    ("output rise_power", Fault::Double, None), ("output rise_power", Fault::Swap, None), ("output fall_power", Fault::Double, None),
+    ("pin rise_power", Fault::Double, None), ("pin rise_power", Fault::Swap, None), ("pin fall_power", Fault::Double, None),
+    ("capacitance", Fault::Double, None), ("capacitance", Fault::MinForMax, None), ("rise_capacitance", Fault::Double, None),
+    ("fall_capacitance", Fault::Double, None), ("leakage_power", Fault::Double, None), ("cell_leakage_power", Fault::Double, None),
+    ("cell_leakage_power", Fault::MinForMax, None), ("max_capacitance", Fault::Double, None), ("max_capacitance", Fault::MinForMax, None),
+    ("max_transition", Fault::Double, None), ("max_transition", Fault::MinForMax, None), ("function", Fault::Sense, None),
+    ("related_power_pin", Fault::Swap, None), ("always_on", Fault::Sense, None), ("switch_function", Fault::Sense, None),
+    ("pg_function", Fault::Swap, None), ("cell_rise", Fault::Double, Some("dfxtp_1")), ("output rise_power", Fault::Double, Some("dfxtp_1")),
+    ("timing_type", Fault::Sense, Some("dfxtp_1")), ("leakage_power", Fault::Double, Some("dfxtp_1")),
+    ("pin rise_power", Fault::Double, Some("dfxtp_1")), ("cell_fall", Fault::Double, Some("dfrtp_1")), ("constraint", Fault::Double, None),
+    ("constraint", Fault::Swap, None), ("constraint push-out", Fault::Optimistic, None), ("min_pulse_width", Fault::Double, None),
+    ("retention_pin", Fault::Sense, None), ("clock_gating_integrated_cell", Fault::Sense, None),
 ];
 
 /// The partner of a rise/fall table or attribute.
 fn partner(attr: &str) -> Option<&'static str> {
     Some(match attr {
-        "cell_rise" => "cell_fall", "rise_transition" => "fall_transition", "rise_power" => "fall_power",
+        "cell_rise" => "cell_fall", "rise_transition" => "fall_transition", "rise_power" => "fall_power", "rise_constraint" => "fall_constraint",
         _ => return None,
     })
 }
+
+/// An entry type and its rise/fall partner share one name here.
+fn partner_entry(e: &str) -> String { e.replace("fall", "rise") }
 
 fn group_mut<'a>(cell: &'a mut Group, loc: &Loc) -> Option<&'a mut Group> {
     let pin = |c: &'a mut Group, kind: &str| c.groups.iter_mut().find(|g| g.kind == kind && g.args.first() == Some(&loc.pin));
@@ -159,6 +166,17 @@ impl Case<'_> {
                     .filter_map(|p| p.args.first().cloned()).find(|p| *p != cur).ok_or("the cell has no other power pin")?;
                 g.set(attr, &other);
             }
+            Fault::Sense if attr == "retention_pin" => {
+                let i = g.attrs.iter().position(|a| a.0 == attr).ok_or("no retention_pin")?;
+                let v = &mut g.attrs[i].1;
+                if v.len() < 2 { return Err("retention_pin without a value".into()); }
+                v[1] = if v[1] == "0" { "1".into() } else { "0".into() };
+            }
+            Fault::Optimistic => {
+                let t = g.groups.iter_mut().find(|x| x.kind == attr).ok_or(format!("no {attr} table"))?;
+                let v: Vec<Vec<f64>> = t.table()?.into_iter().map(|r| r.into_iter().map(|x| x - 0.020).collect()).collect();
+                t.set_table(&v);
+            }
             Fault::Sense => {
                 let cur = g.attr(attr).and_then(|v| v.first()).cloned().unwrap_or_default();
                 let new = match cur.as_str() {
@@ -166,6 +184,14 @@ impl Case<'_> {
                     "negative_unate" => "positive_unate".to_string(),
                     "true" => "false".to_string(),
                     "false" | "" => "true".to_string(), // an absent always_on is false
+                    "0" => "1".to_string(),
+                    "1" => "0".to_string(),
+                    "rising_edge" | "combinational" => "falling_edge".to_string(),
+                    "falling_edge" => "rising_edge".to_string(),
+                    "clear" => "preset".to_string(),
+                    "preset" => "clear".to_string(),
+                    "latch_posedge" => "latch_negedge".to_string(),
+                    "latch_negedge" => "latch_posedge".to_string(),
                     f => format!("!({f})"),
                 };
                 g.set(attr, &new);
@@ -209,7 +235,7 @@ fn matters(cfg: &Config, t: &Finding, all: &[Finding], fault: Fault, m: &CellMea
             };
             (e - lo).abs() > tol.allow(e)
         }
-        Fault::Sense => true,
+        Fault::Sense | Fault::Optimistic => true,
     }
 }
 
@@ -221,6 +247,8 @@ fn tol_of(cfg: &Config, entry: &str) -> super::Tol {
         "pin rise_power" | "pin fall_power" => "pin_energy",
         "capacitance" | "rise_capacitance" | "fall_capacitance" => "capacitance",
         "leakage_power" | "cell_leakage_power" => "leakage",
+        "constraint" | "constraint push-out" => "constraint",
+        "min_pulse_width" => "pulse_width",
         k => k,
     };
     cfg.tolerance.get(k).copied().unwrap_or(super::Tol { rel: 0.0, abs: 0.0 })
@@ -234,12 +262,12 @@ pub fn run(o: &Opts, cfg: &Config) -> Result<u8, String> {
         let base = compare::compare_lib(cfg, &o.build, corner, &lib, &head, &cells)?;
         let dir = o.build.join("plant").join(corner);
         let case = Case { cfg, build: &o.build, corner, dir: &dir, head: &head, cells: &cells };
-        for (ci, &(entry, fault)) in CASES.iter().enumerate() {
+        for (ci, &(entry, fault, only)) in CASES.iter().enumerate() {
             let name = format!("{corner} {entry} {}", fault.name());
             // the first entry of the type where the fault matters: within tolerance first
             let mut picks = Vec::new();
             for want_ok in [true, false] {
-                for t in base.iter().filter(|f| f.entry == entry && f.ok == want_ok) {
+                for t in base.iter().filter(|f| f.entry == entry && f.ok == want_ok && only.is_none_or(|c| compare::short(&f.cell) == c)) {
                     let m = case.meas(&t.cell)?;
                     if matters(cfg, t, &base, fault, &m) && !picks.iter().any(|p: &&Finding| p.cell == t.cell && p.loc == t.loc) { picks.push(t); }
                 }
@@ -259,7 +287,9 @@ pub fn run(o: &Opts, cfg: &Config) -> Result<u8, String> {
                 (Ok(_), None) => unreachable!("a result comes from a target"),
             };
             let same = |a: &Finding, b: &Finding| a.loc == b.loc && a.cell == b.cell && a.at == b.at;
-            let is_target = |f: &Finding| f.cell == t.cell && (f.loc == t.loc || partner(&t.loc.attr).is_some_and(|p| f.loc == Loc { attr: p.into(), ..t.loc.clone() }));
+            // the entry (and its rise/fall partner), of the planted entry type
+            let is_target = |f: &Finding| f.cell == t.cell && partner_entry(&f.entry) == partner_entry(&t.entry)
+                && (f.loc == t.loc || partner(&t.loc.attr).is_some_and(|p| f.loc == Loc { attr: p.into(), ..t.loc.clone() }));
             let right_ok = right.iter().filter(|f| is_target(f)).all(|f| f.ok);
             let caught = bad.iter().filter(|f| is_target(f)).find(|f| !f.ok);
             let others_kept = right.iter().filter(|f| !is_target(f)).all(|r| bad.iter().any(|b| same(r, b) && b.ok == r.ok));

@@ -12,10 +12,10 @@ cell and entry type with its worst point.
 
 Sample: `inv_1`, `nand2_1`, `a21oi_1`, `xor2_1`, `mux2_1` (logic: unate,
 multi-input, non-unate, a select), `conb_1` (tie), `hdrsleep_1` (a power
-switch) and `bufkapwr_1` (an always-on buffer), at `tt_025C_1v80`,
-`ss_100C_1v60` and `ff_n40C_1v95`. The flip-flops, latch, clock gate and
-retention flop are on the list as "not measured" until the bench has
-sequential decks.
+switch), `bufkapwr_1` (an always-on buffer), and the sequential cells
+`dfxtp_1`, `dfrtp_1` (clear), `dfstp_1` (preset), `dlxtp_1` (latch),
+`dlclkp_1` (clock gate) and `srdfxtp_1` (retention flop), at
+`tt_025C_1v80`, `ss_100C_1v60` and `ff_n40C_1v95`.
 
 ## What it simulates
 
@@ -51,6 +51,61 @@ capacitor. ngspice with one thread, the time step at most 2 ps, and
    the off-state leakage with the rail held at 0 V (the whole supply across
    the switch); the switch pin's charge for both edges with the rail held at
    VDD, as a powered domain holds it.
+
+## Sequential cells (src/verify/seq.rs)
+
+What a sequential cell should do is read from its Liberty, not from the
+characteriser or the Verilog model: the `ff` group (clocked_on, next_state,
+clear, preset), the `latch` group (enable, data_in) and each output's
+`function` or `state_function`, executed by the bench (`Sem`: a clock edge
+samples next_state, clear and preset override, an open latch follows its
+data). Inputs the statements do not name (the retention controls) rest at 0.
+
+- **States**: every input vector with the state 0 or 1 that holding the
+  inputs keeps, reached from all inputs at 0 (state unknown) by the shortest
+  sequence of single-pin edges (breadth-first search over the semantics),
+  one every ns (scaled by (1.8 V / VDD)^4 at low supplies), then held 2 ns.
+- **Arcs**: from each state, each named pin's edge that moves an output. Its
+  timing type follows from what moved it: the state changed by a clock edge
+  (rising_edge / falling_edge; a latch opening), by clear or preset; an
+  output that moves with the old state (a latch's data, a clock gate's AND)
+  is combinational. Each at three of the table points (`seq_points`).
+- **Quiet edges** (input-pin energy, capacitance): every named pin's edge
+  that moves no output, in every state, at the cap point's transition.
+- **Leakage**: every state held 20 us (Gear, 100 ns steps at most), each
+  supply's power read over the last microsecond; the power at 10 us is kept
+  beside it to show the settling (dfrtp_1: 10 us is still 1.5 % off; 20 us is
+  within 0.2 % of 50 us). Per supply: a group's `related_pg_pin` with the
+  bias pins the Liberty relates to it; a backup supply that leaks (the
+  retention flop's KAPWR) needs a leakage_power group of its own.
+- **Behaviour**: a 40-edge pseudo-random walk (fixed seed) over the named
+  pins; after each edge every output the statements determine must be at its
+  level.
+- **Constraints** (setup, hold, recovery, removal, rise and fall), at the
+  first point of each table: a state in which the order of the constrained
+  and the related edge changes the outcome (where possible one in which an
+  output moves at the related edge), the constrained edge at a margin x
+  before (setup, recovery) or after (hold, removal) the related one.
+  *Stated criterion* (docs/views.md): the outputs at the end are those of the
+  right order. *10 % push-out*: besides, the output that moves at the related
+  edge crosses 50 % no later than 1.1 x its delay with a 2 ns margin (where
+  none moves: no output strays more than 10 % of VDD from its level). Each is
+  the smallest passing margin, by halving (stated: 1.5 ns to ~6 ps;
+  push-out: from the stated margin, 0.5 ns to ~8 ps). The Liberty must be
+  within 12.5 ps of the stated one and no more than 12.5 ps below the
+  push-out one (a constraint is a bound: below it is optimistic).
+- **min_pulse_width**: a state in which a pulse of the pin changes the
+  outcome (or an output that should pulse), the narrowest pulse after which
+  the outputs are right (and the pulsing output reaches 90 % of its swing).
+- **Retention** (pins with `retention_pin`): save a value, write the other
+  through the flop, restore: the saved value must come back, for 0 and 1,
+  with SAVE and RESTORE pulsed high (so their normal-mode, disable value is
+  0), and the narrowest SAVE and RESTORE pulses that still do. SAVE's
+  non_seq_hold_rising against CLK has no scene yet (not measured: a row).
+- **Numerics**: a flop's netlist is ~10x an inverter's, so these decks use
+  ngspice's truncation-error control (reltol 1e-4, chgtol 1e-16, 50 ps
+  ceiling; flow/verify.toml): against 2 ps steps on dfxtp_1's arcs, delays
+  within 0.2 %, energies within 2.4 %, at a seventh of the cost.
 
 ## How each quantity is read, and why that is the Liberty's definition
 
