@@ -28,6 +28,7 @@ pub struct SimCfg {
     pub max_step_ps: f64,
     pub seq_max_step_ps: f64,
     pub seq_options: String,
+    pub probe_options: String,
     pub leak_hold_us: f64,
     pub gmin: f64,
     pub settle_ns: f64,

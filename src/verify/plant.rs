@@ -143,11 +143,17 @@ impl Case<'_> {
         {
             let g = group_mut(&mut cells[ci], &t.loc).ok_or("entry not found")?;
             for l in &locs {
-                let fs: Vec<&Finding> = all.iter().filter(|f| f.corner == t.corner && f.cell == t.cell && f.loc == *l).collect();
+                // the findings of this entry type only (a table may be judged by two criteria)
+                let fs: Vec<&Finding> = all.iter().filter(|f| f.corner == t.corner && f.cell == t.cell && f.loc == *l && partner_entry(&f.entry) == partner_entry(&t.entry)).collect();
                 if fs.iter().any(|f| f.point.is_some()) {
                     repair_table(self.head, g, &l.attr, &fs)?;
                 } else if let Some(e) = fs.first().and_then(|f| f.expect) {
                     g.set(&l.attr, &format!("{e}"));
+                } else if l.attr == "retention_pin" {
+                    // (class, value): the value the bench found
+                    let i = g.attrs.iter().position(|a| a.0 == "retention_pin").ok_or("no retention_pin")?;
+                    if g.attrs[i].1.len() < 2 { return Err("retention_pin without a value".into()); }
+                    g.attrs[i].1[1] = t.bench.clone();
                 }
             }
         }
@@ -292,7 +298,9 @@ pub fn run(o: &Opts, cfg: &Config) -> Result<u8, String> {
                 && (f.loc == t.loc || partner(&t.loc.attr).is_some_and(|p| f.loc == Loc { attr: p.into(), ..t.loc.clone() }));
             let right_ok = right.iter().filter(|f| is_target(f)).all(|f| f.ok);
             let caught = bad.iter().filter(|f| is_target(f)).find(|f| !f.ok);
-            let others_kept = right.iter().filter(|f| !is_target(f)).all(|r| bad.iter().any(|b| same(r, b) && b.ok == r.ok));
+            // every entry elsewhere keeps its verdict (the same table judged by another criterion moves with it)
+            let at_target = |f: &Finding| f.cell == t.cell && (f.loc == t.loc || partner(&t.loc.attr).is_some_and(|p| f.loc == Loc { attr: p.into(), ..t.loc.clone() }));
+            let others_kept = right.iter().filter(|f| !at_target(f)).all(|r| bad.iter().any(|b| same(r, b) && b.ok == r.ok));
             match (right_ok, caught, others_kept) {
                 (true, Some(c), true) => { println!("pass {name}{what}: caught ({})", c.line()); pass += 1; }
                 (false, _, _) => { println!("FAIL {name}{what}: the entry set to the bench's values is still out of tolerance"); fail += 1; }

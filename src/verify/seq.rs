@@ -245,6 +245,14 @@ impl Bench<'_> {
     fn cols(&self) -> Cols { Cols { nin: self.dk.roles.inputs.len(), nout: self.dk.roles.outputs.len(), nsup: self.dk.powers.len() } }
     /// Run `scenes` in one ngspice deck; their waveforms in order.
     fn run(&self, tag: &str, scenes: &[Scene], gear: bool) -> Result<Vec<Wave>, String> {
+        self.run_with(tag, scenes, gear, &self.cfg.sim.seq_options)
+    }
+    /// A search probe: judged at its end or by a 10 % delay, so ngspice's
+    /// default truncation control (flow/verify.toml probe_options) serves.
+    fn probe(&self, tag: &str, scenes: &[Scene]) -> Result<Vec<Wave>, String> {
+        self.run_with(tag, scenes, false, &self.cfg.sim.probe_options)
+    }
+    fn run_with(&self, tag: &str, scenes: &[Scene], gear: bool, options: &str) -> Result<Vec<Wave>, String> {
         let dk = self.dk;
         let mut ctl = dk.save("") + "\n";
         let mut cols: Vec<String> = dk.roles.inputs.iter().map(|p| format!("v({})", measure::node(p))).collect();
@@ -262,7 +270,7 @@ impl Bench<'_> {
             let _ = writeln!(ctl, "tran {:e} {:e} 0 {:e}\nwrdata {tag}_{k}.txt {}", tmax / 2.0, sc.stop, tmax, cols.join(" "));
         }
         let mut deck = dk.circuit(self.ports, "")?;
-        let _ = writeln!(deck, ".options {}{}", self.cfg.sim.seq_options, if gear { " method=gear" } else { "" });
+        let _ = writeln!(deck, ".options {options}{}", if gear { " method=gear" } else { "" });
         measure::run(self.dir, tag, deck, &ctl).map_err(|e| format!("{}: {e}", dk.cell))?;
         let mut out = Vec::new();
         for k in 0..scenes.len() {
@@ -454,15 +462,18 @@ impl Bench<'_> {
 }
 
 /// The smallest x in [lo, hi] for which `pass` holds (monotone: false below,
-/// true above), by rounds of `k` points each (one deck a round); when `lo`
-/// passes already, once more from `lo - (hi - lo)`.
-fn search(lo: f64, hi: f64, rounds: &[usize], mut pass: impl FnMut(&[f64]) -> Result<Vec<bool>, String>) -> Result<Option<f64>, String> {
+/// true above), by rounds of `k` points each (one deck a round). When `lo`
+/// passes already: with `extend`, once more from `lo - (hi - lo)`; without
+/// (a width cannot go below its ramps), NaN: a search that ends on its
+/// floor has found no value. None: `hi` fails.
+fn search(lo: f64, hi: f64, rounds: &[usize], extend: bool, mut pass: impl FnMut(&[f64]) -> Result<Vec<bool>, String>) -> Result<Option<f64>, String> {
     let (mut a, mut b) = (lo, hi);
     let ends = pass(&[a, b])?;
     if !ends[1] { return Ok(None); }
     if ends[0] {
+        if !extend { return Ok(Some(f64::NAN)); }
         (a, b) = (lo - (hi - lo), lo);
-        if pass(&[a])?[0] { return Ok(Some(a)); }
+        if pass(&[a])?[0] { return Ok(Some(f64::NAN)); }
     }
     for &k in rounds {
         let xs: Vec<f64> = (1..=k).map(|i| a + (b - a) * i as f64 / (k + 1) as f64).collect();
@@ -527,7 +538,7 @@ fn constraints(b: &Bench, sem: &Sem, all: &Env, ck: Clock, states: &[(Env, bool)
                 let mut run = |xs: &[f64]| -> Result<Vec<(bool, Option<f64>, f64)>, String> {
                     let sc: Vec<(Scene, f64)> = xs.iter().map(|&x| scene(x).ok_or(format!("{}: state for {tt} not reachable", b.dk.cell))).collect::<Result<_, _>>()?;
                     n += 1;
-                    let ws = b.run(&format!("c{n}"), &sc.iter().map(|x| x.0.clone()).collect::<Vec<_>>(), false)?;
+                    let ws = b.probe(&format!("c{n}"), &sc.iter().map(|x| x.0.clone()).collect::<Vec<_>>())?;
                     Ok(ws.iter().zip(&sc).map(|(w, (_, t_r))| b.judge(w, &want, *t_r - rr, &rel, rel_to)).collect())
                 };
                 let dref = run(&[2.0 * xhi])?[0].1;
@@ -542,10 +553,12 @@ fn constraints(b: &Bench, sem: &Sem, all: &Env, ck: Clock, states: &[(Env, bool)
                     Ok(xs.iter().map(|x| f(&cache.iter().find(|c| c.0 == *x).unwrap().1)).collect())
                 };
                 // halvings: 1.5 ns to ~6 ps; the push-out one from the stated margin, 0.5 ns to ~8 ps
-                let stated = search(xlo, xhi, &[1; 8], |xs| eval(xs, &|r| r.0))?;
+                let stated = search(xlo, xhi, &[1; 8], true, |xs| eval(xs, &|r| r.0))?.filter(|x| x.is_finite());
                 let pushout = match stated {
-                    Some(s0) => match search(s0, s0 + 0.5e-9 * ck.k, &[1; 6], |xs| eval(xs, &push))? {
-                        None => search(s0, 2.0 * xhi, &[1; 9], |xs| eval(xs, &push))?,
+                    Some(s0) => match search(s0, s0 + 0.5e-9 * ck.k, &[1; 6], false, |xs| eval(xs, &push))? {
+                        None => search(s0, 2.0 * xhi, &[1; 9], false, |xs| eval(xs, &push))?,
+                        // passing at the stated margin already: that is the push-out margin too
+                        Some(x) if x.is_nan() => Some(s0),
                         p => p,
                     },
                     None => None,
@@ -591,7 +604,7 @@ fn pulses(b: &Bench, sem: &Sem, all: &Env, ck: Clock, states: &[(Env, bool)], sl
                     sc.push((s, t_e));
                 }
                 n += 1;
-                let wv = b.run(&format!("pw{}{n}", if high { "h" } else { "l" }), &sc.iter().map(|x| x.0.clone()).collect::<Vec<_>>(), false)?;
+                let wv = b.probe(&format!("pw{}{n}", if high { "h" } else { "l" }), &sc.iter().map(|x| x.0.clone()).collect::<Vec<_>>())?;
                 let c = b.cols();
                 Ok(wv.iter().zip(&sc).map(|(w, (_, t_e))| {
                     let (right, _, _) = b.judge(w, &want, *t_e, &pin, high);
@@ -599,7 +612,7 @@ fn pulses(b: &Bench, sem: &Sem, all: &Env, ck: Clock, states: &[(Env, bool)], sl
                     right && reached
                 }).collect())
             };
-            let wmin = search(r, 1.0e-9 * ck.k, &[1; 7], |xs| run(xs))?;
+            let wmin = search(r, 1.0e-9 * ck.k, &[1; 7], false, |xs| run(xs))?;
             m.pulses.push(PulseMeas { pin: pin.clone(), high, width_ns: wmin.map(|x| x * 1e9).unwrap_or(f64::NAN) });
         }
     }
@@ -643,7 +656,7 @@ fn retention(b: &Bench, sem: &Sem, all: &Env, ck: Clock, g: &Group, m: &mut Cell
     let mut run = |ws: f64, wr: f64| -> Result<Vec<(Option<bool>, Option<bool>)>, String> {
         let sc = [scene(false, ws, wr)?, scene(true, ws, wr)?];
         n += 1;
-        let wv = b.run(&format!("ret{n}"), &sc.iter().map(|x| x.0.clone()).collect::<Vec<_>>(), false)?;
+        let wv = b.probe(&format!("ret{n}"), &sc.iter().map(|x| x.0.clone()).collect::<Vec<_>>())?;
         Ok(wv.iter().zip(&sc).map(|(w, (_, t3))| (w.iter().rev().find(|r| r.0 <= *t3).map(|r| r.1[c.vout(b.oi(&q))] > 0.5 * b.dk.vdd),
             w.last().map(|r| r.1[c.vout(b.oi(&q))] > 0.5 * b.dk.vdd))).collect())
     };
@@ -656,9 +669,10 @@ fn retention(b: &Bench, sem: &Sem, all: &Env, ck: Clock, g: &Group, m: &mut Cell
         m.retention_disable.insert(save.clone(), 0);
         m.retention_disable.insert(restore.clone(), 0);
         // the narrowest SAVE and RESTORE pulses that still bring the value back
-        let r0 = b.th.ramp(0.01e-9, true);
+        // the narrowest: the control's own 20 ps ramps, edge to edge
+        let r0 = ck.fast + 1e-12;
         for (pin, is_save) in [(save.clone(), true), (restore.clone(), false)] {
-            let w = search(r0, 1.0e-9 * ck.k, &[1; 7], |xs| xs.iter().map(|&x| run(if is_save { x } else { wide }, if is_save { wide } else { x }).map(|r| right(&r))).collect())?;
+            let w = search(r0, 1.0e-9 * ck.k, &[1; 7], false, |xs| xs.iter().map(|&x| run(if is_save { x } else { wide }, if is_save { wide } else { x }).map(|r| right(&r))).collect())?;
             m.pulses.push(PulseMeas { pin, high: true, width_ns: w.map(|x| x * 1e9).unwrap_or(f64::NAN) });
         }
     }
