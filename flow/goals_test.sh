@@ -7,7 +7,8 @@
 #     undamaged copies does not: hs inv_1 area shrunk, a 2-core make test of
 #     70 min, char at 10 core-seconds per cell-corner, check at 100 cells/s,
 #     gcd's power above hs, a kit NLDM corner missing from lib/corners.toml,
-#     char-kit at 50 % of points;
+#     char-kit at 50 % of points, the independent bench with an entry out of
+#     tolerance, and with a cell of its sample not measured;
 #  3. an unknown goal section is bad input (exit 2).
 set -u
 T=target/release/thimble; C=build/cases; rc=0
@@ -38,6 +39,14 @@ mk() { # $1 folder: clean copies of every measured file
   sed -n '/^\[extract\]/,$p' lib/corners.toml >> "$1/lib/corners.toml"
   echo '**Total: 96 of 100 delay and transition points within 10% (96.0%); goal 95%: met.**' > "$1/reports/charkit.md"
   echo '{"thm_sc": {"cell_area_um2": 90, "fmax_mhz": 200, "power_mw": 1.0}, "sky130hs": {"cell_area_um2": 100, "fmax_mhz": 190, "power_mw": 1.1}}' > "$1/build/orfs/gcd/figures.json"
+  # the independent bench: its config, and one entry within tolerance for every cell of its sample
+  mkdir -p "$1/flow" "$1/build/verify"; cp flow/verify.toml "$1/flow/"
+  python3 -c "
+import re, json
+cells = re.findall(r'\"([a-z0-9_]+)\"', re.search(r'^cells = \[([^\]]*)\]', open('flow/verify.toml').read(), re.M).group(1))
+f = [dict(corner='tt_025C_1v80', cell='thm_sc__' + c, entry='cell_rise', at='A->Y cell_rise', lib='0.1', bench='0.1', ok=True, ratio=1.0,
+          loc=dict(pin='Y', group='timing', index=0, attr='cell_rise'), point=[0.1, 0.01], expect=0.1) for c in cells]
+json.dump(f, open('$1/build/verify/findings.json', 'w'))"
 }
 case_() { # $1 name  $2 pattern of the row  $3 command damaging folder $d
   local d=$C/goals/$1; mk "$d"
@@ -54,6 +63,8 @@ case_ check 'generated cells' "sed -i 's/0.5/10.0/' build/figures/check_rate.tom
 case_ gcd 'gcd total power' "sed -i 's/\"power_mw\": 1.0/\"power_mw\": 1.2/' build/orfs/gcd/figures.json"
 case_ corners 'NLDM set' "sed -i '/^\\[\\[corner\\]\\]\$/{N;/tt_100C_1v80/{N;N;N;d}}' lib/corners.toml"
 case_ charkit 'char-kit' "sed -i 's/(96.0%)/(50.0%)/' reports/charkit.md"
+case_ verify 'inv_1 cell_rise against the independent bench' "sed -i 's/\"ok\": true/\"ok\": false/' build/verify/findings.json"
+case_ verify_cell 'dfxtp_1: every Liberty entry against the independent bench' "python3 -c \"import json; p='build/verify/findings.json'; json.dump([x for x in json.load(open(p)) if x['cell'] != 'thm_sc__dfxtp_1'], open(p, 'w'))\""
 # 3
 printf '[speed]\nmeasured = "x"\n' > $C/goals/bad.toml
 out=$($T goals --goals $C/goals/bad.toml --out $C/goals/bad.md 2>&1); r=$?

@@ -230,12 +230,12 @@ fn charkit(sec: &Value, gp: &Path, root: &Path, rows: &mut Vec<Row>) -> Result<(
 }
 
 /// The independent bench (docs/verify.md): one row per cell and entry type
-/// with an entry out of tolerance, and one per cell of `cells` (the sample
-/// the specification asks for) the bench did not measure.
+/// with an entry out of tolerance, and one per cell of its sample (`config`)
+/// the bench did not measure.
 fn verify(sec: &Value, gp: &Path, root: &Path, rows: &mut Vec<Row>) -> Result<(), String> {
     let (m, cmd) = (s(sec, gp, "measured")?, s(sec, gp, "command")?);
-    let want: Vec<String> = get(sec, gp, "cells")?.as_array().ok_or(format!("{}: verify.cells must be an array", gp.display()))?
-        .iter().map(|x| x.as_str().map(|s| s.to_string()).ok_or(format!("{}: verify.cells must hold strings", gp.display()))).collect::<Result<_, _>>()?;
+    // the sample is the bench's own (its config): each cell of it must be measured
+    let want = thimble::verify::Config::load(&root.join(s(sec, gp, "config")?))?.cells;
     let goal = "within tolerance (flow/verify.toml)".to_string();
     let p = root.join(&m);
     let fs: Vec<thimble::verify::compare::Finding> = match std::fs::read_to_string(&p) {
