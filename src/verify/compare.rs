@@ -2,6 +2,7 @@
 //! finding per entry (and per point of a table), in tolerance or not.
 use super::measure::{env_of, CellMeas, Edge};
 use super::{Config, Tol};
+use super::seq::PulseMeas;
 use crate::views::libexpr;
 use crate::views::libparse::Group;
 use serde::{Deserialize, Serialize};
@@ -332,15 +333,13 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
                 let lib = read(&tb, c.related_slew_ns, c.constrained_slew_ns);
                 let at = |what: &str| format!("{pin} {tt} {tab} vs {rel} at {} / {} ns ({what})", c.related_slew_ns, c.constrained_slew_ns);
                 let pt = Some((c.related_slew_ns, c.constrained_slew_ns));
-                if c.stated_ns.is_nan() {
-                    o.text("constraint", at("stated criterion"), loc.clone(), &lib.map(fmt).unwrap_or("missing".into()), "no margin found in the search range", false);
-                } else {
-                    o.number("constraint", at("stated criterion"), loc.clone(), pt, lib, c.stated_ns, cfg.tol("constraint"));
+                match c.stated_ns {
+                    None => o.text("constraint", at("stated criterion"), loc.clone(), &lib.map(fmt).unwrap_or("missing".into()), "no margin found in the search range", false),
+                    Some(v) => o.number("constraint", at("stated criterion"), loc.clone(), pt, lib, v, cfg.tol("constraint")),
                 }
-                if c.pushout_ns.is_nan() {
-                    o.text("constraint push-out", at("10 % push-out"), loc, &lib.map(fmt).unwrap_or("missing".into()), "no margin found in the search range", false);
-                } else {
-                    o.at_least("constraint push-out", at("10 % push-out"), loc, pt, lib, c.pushout_ns, cfg.tol("constraint"));
+                match c.pushout_ns {
+                    None => o.text("constraint push-out", at("10 % push-out"), loc, &lib.map(fmt).unwrap_or("missing".into()), "no margin found in the search range", false),
+                    Some(v) => o.at_least("constraint push-out", at("10 % push-out"), loc, pt, lib, v, cfg.tol("constraint")),
                 }
             }
         }
@@ -348,7 +347,7 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
             let Some(lib) = num(pg, attr) else { continue };
             let loc = pin_loc(&pin, attr);
             match m.pulses.iter().find(|p| p.pin == pin && p.high == high) {
-                Some(p) if p.width_ns.is_finite() => o.number("min_pulse_width", format!("{pin} {attr}"), loc, None, Some(lib), p.width_ns, cfg.tol("pulse_width")),
+                Some(PulseMeas { width_ns: Some(w), .. }) => o.number("min_pulse_width", format!("{pin} {attr}"), loc, None, Some(lib), *w, cfg.tol("pulse_width")),
                 _ => o.text("min_pulse_width", format!("{pin} {attr}"), loc, &fmt(lib), "no width found (no state in which the pulse matters, or it passes at the search's floor, or at no width up to 1 ns)", false),
             }
         }

@@ -29,17 +29,18 @@ pub struct ConstraintMeas {
     pub edge: String,
     pub related_slew_ns: f64,
     pub constrained_slew_ns: f64,
-    /// The smallest margin at which the state is right after the edge, ns.
-    pub stated_ns: f64,
+    /// The smallest margin at which the state is right after the edge, ns
+    /// (None: no margin in the search range).
+    pub stated_ns: Option<f64>,
     /// The smallest margin at which, besides, the output's delay is at most
     /// 10 % over its value with a wide margin (or, where no output moves, no
     /// output strays more than 10 % of VDD), ns.
-    pub pushout_ns: f64,
+    pub pushout_ns: Option<f64>,
 }
 
 /// The narrowest pulse after which the cell's state is still right.
 #[derive(Debug, Clone, Serialize, Deserialize)]
-pub struct PulseMeas { pub pin: String, pub high: bool, pub width_ns: f64 }
+pub struct PulseMeas { pub pin: String, pub high: bool, pub width_ns: Option<f64> }
 
 // ---------------------------------------------------------------------------
 // The Liberty's statement, executed.
@@ -565,7 +566,7 @@ fn constraints(b: &Bench, sem: &Sem, all: &Env, ck: Clock, states: &[(Env, bool)
                 };
                 let _ = vdd;
                 m.constraints.push(ConstraintMeas { pin: pin.clone(), related: rel.clone(), kind: tt.clone(), edge: edge.into(), related_slew_ns: rs, constrained_slew_ns: cs,
-                    stated_ns: stated.map(|x| x * 1e9).unwrap_or(f64::NAN), pushout_ns: pushout.map(|x| x * 1e9).unwrap_or(f64::NAN) });
+                    stated_ns: stated.map(|x| x * 1e9), pushout_ns: pushout.filter(|x| x.is_finite()).map(|x| x * 1e9) });
             }
         }
     }
@@ -613,7 +614,7 @@ fn pulses(b: &Bench, sem: &Sem, all: &Env, ck: Clock, states: &[(Env, bool)], sl
                 }).collect())
             };
             let wmin = search(r, 1.0e-9 * ck.k, &[1; 7], false, |xs| run(xs))?;
-            m.pulses.push(PulseMeas { pin: pin.clone(), high, width_ns: wmin.map(|x| x * 1e9).unwrap_or(f64::NAN) });
+            m.pulses.push(PulseMeas { pin: pin.clone(), high, width_ns: wmin.filter(|x| x.is_finite()).map(|x| x * 1e9) });
         }
     }
     Ok(())
@@ -629,14 +630,29 @@ fn retention(b: &Bench, sem: &Sem, all: &Env, ck: Clock, g: &Group, m: &mut Cell
     let restore = ctl.iter().find(|c| c.1.contains("restore")).map(|c| c.0.clone());
     let (Some(save), Some(restore)) = (save, restore) else { return Ok(()) };
     let q = b.dk.roles.outputs.first().cloned().unwrap_or_default();
-    let wide = 2.0e-9 * ck.k;
+    let wide = 1.0e-9 * ck.k;
     let clk = sem.clocks().first().cloned().unwrap_or_default();
     // write a, SAVE pulse, write !a through the flop, RESTORE pulse (the clock low while either is high)
     let scene = |a: bool, ws: f64, wr: f64| -> Result<(Scene, f64), String> {
         let mut base = all.clone();
         base.insert(clk.clone(), false);
         let e_a: Env = { let mut e = base.clone(); for p in &sem.pins { if p != &clk { e.insert(p.clone(), a); } } e };
-        let (mut sc, t) = Scene::reach(sem, all, &e_a, a, ck, SEQ_LOAD_PF).ok_or("state not reachable")?;
+        let (mut sc, _) = Scene::reach(sem, all, &e_a, a, ck, SEQ_LOAD_PF).ok_or("state not reachable")?;
+        // the balloon first holds the other value (its DC state is either),
+        // written through the flop and saved with a wide pulse
+        let e_b: Env = { let mut e = e_a.clone(); for p in sem.pins.iter().filter(|p| **p != clk) { e.insert(p.clone(), !a); } e };
+        let (sc0, t0) = Scene::reach(sem, all, &e_b, !a, ck, SEQ_LOAD_PF).ok_or("state not reachable")?;
+        let shift = t0 + wide + 2.0 * ck.dt;
+        let mut steps = sc0.steps.clone();
+        steps.push((t0, save.clone(), true, ck.fast));
+        steps.push((t0 + wide, save.clone(), false, ck.fast));
+        // then a through the flop: data to a, a clock pulse
+        for p in sem.pins.iter().filter(|p| **p != clk) { steps.push((shift, p.clone(), a, ck.fast)); }
+        steps.push((shift + ck.dt, clk.clone(), true, ck.fast));
+        steps.push((shift + 2.0 * ck.dt, clk.clone(), false, ck.fast));
+        let t = shift + 3.0 * ck.dt + ck.wait;
+        sc.init = sc0.init.clone();
+        sc.steps = steps;
         sc.steps.push((t, save.clone(), true, ck.fast));
         sc.steps.push((t + ws, save.clone(), false, ck.fast));
         let mut t2 = t + ws + ck.dt;
@@ -673,9 +689,74 @@ fn retention(b: &Bench, sem: &Sem, all: &Env, ck: Clock, g: &Group, m: &mut Cell
         let r0 = ck.fast + 1e-12;
         for (pin, is_save) in [(save.clone(), true), (restore.clone(), false)] {
             let w = search(r0, 1.0e-9 * ck.k, &[1; 7], false, |xs| xs.iter().map(|&x| run(if is_save { x } else { wide }, if is_save { wide } else { x }).map(|r| right(&r))).collect())?;
-            m.pulses.push(PulseMeas { pin, high: true, width_ns: w.map(|x| x * 1e9).unwrap_or(f64::NAN) });
+            m.pulses.push(PulseMeas { pin, high: true, width_ns: w.filter(|x| x.is_finite()).map(|x| x * 1e9) });
         }
+        non_seq_hold(b, sem, all, ck, g, &save, &restore, &clk, m)?;
     }
+    Ok(())
+}
+
+/// SAVE's non_seq_hold_rising against CLK, inside the retention protocol
+/// (CLK low while SAVE is high): CLK pulses high for its narrowest width (the
+/// bench's), capturing a; SAVE rises x after CLK rose; the other value is
+/// written, RESTORE pulses: a must come back. The smallest x (at least the
+/// CLK pulse and its fall: the protocol's own bound).
+#[allow(clippy::too_many_arguments)]
+fn non_seq_hold(b: &Bench, sem: &Sem, all: &Env, ck: Clock, g: &Group, save: &str, restore: &str, clk: &str, m: &mut CellMeas) -> Result<(), String> {
+    let Some(pg) = g.children("pin").find(|p| p.args.first().map(|a| a.as_str()) == Some(save)) else { return Ok(()) };
+    let Some(t) = pg.children("timing").find(|t| s1(t, "timing_type") == Some("non_seq_hold_rising") && s1(t, "related_pin") == Some(clk)) else { return Ok(()) };
+    let Some(tg) = t.children("rise_constraint").next() else { return Ok(()) };
+    let slew0 = |k: &str| tg.attr(k).and_then(|v| v.first()).and_then(|s| s.split(',').next()).and_then(|x| x.trim().parse::<f64>().ok());
+    let (rs, cs) = (slew0("index_1").unwrap_or(0.05), slew0("index_2").unwrap_or(0.05));
+    let (rr, rc) = (b.th.ramp(rs * 1e-9, true), b.th.ramp(cs * 1e-9, true));
+    let wh = m.pulses.iter().find(|p| p.pin == clk && p.high).and_then(|p| p.width_ns).map(|w| w * 1e-9).unwrap_or(0.5e-9 * ck.k);
+    let q = b.dk.roles.outputs.first().cloned().unwrap_or_default();
+    let wide = 1.0e-9 * ck.k;
+    let scene = |a: bool, x: f64| -> Result<(Scene, f64), String> {
+        let mut e: Env = all.clone();
+        for p in &sem.pins { e.insert(p.clone(), p != clk && a); }
+        let (mut sc, t_c) = Scene::reach(sem, all, &e, !a, ck, SEQ_LOAD_PF).ok_or("state not reachable")?;
+        sc.steps.push((t_c, clk.to_string(), true, rr));
+        sc.steps.push((t_c + wh, clk.to_string(), false, rr));
+        sc.steps.push((t_c + x, save.to_string(), true, rc));
+        let t2 = t_c + x + wide;
+        sc.steps.push((t2, save.to_string(), false, ck.fast));
+        let mut t3 = t2 + ck.dt;
+        for p in sem.pins.iter().filter(|p| *p != clk) { sc.steps.push((t3, p.clone(), !a, ck.fast)); }
+        t3 += ck.dt;
+        sc.steps.push((t3, clk.to_string(), true, ck.fast));
+        sc.steps.push((t3 + ck.dt, clk.to_string(), false, ck.fast));
+        let t4 = t3 + 2.0 * ck.dt;
+        sc.steps.push((t4, restore.to_string(), true, ck.fast));
+        sc.steps.push((t4 + wide, restore.to_string(), false, ck.fast));
+        sc.steps.sort_by(|a, c| a.0.total_cmp(&c.0));
+        sc.stop = t4 + wide + 2.0 * ck.dt;
+        Ok((sc, t4))
+    };
+    let c = b.cols();
+    let mut n = 0;
+    let mut run = |xs: &[f64]| -> Result<Vec<bool>, String> {
+        let mut out = Vec::new();
+        for &x in xs {
+            let sc = [scene(false, x)?, scene(true, x)?];
+            n += 1;
+            let wv = b.probe(&format!("ns{n}"), &sc.iter().map(|s| s.0.clone()).collect::<Vec<_>>())?;
+            out.push(wv.iter().zip(&sc).zip([false, true]).all(|((w, (_, t4)), a)| {
+                let at = |t: f64| w.iter().rev().find(|r| r.0 <= t).map(|r| r.1[c.vout(b.oi(&q))] > 0.5 * b.dk.vdd);
+                at(*t4) == Some(!a) && at(f64::INFINITY) == Some(a)
+            }));
+        }
+        Ok(out)
+    };
+    // the protocol's floor: SAVE rises once CLK has fallen
+    let floor = wh + rr / 2.0 + rc / 2.0;
+    let x = match search(floor, floor + 1.0e-9 * ck.k, &[1; 7], false, |xs| run(xs))? {
+        Some(x) if x.is_nan() => Some(floor),
+        x => x,
+    };
+    let v = x.map(|x| x * 1e9);
+    m.constraints.push(ConstraintMeas { pin: save.to_string(), related: clk.to_string(), kind: "non_seq_hold_rising".into(), edge: "rise".into(),
+        related_slew_ns: rs, constrained_slew_ns: cs, stated_ns: v, pushout_ns: v });
     Ok(())
 }
 
