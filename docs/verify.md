@@ -197,8 +197,34 @@ values, and must then be within tolerance.
   mux2_1's falling output after A0 falls (A1 = 0, S = 0) is 4 % slower from a
   settled state likewise.
 
+Sequential cells (tt unless named):
+
+- Clock-to-output energy 1.5-2.5x the edge's own (dfxtp_1 CLK->Q rise_power
+  0.078 pJ where the CLK edge alone costs 0.032): the characteriser's window
+  also holds the clock's other edge and the D edge. D pin energy 1.8x, CLK's
+  fall 0.67x; RESET_B and SET_B state no internal_power at all.
+- Leakage: cell_leakage_power 2.3-3.3x the settled value at tt, up to 11x at
+  ff (dfstp_1: 1.51 nW against 0.138), per state up to 74x: the Liberty reads a
+  transient ~30 ns after the last edge. srdfxtp_1's KAPWR leaks 0.2 nW with no
+  leakage_power of its own.
+- Constraints: by the 10 % push-out criterion dfxtp_1's setup (D rising) is
+  0.148 ns where the Liberty says 0.006 (and 0.008 by the stated criterion,
+  which the Liberty meets): a design timed with these tables fails on silicon
+  that meets them. Most setup and hold tables of every flop, the latch and the
+  clock gate are short by that criterion.
+- min_pulse_width_high of CLK: dfxtp_1 0.125 ns in the Liberty, 0.164 needed;
+  dlclkp_1's 0.093 where 0.124 is needed.
+- dfstp_1 SET_B->Q rise: 0.21 ns with CLK low, 0.42 with CLK high; the
+  Liberty states the first.
+- srdfxtp_1's `retention_pin (save, 1)` and `(restore, 1)`: Liberty's value
+  is the normal-mode (disabling) level, 0 for both. SAVE's non_seq_hold_rising
+  against CLK puts SAVE high while CLK is high, which the cell's retention
+  protocol forbids; the bench has no scene for it (a row: not measured).
+
 ## Cost
 
-One DC deck and one or two edge decks per cell and corner (24 in parallel),
-plus a few runs for a max_capacitance crossing: about 3 CPU minutes for the
-sample at three corners; the planted copies ~5 CPU s.
+The combinational sample: one DC deck and one or two edge decks per cell
+and corner, ~2 CPU minutes at three corners. The sequential cells: ~8 CPU
+minutes (each flop transient carries the prefix that reaches its state; the
+constraint searches are ~20 single-transient runs per table). On 2 cores the
+whole bench takes ~5.5 minutes; the planted copies ~8 CPU seconds.
