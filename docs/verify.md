@@ -100,8 +100,13 @@ data). Inputs the statements do not name (the retention controls) rest at 0.
 - **Retention** (pins with `retention_pin`): save a value, write the other
   through the flop, restore: the saved value must come back, for 0 and 1,
   with SAVE and RESTORE pulsed high (so their normal-mode, disable value is
-  0), and the narrowest SAVE and RESTORE pulses that still do. SAVE's
-  non_seq_hold_rising against CLK has no scene yet (not measured: a row).
+  0), and the narrowest SAVE and RESTORE pulses that still do (the balloon
+  latch first holds the other value, saved with a wide pulse: its DC state
+  is either). SAVE's non_seq_hold_rising against CLK inside the retention
+  protocol (CLK low while SAVE is high): CLK pulses high for its narrowest
+  width, capturing a value; SAVE rises x after CLK rose; the other value is
+  written and RESTORE pulses; the smallest x at which the captured value
+  comes back (at least the CLK pulse and its fall, the protocol's own bound).
 - **Numerics**: a flop's netlist is ~10x an inverter's, so these decks use
   ngspice's truncation-error control (reltol 1e-4, chgtol 1e-16, 50 ps
   ceiling; flow/verify.toml): against 2 ps steps on dfxtp_1's arcs, delays
@@ -217,9 +222,10 @@ Sequential cells (tt unless named):
 - dfstp_1 SET_B->Q rise: 0.21 ns with CLK low, 0.42 with CLK high; the
   Liberty states the first.
 - srdfxtp_1's `retention_pin (save, 1)` and `(restore, 1)`: Liberty's value
-  is the normal-mode (disabling) level, 0 for both. SAVE's non_seq_hold_rising
-  against CLK puts SAVE high while CLK is high, which the cell's retention
-  protocol forbids; the bench has no scene for it (a row: not measured).
+  is the normal-mode (disabling) level, 0 for both. SAVE's
+  non_seq_hold_rising against CLK, inside the protocol: 0.284 ns at tt where
+  the Liberty says 0.411 (measured with CLK held high, which the protocol
+  forbids), 0.660 at ss where it says 0.626 (optimistic).
 
 ## Cost
 
