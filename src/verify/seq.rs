@@ -655,15 +655,7 @@ fn retention(b: &Bench, sem: &Sem, all: &Env, ck: Clock, g: &Group, m: &mut Cell
         sc.steps = steps;
         sc.steps.push((t, save.clone(), true, ck.fast));
         sc.steps.push((t + ws, save.clone(), false, ck.fast));
-        let mut t2 = t + ws + ck.dt;
-        for p in sem.pins.iter().filter(|p| **p != clk) { sc.steps.push((t2, p.clone(), !a, ck.fast)); }
-        t2 += ck.dt;
-        sc.steps.push((t2, clk.clone(), true, ck.fast));
-        sc.steps.push((t2 + ck.dt, clk.clone(), false, ck.fast));
-        let t3 = t2 + 2.0 * ck.dt;
-        sc.steps.push((t3, restore.clone(), true, ck.fast));
-        sc.steps.push((t3 + wr, restore.clone(), false, ck.fast));
-        sc.stop = t3 + wr + 2.0 * ck.dt;
+        let t3 = write_restore(&mut sc, sem, &clk, &restore, !a, t + ws + ck.dt, wr, ck);
         Ok((sc, t3))
     };
     let c = b.cols();
@@ -696,6 +688,21 @@ fn retention(b: &Bench, sem: &Sem, all: &Env, ck: Clock, g: &Group, m: &mut Cell
     Ok(())
 }
 
+/// From `t` on: the data pins to `v` and a clock pulse (v through the flop),
+/// then a RESTORE pulse of width `wr`; the scene ends 2 dt after it. Returns
+/// the time RESTORE rises.
+#[allow(clippy::too_many_arguments)]
+fn write_restore(sc: &mut Scene, sem: &Sem, clk: &str, restore: &str, v: bool, t: f64, wr: f64, ck: Clock) -> f64 {
+    for p in sem.pins.iter().filter(|p| *p != clk) { sc.steps.push((t, p.clone(), v, ck.fast)); }
+    sc.steps.push((t + ck.dt, clk.to_string(), true, ck.fast));
+    sc.steps.push((t + 2.0 * ck.dt, clk.to_string(), false, ck.fast));
+    let t3 = t + 3.0 * ck.dt;
+    sc.steps.push((t3, restore.to_string(), true, ck.fast));
+    sc.steps.push((t3 + wr, restore.to_string(), false, ck.fast));
+    sc.stop = t3 + wr + 2.0 * ck.dt;
+    t3
+}
+
 /// SAVE's non_seq_hold_rising against CLK, inside the retention protocol
 /// (CLK low while SAVE is high): CLK pulses high for its narrowest width (the
 /// bench's), capturing a; SAVE rises x after CLK rose; the other value is
@@ -721,16 +728,8 @@ fn non_seq_hold(b: &Bench, sem: &Sem, all: &Env, ck: Clock, g: &Group, save: &st
         sc.steps.push((t_c + x, save.to_string(), true, rc));
         let t2 = t_c + x + wide;
         sc.steps.push((t2, save.to_string(), false, ck.fast));
-        let mut t3 = t2 + ck.dt;
-        for p in sem.pins.iter().filter(|p| *p != clk) { sc.steps.push((t3, p.clone(), !a, ck.fast)); }
-        t3 += ck.dt;
-        sc.steps.push((t3, clk.to_string(), true, ck.fast));
-        sc.steps.push((t3 + ck.dt, clk.to_string(), false, ck.fast));
-        let t4 = t3 + 2.0 * ck.dt;
-        sc.steps.push((t4, restore.to_string(), true, ck.fast));
-        sc.steps.push((t4 + wide, restore.to_string(), false, ck.fast));
+        let t4 = write_restore(&mut sc, sem, clk, restore, !a, t2 + ck.dt, wide, ck);
         sc.steps.sort_by(|a, c| a.0.total_cmp(&c.0));
-        sc.stop = t4 + wide + 2.0 * ck.dt;
         Ok((sc, t4))
     };
     let c = b.cols();
