@@ -532,12 +532,12 @@ mod tests {
         let e = |d: f64| Edge { delay_ns: Some(d), trans_ns: Some(0.04), supply_pj: 0.01, q_in_pc: 0.0036 };
         let slews = [0.01, 0.025, 0.05, 0.1, 0.2, 0.5, 1.5];
         let loads = [0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.12];
-        let points = cfg.points.iter().map(|p| Point { slew_ns: slews[p[0]], load_pf: loads[p[1]], out_rise: Edge { q_in_pc: -0.0036, ..e(0.05) }, out_fall: e(0.03) }).collect();
+        let points = cfg.points.iter().map(|p| Point { slew_ns: slews[p[0]], load_pf: loads[p[1]], out_rise: Some(Edge { q_in_pc: -0.0036, ..e(0.05) }), out_fall: Some(e(0.03)) }).collect();
         CellMeas { cell: "thm_sc__inv_1".into(), corner: "tt_025C_1v80".into(), vdd: 1.8, inputs: vec!["A".into()], outputs: vec!["Y".into()],
             truth: vec![vec![1.8], vec![0.0]], leakage_nw: vec![0.2, 0.5], supplies: BTreeMap::from([("Y".to_string(), vec!["VPWR".to_string()])]),
-            arcs: vec![ArcMeas { pin: "A".into(), out: "Y".into(), side: BTreeMap::new(), sense: "negative_unate".into(), points }],
+            arcs: vec![ArcMeas { pin: "A".into(), out: "Y".into(), side: BTreeMap::new(), sense: "negative_unate".into(), kind: "combinational".into(), points }],
             pin_energy: vec![], max_cap: vec![MaxCap { out: "Y".into(), slew_ns: 1.5, limit_ns: 1.5, last_load_pf: 0.12, trans_at_last_ns: 1.1, crossing_pf: None }], switch: None,
-            thresholds: Thresholds { in_rise: 0.5, in_fall: 0.5, out_rise: 0.5, out_fall: 0.5, lo_rise: 0.2, hi_rise: 0.8, lo_fall: 0.2, hi_fall: 0.8, derate: 1.0 } }
+            thresholds: Thresholds { in_rise: 0.5, in_fall: 0.5, out_rise: 0.5, out_fall: 0.5, lo_rise: 0.2, hi_rise: 0.8, lo_fall: 0.2, hi_fall: 0.8, derate: 1.0 }, ..Default::default() }
     }
     fn lib(sense: &str, rise: f64, func: &str) -> (crate::views::libparse::Group, crate::views::libparse::Group) {
         let row = |v: f64| format!("\"{}\"", [v; 7].map(|x| x.to_string()).join(", "));
