@@ -309,8 +309,9 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
                 for sl in slews {
                     let vals: Vec<f64> = states.iter().filter(|e| e.slew_ns == sl).filter_map(|e| if up { e.in_rise.as_ref() } else { e.in_fall.as_ref() }.map(|x| x.supply_pj)).collect();
                     if vals.is_empty() { continue; }
-                    let lib = tb.as_ref().and_then(|t| read(t, sl, f64::NAN));
-                    o.number(&format!("pin {kind}"), format!("{name} {kind} at {sl} ns"), loc(kind), Some((sl, f64::NAN)), lib, mean(&vals), cfg.tol("pin_energy"));
+                    // a one-axis table: the load is no coordinate (0)
+                    let lib = tb.as_ref().and_then(|t| read(t, sl, 0.0));
+                    o.number(&format!("pin {kind}"), format!("{name} {kind} at {sl} ns"), loc(kind), Some((sl, 0.0)), lib, mean(&vals), cfg.tol("pin_energy"));
                 }
             }
         }

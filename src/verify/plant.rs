@@ -227,11 +227,7 @@ fn matters(cfg: &Config, t: &Finding, all: &[Finding], fault: Fault, m: &CellMea
         Fault::Swap => {
             // at some point the partner's value is out of this entry's tolerance
             let pl = Loc { attr: partner(&t.loc.attr).unwrap_or("").into(), ..t.loc.clone() };
-            let same = |a: Option<(f64, f64)>, b: Option<(f64, f64)>| match (a, b) {
-                (Some(a), Some(b)) => a.0 == b.0 && (a.1 == b.1 || a.1.is_nan() && b.1.is_nan()),
-                _ => false,
-            };
-            all.iter().filter(|f| f.cell == t.cell && f.loc == pl && same(f.point, t.point)).any(|f| f.expect.is_some_and(|p| (p - e).abs() > tol.allow(e)))
+            all.iter().filter(|f| f.cell == t.cell && f.loc == pl && f.point.is_some() && f.point == t.point).any(|f| f.expect.is_some_and(|p| (p - e).abs() > tol.allow(e)))
         }
         Fault::MinForMax => {
             let lo = match t.loc.attr.as_str() {
