@@ -361,6 +361,11 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
             o.text("retention_pin", format!("{pin} retention_pin ({}) disable value", v.first().cloned().unwrap_or_default()), pin_loc(&pin, "retention_pin"), &stated, &bench, ok);
         }
     }
+    if !m.retention_disable.is_empty() {
+        // the cell keeps a value through save and restore: a retention cell
+        let rc = s1(g, "retention_cell").unwrap_or("missing");
+        o.text("retention_cell", "retention_cell".into(), Loc { pin: String::new(), group: "cell".into(), index: 0, attr: "retention_cell".into() }, rc, "a retention cell", rc != "missing");
+    }
     if let Some(kind) = s1(g, "clock_gating_integrated_cell") {
         // latch_posedge: the latch holds while the clock is high, the output is clock & state
         let want = g.children("latch").next().and_then(|l| s1(l, "enable")).map(|e| if e.trim_start().starts_with('!') { "latch_posedge" } else { "latch_negedge" }).unwrap_or("a latch");

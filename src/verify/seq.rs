@@ -418,7 +418,8 @@ pub(super) fn measure(cfg: &Config, dk: &Deck, ports: &[String], th: &Thresholds
     behaviour(&b, sem, &all, ck, m)?;
     constraints(&b, sem, &all, ck, &states, head, g, m)?;
     pulses(&b, sem, &all, ck, &states, &slews, g, m)?;
-    retention(&b, sem, &all, ck, g, m)?;
+    let cap_slew = slews.get(cfg.cap_point[0]).copied().ok_or(format!("{}: cap point beyond the Liberty's axis", dk.cell))?;
+    retention(&b, sem, &all, ck, g, cap_slew, m)?;
     Ok(())
 }
 
@@ -624,7 +625,8 @@ fn pulses(b: &Bench, sem: &Sem, all: &Env, ck: Clock, states: &[(Env, bool)], sl
 /// other, restore; the saved value must come back. Which level of each
 /// control leaves the cell in normal mode (Liberty's disable value) follows:
 /// the pulses are high, so 0.
-fn retention(b: &Bench, sem: &Sem, all: &Env, ck: Clock, g: &Group, m: &mut CellMeas) -> Result<(), String> {
+#[allow(clippy::too_many_arguments)]
+fn retention(b: &Bench, sem: &Sem, all: &Env, ck: Clock, g: &Group, cap_slew: f64, m: &mut CellMeas) -> Result<(), String> {
     let ctl: Vec<(String, String)> = g.children("pin").filter_map(|p| p.attr("retention_pin").and_then(|v| v.first()).map(|c| (p.args.first().cloned().unwrap_or_default(), c.clone()))).collect();
     let save = ctl.iter().find(|c| c.1.contains("save")).map(|c| c.0.clone());
     let restore = ctl.iter().find(|c| c.1.contains("restore")).map(|c| c.0.clone());
@@ -684,6 +686,51 @@ fn retention(b: &Bench, sem: &Sem, all: &Env, ck: Clock, g: &Group, m: &mut Cell
             m.pulses.push(PulseMeas { pin, high: true, width_ns: w.filter(|x| x.is_finite()).map(|x| x * 1e9) });
         }
         non_seq_hold(b, sem, all, ck, g, &save, &restore, &clk, m)?;
+        control_edges(b, sem, all, ck, &save, &restore, &clk, cap_slew, m)?;
+    }
+    Ok(())
+}
+
+/// The retention controls' own edges (input-pin energy and capacitance):
+/// with the balloon latch holding the flop's value, a SAVE or RESTORE edge
+/// moves no output. For each value, each control and each edge, at the cap
+/// point's input transition.
+#[allow(clippy::too_many_arguments)]
+fn control_edges(b: &Bench, sem: &Sem, all: &Env, ck: Clock, save: &str, restore: &str, clk: &str, slew: f64, m: &mut CellMeas) -> Result<(), String> {
+    let mut scenes = Vec::new();
+    for a in [false, true] {
+        for pin in [save, restore] {
+            for rising in [true, false] {
+                let mut e: Env = all.clone();
+                for p in &sem.pins { e.insert(p.clone(), p != clk && a); }
+                let (mut sc, t) = Scene::reach(sem, all, &e, a, ck, SEQ_LOAD_PF).ok_or("state not reachable")?;
+                // the balloon takes the flop's value: a wide SAVE pulse
+                sc.steps.push((t, save.to_string(), true, ck.fast));
+                sc.steps.push((t + ck.dt, save.to_string(), false, ck.fast));
+                let mut t_e = t + ck.dt + ck.wait;
+                if !rising {
+                    sc.steps.push((t_e, pin.to_string(), true, ck.fast));
+                    t_e += ck.wait;
+                }
+                let r = b.th.ramp(slew * 1e-9, rising);
+                sc.steps.push((t_e + r / 2.0, pin.to_string(), rising, r));
+                sc.stop = t_e + r + b.cfg.sim.settle_ns * 1e-9 * ck.k;
+                scenes.push((sc, t_e, a, pin, rising, e));
+            }
+        }
+    }
+    let ws = b.run("ctl", &scenes.iter().map(|x| x.0.clone()).collect::<Vec<_>>(), false)?;
+    for (w, (_, t_e, a, pin, rising, e)) in ws.iter().zip(&scenes) {
+        let Some(edge) = b.edge(w, pin, *rising, *t_e, None) else {
+            return Err(format!("{}: the {} edge of {pin} did not happen", b.dk.cell, if *rising { "rising" } else { "falling" }));
+        };
+        // no output moved: the flop's value held
+        let c = b.cols();
+        if w.iter().filter(|r| r.0 >= *t_e).any(|r| (r.1[c.vout(0)] > 0.5 * b.dk.vdd) != *a) {
+            return Err(format!("{}: a {pin} edge with the balloon latch holding {} moved the output", b.dk.cell, *a as u8));
+        }
+        let side: Env = sem.named(*a, e).into_iter().collect();
+        m.pin_energy.push(PinEnergy { pin: pin.to_string(), side, slew_ns: slew, in_rise: if *rising { Some(edge.clone()) } else { None }, in_fall: if *rising { None } else { Some(edge) } });
     }
     Ok(())
 }
