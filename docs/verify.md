@@ -107,6 +107,8 @@ data). Inputs the statements do not name (the retention controls) rest at 0.
   width, capturing a value; SAVE rises x after CLK rose; the other value is
   written and RESTORE pulses; the smallest x at which the captured value
   comes back (at least the CLK pulse and its fall, the protocol's own bound).
+  The controls' own edges (energy, capacitance): SAVE and RESTORE rising and
+  falling with the balloon holding the flop's value, for 0 and 1.
 - **Numerics**: a flop's netlist is ~10x an inverter's, so these decks use
   ngspice's truncation-error control (reltol 1e-4, chgtol 1e-16, 50 ps
   ceiling; flow/verify.toml): against 2 ps steps on dfxtp_1's arcs, delays
@@ -221,6 +223,8 @@ Sequential cells (tt unless named):
   dlclkp_1's 0.093 where 0.124 is needed.
 - dfstp_1 SET_B->Q rise: 0.21 ns with CLK low, 0.42 with CLK high; the
   Liberty states the first.
+- srdfxtp_1's SAVE and RESTORE state no internal_power (their edges cost
+  energy with no output moving), and SAVE's capacitance is 5 % low.
 - srdfxtp_1's `retention_pin (save, 1)` and `(restore, 1)`: Liberty's value
   is the normal-mode (disabling) level, 0 for both. SAVE's
   non_seq_hold_rising against CLK, inside the protocol: 0.284 ns at tt where
