@@ -574,4 +574,16 @@ mod tests {
         assert_eq!(bad("positive_unate", 0.05, "!A"), vec!["timing_sense".to_string()]);
         assert_eq!(bad("negative_unate", 0.05, "A"), vec!["function".to_string()]);
     }
+    #[test]
+    fn a_bound_may_be_larger_not_smaller() {
+        let c = cfg();
+        let tol = c.tol("constraint");
+        let mut o = super::Out { f: Vec::new(), corner: "tt", cell: "c" };
+        let loc = super::Loc { pin: "D".into(), group: "timing".into(), index: 0, attr: "rise_constraint".into() };
+        // 12.5 ps allowed below the bench's 0.148 ns; any amount above
+        for (lib, ok) in [(0.148 - 0.012, true), (0.148 - 0.013, false), (0.5, true)] {
+            o.at_least("constraint push-out", String::new(), loc.clone(), None, Some(lib), 0.148, tol);
+            assert_eq!(o.f.last().unwrap().ok, ok, "{lib}");
+        }
+    }
 }
