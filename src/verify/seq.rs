@@ -554,8 +554,15 @@ fn constraints(b: &Bench, sem: &Sem, all: &Env, ck: Clock, states: &[(Env, bool)
                     if !need.is_empty() { let r = run(&need)?; cache.extend(need.into_iter().zip(r)); }
                     Ok(xs.iter().map(|x| f(&cache.iter().find(|c| c.0 == *x).unwrap().1)).collect())
                 };
-                // halvings: 1.5 ns to ~6 ps; the push-out one from the stated margin, 0.5 ns to ~8 ps
-                let stated = search(xlo, xhi, &[1; 8], true, |xs| eval(xs, &|r| r.0))?.filter(|x| x.is_finite());
+                // halvings: 0.2 ns around the Liberty's value to ~6 ps when it brackets
+                // the margin (a guess only: both ends are simulated), else 1.5 ns to
+                // ~6 ps; the push-out one from the stated margin, 0.5 ns to ~8 ps
+                let guess = tg.table().ok().and_then(|t| t.first().and_then(|r| r.first().copied())).map(|g| g * 1e-9).filter(|g| g.is_finite() && *g > xlo && *g < xhi);
+                let near = match guess {
+                    Some(g) => search(g - 0.1e-9 * ck.k, g + 0.1e-9 * ck.k, &[1; 5], false, |xs| eval(xs, &|r| r.0))?.filter(|x| x.is_finite()),
+                    None => None,
+                };
+                let stated = match near { Some(x) => Some(x), None => search(xlo, xhi, &[1; 8], true, |xs| eval(xs, &|r| r.0))?.filter(|x| x.is_finite()) };
                 let pushout = match stated {
                     Some(s0) => match search(s0, s0 + 0.5e-9 * ck.k, &[1; 6], false, |xs| eval(xs, &push))? {
                         None => search(s0, 2.0 * xhi, &[1; 9], false, |xs| eval(xs, &push))?,
