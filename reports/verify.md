@@ -67,7 +67,7 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | dfrtp_1 | cell_leakage_power | 3 | 3 | ff_n40C_1v95 cell_leakage_power (mean over input states): 1.834163 vs 0.189717 (9.668x) |
 | dfrtp_1 | cell_rise | 9 | 0 | - |
 | dfrtp_1 | constraint | 18 | 0 | - |
-| dfrtp_1 | constraint push-out | 18 | 11 | ff_n40C_1v95 D hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): -0.012500 vs >= 0.001953 (-6.400x) |
+| dfrtp_1 | constraint push-out | 18 | 11 | ss_100C_1v60 RESET_B recovery_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.010011 vs >= 0.260293 (0.038x) |
 | dfrtp_1 | fall_capacitance | 9 | 6 | ff_n40C_1v95 D fall_capacitance: 0.004042 vs 0.004293 (0.942x) |
 | dfrtp_1 | fall_transition | 18 | 3 | ss_100C_1v60 RESET_B->Q fall_transition at 0.05 ns / 0.05 pF: 0.284880 vs 0.301761 (0.944x) |
 | dfrtp_1 | leakage_power | 30 | 26 | ff_n40C_1v95 leakage_power when !CLK&!D&RESET_B&Q: 3.898070 vs 0.094148 (41.404x) |
@@ -89,7 +89,7 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | dfstp_1 | cell_leakage_power | 3 | 3 | ff_n40C_1v95 cell_leakage_power (mean over input states): 1.508997 vs 0.137944 (10.939x) |
 | dfstp_1 | cell_rise | 18 | 9 | ss_100C_1v60 SET_B->Q cell_rise at 0.025 ns / 0.002 pF: 0.305811 vs 0.648681 (0.471x) |
 | dfstp_1 | constraint | 18 | 0 | - |
-| dfstp_1 | constraint push-out | 18 | 11 | ss_100C_1v60 D setup_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.000000 vs >= 0.244025 (0.000x) |
+| dfstp_1 | constraint push-out | 18 | 13 | ss_100C_1v60 D setup_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.000000 vs >= 0.250282 (0.000x) |
 | dfstp_1 | fall_capacitance | 9 | 4 | ss_100C_1v60 SET_B fall_capacitance: 0.007329 vs 0.006555 (1.118x) |
 | dfstp_1 | fall_transition | 9 | 0 | - |
 | dfstp_1 | leakage_power | 30 | 28 | ff_n40C_1v95 leakage_power when !CLK&!D&!SET_B&Q: 2.727329 vs 0.036882 (73.947x) |
@@ -111,7 +111,7 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | dfxtp_1 | cell_leakage_power | 3 | 3 | ff_n40C_1v95 cell_leakage_power (mean over input states): 1.418949 vs 0.152688 (9.293x) |
 | dfxtp_1 | cell_rise | 9 | 0 | - |
 | dfxtp_1 | constraint | 12 | 0 | - |
-| dfxtp_1 | constraint push-out | 12 | 9 | ss_100C_1v60 D hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.000000 vs >= 0.018771 (0.000x) |
+| dfxtp_1 | constraint push-out | 12 | 9 | ss_100C_1v60 D hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.000000 vs >= 0.025028 (0.000x) |
 | dfxtp_1 | fall_capacitance | 6 | 1 | ss_100C_1v60 CLK fall_capacitance: 0.008622 vs 0.007816 (1.103x) |
 | dfxtp_1 | fall_transition | 9 | 0 | - |
 | dfxtp_1 | leakage_power | 18 | 15 | ff_n40C_1v95 leakage_power when !CLK&D&Q: 2.353572 vs 0.073429 (32.052x) |
@@ -132,7 +132,7 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | dlclkp_1 | cell_rise | 9 | 0 | - |
 | dlclkp_1 | clock_gating_integrated_cell | 3 | 0 | - |
 | dlclkp_1 | constraint | 12 | 0 | - |
-| dlclkp_1 | constraint push-out | 12 | 6 | tt_025C_1v80 GATE setup_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.112500 vs >= 0.224609 (0.501x) |
+| dlclkp_1 | constraint push-out | 12 | 6 | tt_025C_1v80 GATE setup_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.112500 vs >= 0.221875 (0.507x) |
 | dlclkp_1 | fall_capacitance | 6 | 3 | ss_100C_1v60 CLK fall_capacitance: 0.006348 vs 0.006644 (0.955x) |
 | dlclkp_1 | fall_transition | 9 | 0 | - |
 | dlclkp_1 | leakage_power | 12 | 10 | ff_n40C_1v95 leakage_power when !CLK&GATE: 1.860887 vs 0.198134 (9.392x) |
@@ -153,7 +153,7 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | dlxtp_1 | cell_leakage_power | 3 | 3 | ff_n40C_1v95 cell_leakage_power (mean over input states): 0.745989 vs 0.111045 (6.718x) |
 | dlxtp_1 | cell_rise | 18 | 0 | - |
 | dlxtp_1 | constraint | 12 | 0 | - |
-| dlxtp_1 | constraint push-out | 12 | 9 | ff_n40C_1v95 D setup_falling rise_constraint vs GATE at 0.05 / 0.05 ns (10 % push-out): 0.081250 vs >= 0.236328 (0.344x) |
+| dlxtp_1 | constraint push-out | 12 | 9 | ff_n40C_1v95 D setup_falling rise_constraint vs GATE at 0.05 / 0.05 ns (10 % push-out): 0.081250 vs >= 0.237500 (0.342x) |
 | dlxtp_1 | fall_capacitance | 6 | 0 | - |
 | dlxtp_1 | fall_transition | 18 | 0 | - |
 | dlxtp_1 | leakage_power | 18 | 12 | ff_n40C_1v95 leakage_power when D&GATE&Q: 1.488004 vs 0.073161 (20.339x) |
@@ -240,13 +240,13 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | nand2_1 | timing_sense | 6 | 0 | - |
 | nand2_1 | timing_type | 6 | 0 | - |
 | srdfxtp_1 | behaviour | 30 | 0 | - |
-| srdfxtp_1 | capacitance | 6 | 0 | - |
+| srdfxtp_1 | capacitance | 12 | 3 | ss_100C_1v60 SAVE capacitance: 0.005509 vs 0.005832 (0.945x) |
 | srdfxtp_1 | cell_fall | 9 | 0 | - |
 | srdfxtp_1 | cell_leakage_power | 3 | 3 | ff_n40C_1v95 cell_leakage_power (mean over input states): 1.897600 vs 0.194277 (9.767x) |
 | srdfxtp_1 | cell_rise | 9 | 0 | - |
 | srdfxtp_1 | constraint | 15 | 3 | ff_n40C_1v95 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (stated criterion): 0.197656 vs no margin found in the search range |
-| srdfxtp_1 | constraint push-out | 15 | 13 | ff_n40C_1v95 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.197656 vs no margin found in the search range |
-| srdfxtp_1 | fall_capacitance | 6 | 0 | - |
+| srdfxtp_1 | constraint push-out | 15 | 14 | ff_n40C_1v95 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.197656 vs no margin found in the search range |
+| srdfxtp_1 | fall_capacitance | 12 | 3 | ss_100C_1v60 SAVE fall_capacitance: 0.005509 vs 0.005820 (0.947x) |
 | srdfxtp_1 | fall_transition | 9 | 0 | - |
 | srdfxtp_1 | leakage_power | 21 | 21 | ff_n40C_1v95 leakage_power of KAPWR: missing vs 0.024450 nW (mean over states) |
 | srdfxtp_1 | max_capacitance | 3 | 0 | - |
@@ -255,9 +255,11 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | srdfxtp_1 | output fall_power | 9 | 9 | tt_025C_1v80 CLK->Q fall_power at 0.05 ns / 0.05 pF: 0.059387 vs 0.037098 (1.601x) |
 | srdfxtp_1 | output rise_power | 9 | 9 | ff_n40C_1v95 CLK->Q rise_power at 0.1 ns / 0.0005 pF: 0.080569 vs 0.033313 (2.419x) |
 | srdfxtp_1 | pin fall_power | 6 | 6 | ff_n40C_1v95 D fall_power at 0.1 ns: 0.018742 vs 0.010331 (1.814x) |
+| srdfxtp_1 | pin power | 6 | 6 | ff_n40C_1v95 SAVE internal_power: missing vs edges that move no output measured |
 | srdfxtp_1 | pin rise_power | 6 | 6 | ss_100C_1v60 CLK rise_power at 0.1 ns: -0.001010 vs 0.000013 (-80.403x) |
+| srdfxtp_1 | retention_cell | 3 | 0 | - |
 | srdfxtp_1 | retention_pin | 6 | 6 | ff_n40C_1v95 SAVE retention_pin (save) disable value: 1 vs 0 |
-| srdfxtp_1 | rise_capacitance | 6 | 0 | - |
+| srdfxtp_1 | rise_capacitance | 12 | 3 | ss_100C_1v60 SAVE rise_capacitance: 0.005509 vs 0.005832 (0.945x) |
 | srdfxtp_1 | rise_transition | 9 | 0 | - |
 | srdfxtp_1 | timing_type | 3 | 0 | - |
 | xor2_1 | always_on | 3 | 0 | - |
@@ -279,4 +281,4 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | xor2_1 | timing_sense | 12 | 0 | - |
 | xor2_1 | timing_type | 12 | 0 | - |
 
-**3255 entries compared, 652 out of tolerance** (each cell and entry type with one stands on reports/unmet.md).
+**3282 entries compared, 670 out of tolerance** (each cell and entry type with one stands on reports/unmet.md).
