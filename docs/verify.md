@@ -234,7 +234,9 @@ Sequential cells (tt unless named):
 ## Cost
 
 The combinational sample: one DC deck and one or two edge decks per cell
-and corner, ~2 CPU minutes at three corners. The sequential cells: ~8 CPU
+and corner, ~2 CPU minutes at three corners. The sequential cells: ~11 CPU
 minutes (each flop transient carries the prefix that reaches its state; the
-constraint searches are ~20 single-transient runs per table). On 2 cores the
-whole bench takes ~5.5 minutes; the planted copies ~8 CPU seconds.
+constraint searches are 15-20 single-transient runs per table). On 2 cores
+(taskset -c 0,1, in `make test`) the stage took 418 s (818 CPU s) on a day
+when every other stage ran 1.7x slower than its earlier record; the planted
+copies take ~8 s.
