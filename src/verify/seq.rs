@@ -758,8 +758,8 @@ fn write_restore(sc: &mut Scene, sem: &Sem, clk: &str, restore: &str, v: bool, t
 }
 
 /// SAVE's non_seq_hold_rising against CLK, inside the retention protocol
-/// (CLK low while SAVE is high): CLK pulses high for its narrowest width (the
-/// bench's), capturing a; SAVE rises x after CLK rose; the other value is
+/// (CLK low while SAVE is high): CLK pulses high for 1.5x its narrowest width
+/// (the bench's), capturing a; SAVE rises x after CLK rose; the other value is
 /// written, RESTORE pulses: a must come back. The smallest x (at least the
 /// CLK pulse and its fall: the protocol's own bound).
 #[allow(clippy::too_many_arguments)]
@@ -770,7 +770,9 @@ fn non_seq_hold(b: &Bench, sem: &Sem, all: &Env, ck: Clock, g: &Group, save: &st
     let slew0 = |k: &str| tg.attr(k).and_then(|v| v.first()).and_then(|s| s.split(',').next()).and_then(|x| x.trim().parse::<f64>().ok());
     let (rs, cs) = (slew0("index_1").unwrap_or(0.05), slew0("index_2").unwrap_or(0.05));
     let (rr, rc) = (b.th.ramp(rs * 1e-9, true), b.th.ramp(cs * 1e-9, true));
-    let wh = m.pulses.iter().find(|p| p.pin == clk && p.high).and_then(|p| p.width_ns).map(|w| w * 1e-9).unwrap_or(0.5e-9 * ck.k);
+    // 1.5x the narrowest: at the narrowest itself the capture is on its cliff
+    // (at ff_n40C_1v95 no SAVE margin brought the value back)
+    let wh = 1.5 * m.pulses.iter().find(|p| p.pin == clk && p.high).and_then(|p| p.width_ns).map(|w| w * 1e-9).unwrap_or(0.5e-9 * ck.k);
     let q = b.dk.roles.outputs.first().cloned().unwrap_or_default();
     let wide = 1.0e-9 * ck.k;
     let scene = |a: bool, x: f64| -> Result<(Scene, f64), String> {

@@ -103,8 +103,8 @@ data). Inputs the statements do not name (the retention controls) rest at 0.
   0), and the narrowest SAVE and RESTORE pulses that still do (the balloon
   latch first holds the other value, saved with a wide pulse: its DC state
   is either). SAVE's non_seq_hold_rising against CLK inside the retention
-  protocol (CLK low while SAVE is high): CLK pulses high for its narrowest
-  width, capturing a value; SAVE rises x after CLK rose; the other value is
+  protocol (CLK low while SAVE is high): CLK pulses high for 1.5x its
+  narrowest width, capturing a value; SAVE rises x after CLK rose; the other value is
   written and RESTORE pulses; the smallest x at which the captured value
   comes back (at least the CLK pulse and its fall, the protocol's own bound).
   The controls' own edges (energy, capacitance): SAVE and RESTORE rising and
@@ -227,9 +227,10 @@ Sequential cells (tt unless named):
   energy with no output moving), and SAVE's capacitance is 5 % low.
 - srdfxtp_1's `retention_pin (save, 1)` and `(restore, 1)`: Liberty's value
   is the normal-mode (disabling) level, 0 for both. SAVE's
-  non_seq_hold_rising against CLK, inside the protocol: 0.284 ns at tt where
+  non_seq_hold_rising against CLK, inside the protocol: 0.385 ns at tt where
   the Liberty says 0.411 (measured with CLK held high, which the protocol
-  forbids), 0.660 at ss where it says 0.626 (optimistic).
+  forbids), 0.591 at ss (0.626), 0.270 at ff where it says 0.198
+  (optimistic).
 
 ## Cost
 

@@ -331,8 +331,8 @@ Written by `make test` (`thimble goals`) from the goals in `reports/goals.toml`.
 | nand2_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 18 of 18 out; worst ss_100C_1v60 B when !A rise_power at 0.025 ns: -0.000057 vs -0.003173 | `make verify` |
 | srdfxtp_1 capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 12 out; worst ss_100C_1v60 SAVE capacitance: 0.005509 vs 0.005832 | `make verify` |
 | srdfxtp_1 cell_leakage_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 3 out; worst ff_n40C_1v95 cell_leakage_power (mean over input states): 1.897600 vs 0.194277 | `make verify` |
-| srdfxtp_1 constraint against the independent bench | within tolerance (flow/verify.toml) | 3 of 15 out; worst ff_n40C_1v95 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (stated criterion): 0.197656 vs no margin found in the search range | `make verify` |
-| srdfxtp_1 constraint push-out against the independent bench | within tolerance (flow/verify.toml) | 14 of 15 out; worst ff_n40C_1v95 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.197656 vs no margin found in the search range | `make verify` |
+| srdfxtp_1 constraint against the independent bench | within tolerance (flow/verify.toml) | 3 of 15 out; worst ff_n40C_1v95 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (stated criterion): 0.197656 vs 0.269661 | `make verify` |
+| srdfxtp_1 constraint push-out against the independent bench | within tolerance (flow/verify.toml) | 13 of 15 out; worst ff_n40C_1v95 D hold_rising fall_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): -0.006250 vs >= 0.009375 | `make verify` |
 | srdfxtp_1 fall_capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 12 out; worst ss_100C_1v60 SAVE fall_capacitance: 0.005509 vs 0.005820 | `make verify` |
 | srdfxtp_1 leakage_power against the independent bench | within tolerance (flow/verify.toml) | 21 of 21 out; worst ff_n40C_1v95 leakage_power of KAPWR: missing vs 0.024450 nW (mean over states) | `make verify` |
 | srdfxtp_1 min_pulse_width against the independent bench | within tolerance (flow/verify.toml) | 5 of 12 out; worst ss_100C_1v60 CLK min_pulse_width_low: 0.134581 vs 0.177657 | `make verify` |

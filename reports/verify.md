@@ -244,8 +244,8 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | srdfxtp_1 | cell_fall | 9 | 0 | - |
 | srdfxtp_1 | cell_leakage_power | 3 | 3 | ff_n40C_1v95 cell_leakage_power (mean over input states): 1.897600 vs 0.194277 (9.767x) |
 | srdfxtp_1 | cell_rise | 9 | 0 | - |
-| srdfxtp_1 | constraint | 15 | 3 | ff_n40C_1v95 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (stated criterion): 0.197656 vs no margin found in the search range |
-| srdfxtp_1 | constraint push-out | 15 | 14 | ff_n40C_1v95 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.197656 vs no margin found in the search range |
+| srdfxtp_1 | constraint | 15 | 3 | ff_n40C_1v95 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (stated criterion): 0.197656 vs 0.269661 (0.733x) |
+| srdfxtp_1 | constraint push-out | 15 | 13 | ff_n40C_1v95 D hold_rising fall_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): -0.006250 vs >= 0.009375 (-0.667x) |
 | srdfxtp_1 | fall_capacitance | 12 | 3 | ss_100C_1v60 SAVE fall_capacitance: 0.005509 vs 0.005820 (0.947x) |
 | srdfxtp_1 | fall_transition | 9 | 0 | - |
 | srdfxtp_1 | leakage_power | 21 | 21 | ff_n40C_1v95 leakage_power of KAPWR: missing vs 0.024450 nW (mean over states) |
@@ -281,4 +281,4 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | xor2_1 | timing_sense | 12 | 0 | - |
 | xor2_1 | timing_type | 12 | 0 | - |
 
-**3282 entries compared, 670 out of tolerance** (each cell and entry type with one stands on reports/unmet.md).
+**3282 entries compared, 669 out of tolerance** (each cell and entry type with one stands on reports/unmet.md).
