@@ -329,7 +329,7 @@ pub fn measure(cfg: &Config, c: &Corner, head: &Group, g: &Group, net: &Path, li
     let (slews, loads) = axes(head, g)?;
     let at = |v: &[f64], i: usize| v.get(i).copied().ok_or(format!("{}: point index {i} beyond the Liberty's axis of {} values", cell, v.len()));
     if let Some(sem) = super::seq::Sem::of(g, &ins, &outs).map_err(|e| format!("{cell}: {e}"))? {
-        super::seq::measure(cfg, &dk, &ports, &th, head, g, &sem, &dir, &mut m)?;
+        super::seq::measure(cfg, &dk, &ports, &th, head, g, &sem, limit, &dir, &mut m)?;
         return Ok(m);
     }
     if let Some(rail) = rail {

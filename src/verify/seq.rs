@@ -316,7 +316,8 @@ struct Ev { state: Env, q: bool, pin: String, to: bool, watch: Option<(String, b
 
 /// Measure a sequential cell (`sem` from its Liberty).
 #[allow(clippy::too_many_arguments)]
-pub(super) fn measure(cfg: &Config, dk: &Deck, ports: &[String], th: &Thresholds, head: &Group, g: &Group, sem: &Sem, dir: &Path, m: &mut CellMeas) -> Result<(), String> {
+/// `limit`: the stated output-slew limit behind max_capacitance (lib/corners.toml).
+pub(super) fn measure(cfg: &Config, dk: &Deck, ports: &[String], th: &Thresholds, head: &Group, g: &Group, sem: &Sem, limit: f64, dir: &Path, m: &mut CellMeas) -> Result<(), String> {
     let vdd = dk.vdd;
     let b = Bench { dk, ports, th, dir, cfg };
     let ins = &dk.roles.inputs;
@@ -403,7 +404,6 @@ pub(super) fn measure(cfg: &Config, dk: &Deck, ports: &[String], th: &Thresholds
         }
     }
     // max_capacitance: every arc, the slowest slew, the last load.
-    let limit = crate::sim::corners::Corners::load(Path::new("lib/corners.toml")).map(|c| c.liberty.max_output_slew_ns).unwrap_or(1.5);
     let mjobs: Vec<(Ev, f64, f64)> = arcs.iter().map(|a| (a.clone(), *slews.last().unwrap(), *loads.last().unwrap())).collect();
     let me = run_edges(&b, sem, &all, ck, &mjobs, "mc")?;
     for o in &dk.roles.outputs {
@@ -491,7 +491,6 @@ fn search(lo: f64, hi: f64, rounds: &[usize], extend: bool, mut pass: impl FnMut
 /// Liberty, at the first point of its table, by both criteria.
 #[allow(clippy::too_many_arguments)]
 fn constraints(b: &Bench, sem: &Sem, all: &Env, ck: Clock, states: &[(Env, bool)], head: &Group, g: &Group, m: &mut CellMeas) -> Result<(), String> {
-    let vdd = b.dk.vdd;
     for pg in g.children("pin") {
         let pin = pg.args.first().cloned().unwrap_or_default();
         for t in pg.children("timing") {
@@ -572,7 +571,6 @@ fn constraints(b: &Bench, sem: &Sem, all: &Env, ck: Clock, states: &[(Env, bool)
                     },
                     None => None,
                 };
-                let _ = vdd;
                 m.constraints.push(ConstraintMeas { pin: pin.clone(), related: rel.clone(), kind: tt.clone(), edge: edge.into(), related_slew_ns: rs, constrained_slew_ns: cs,
                     stated_ns: stated.map(|x| x * 1e9), pushout_ns: pushout.filter(|x| x.is_finite()).map(|x| x * 1e9) });
             }

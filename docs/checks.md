@@ -204,9 +204,9 @@ Rules:
   for the rise/fall bound (docs/risefall.md, `src/sim/devices.rs`). Corner A is
   claimed slower than B only if, for every device, both delay models predict
   it: the lecture's step-input delay `tau = C/(k' W/L) f(Vt)`
-  (000_d3542ae117a32932.txt:281-283, 319-331) and the fully velocity-saturated
+  (*MOS Inverter Dynamic Behavior*, Calculation of Delay Times) and the fully velocity-saturated
   limit `tau ~ C VDD/(k' W/L (VDD - Vt))`; size and load cancel. The lecture's
-  input-slope correction `sqrt(tau_step^2 + (tau_in/2)^2)` (:304-313) keeps
+  input-slope correction `sqrt(tau_step^2 + (tau_in/2)^2)` (*MOS Inverter Dynamic Behavior*, Empirical Delay: Corrections for Input τr, τf) keeps
   that order, so the claim covers every table point, except that a slow input
   also moves the delay by where in its ramp the gate switches: the switching
   threshold `Vm/VDD` (square law, any n/p sizing) shifts between two corners by

@@ -66,8 +66,8 @@ Without that, the resizer took thm_sc__buf_1 for gcd's port buffers (53 of
 them); `make orfs-aon` shows it again on the test design ("naive"). The
 add-on also brings the always-on handling above around the host's own
 `pdn.tcl` (`addon_pdn.tcl`). To let the tools use thm_sc logic, use the thm_sc
-platform. Mixed rows (thm_sc beside hs cells) and their DRC are the
-"signoff" helper's (defect 2).
+platform. Mixed rows (thm_sc beside hs cells) and their DRC are a sign-off of
+their own (defect 2).
 
 ## Floorplan crash on our Liberty (issue 16, defect 1)
 

@@ -215,7 +215,7 @@ the two-row header below on rows of the kit's double-height site.
   (as in buf_1), so the x1 is 4 sites like hs buf_1.
 - Stages: x1 [1, 1], x2 [1, 2], x4 [1, 4], x8 [2, 8] fingers of the x1 stage
   (nfet 0.7, pfet 1.1 um). The x8 follows the lecture's tapered chain
-  (reference 000_d3542ae117a32932.txt:647-705): `make aopt` measures, on the
+  (*MOS Inverter Dynamic Behavior*, Cascade of N Inverters or Super-Buffer to Drive Large C_load): `make aopt` measures, on the
   Magic-extracted x1, Cd = 1.89 fF and Cg = 2.33 fF (Cd/Cg = 0.81), solves
   a (ln a - 1) = Cd/Cg for a_opt = 3.44 (lecture example: 4.35 at Cd = 2 Cg),
   and for the stated C_LOAD = 64 fF gets N + 1 = ln(C_LOAD/Cg)/ln(a_opt) = 2.68,
