@@ -455,11 +455,15 @@ seq-test: $(THIMBLE) cells
 #            ORFS's own Makefile to finish on thm_sc and on stock sky130hs side by side,
 #            then Magic drc(full) + sky130A_mr.drc (-rd feol=1 -rd beol=1 -rd offgrid=1)
 #            on each final GDS, LVS (thimble lvs-netlist on our schematics, Magic
-#            extraction, netgen) on thm_sc's, each one's smallest closing period by a
-#            bisection on STA of its routed result (flow/orfs/period.tcl), and the table
+#            extraction, netgen) on thm_sc's, thm_sc's clock tree held to its strongest
+#            clock buffer (flow/orfs/cts_check.sh), each one's setup-limited, hold-limited
+#            and closing periods by bisections on STA of its routed result, I/O delays
+#            fixed in ns (flow/orfs/period.tcl, flow/spec.toml), and the table
 #            reports/orfs_<design>.md + build/orfs/<design>/figures.json.
 # orfs-config-test: the derived config of a design no ORFS config names
-#            (tests/cases/orfs_design/counter), and refusals of bad designs.
+#            (tests/cases/orfs_design/counter), refusals of bad designs, and the
+#            clock-tree check (flow/orfs/cts_check.sh) on CTS log excerpts
+#            (tests/cases/orfs_cts): only the strongest clock buffer at the root passes.
 # orfs-aon:  the platform's defect tests on tests/cases/orfs_aon (always-on buffers
 #            kept and KAPWR routed, LVS clean; an open KAPWR, a PDN without KAPWR,
 #            no dont_touch and the old Liberty power axis must each fail).
@@ -481,7 +485,7 @@ orfs-aon: platform
 	@bash flow/orfs/aon_test.sh
 orfs-pg: platform
 	@bash flow/orfs/pg_run.sh $(DESIGN)
-orfs-config-test:
+orfs-config-test: platform
 	@bash flow/orfs/config_test.sh
 # --- end ORFS platform --------------------------------------------------------------
 

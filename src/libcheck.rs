@@ -218,6 +218,26 @@ pub fn read(path: &Path, out: &mut Vec<Finding>) -> Result<Lib, String> {
     Ok(lib)
 }
 
+/// Output drive resistance of a cell, ohm: the slope of its delay against the
+/// output load over the whole load axis at the middle input slew, on its
+/// weaker edge (the largest over every output pin's cell_rise and cell_fall).
+/// What orders a family of drives (clkbuf_1 .. clkbuf_16) by the Liberty
+/// rather than by the names. None for a cell with no load-indexed delay.
+pub fn drive_ohm(c: &Cell) -> Option<f64> {
+    let mut worst: Option<f64> = None;
+    for p in c.pins.values().filter(|p| p.dir == "output") {
+        for t in p.arcs.values().flat_map(|a| ["cell_rise", "cell_fall"].into_iter().filter_map(|k| a.tables.get(k))) {
+            let slope = match t.load_axis {
+                Some(2) if t.x2.len() > 1 => { let i = t.v.len() / 2; (t.v[i][t.x2.len() - 1] - t.v[i][0]) / (t.x2[t.x2.len() - 1] - t.x2[0]) }
+                Some(1) if t.x1.len() > 1 => { let j = t.x2.len() / 2; (t.v[t.x1.len() - 1][j] - t.v[0][j]) / (t.x1[t.x1.len() - 1] - t.x1[0]) }
+                _ => continue,
+            };
+            worst = Some(worst.map_or(slope, |w: f64| w.max(slope)));
+        }
+    }
+    worst
+}
+
 /// A table in SI units; time axes and values scaled by `ts`, load axes by `cs`.
 fn table(g: &Group, templates: &BTreeMap<String, Template>, ts: f64, cs: f64) -> Result<Table, String> {
     let tn = g.args.first().map(|s| s.as_str()).unwrap_or("");

@@ -134,7 +134,8 @@ enum Cmd {
         cells: std::path::PathBuf,
     },
     /// One line per cell of the LEF: name, kind (logic, tap, fill, tie, header,
-    /// flop), LEF class, always-on pin or "-". What the flows read roles from.
+    /// flop), LEF class, always-on pin or "-" [, drive in ohm with --lib]. What
+    /// the flows read roles from.
     Roles {
         lef: std::path::PathBuf,
         #[arg(long, default_value = "cells")]
@@ -142,6 +143,10 @@ enum Cmd {
         /// JSON with sizes, pins, schematic and cell.toml per cell.
         #[arg(long)]
         json: bool,
+        /// A fifth column: each cell's output drive resistance (ohm, "-" for
+        /// none) from this Liberty's delay tables (libcheck::drive_ohm).
+        #[arg(long)]
+        lib: Option<std::path::PathBuf>,
     },
     /// Kit QA: every check rule plus LEF vs Liberty / Verilog / SPICE on kit
     /// libraries read where they lie (one config each, e.g. template/kit_hs.toml),
@@ -280,7 +285,7 @@ fn main() -> ExitCode {
             thimble::access::cmd::run(&thimble::access::cmd::Opts { lef, gds, cells, svg, template, verbose, off_track })
         }
         Cmd::LvsNetlist { verilog, out, cells } => netlist::run_lvs_netlist(&verilog, &cells, &out),
-        Cmd::Roles { lef, cells, json } => netlist::run_roles(&lef, &cells, json),
+        Cmd::Roles { lef, cells, json, lib } => netlist::run_roles(&lef, &cells, json, lib.as_deref()),
         Cmd::Kitqa { configs, md, template_dir, quiet, thm_sc } => kitqa::run(&kitqa::Opts { configs, md, template_dir, quiet, thm_sc }),
         Cmd::Libcheck { libs, build, corners, md, title, no_order } => thimble::libcheck::run(&thimble::libcheck::Opts { libs, build, corners, md, title, no_order }),
         Cmd::Goals { goals, out, compare, root } => goals::run(&goals::Opts { goals, out, compare, root }),

@@ -334,9 +334,10 @@ pub fn run_lvs_netlist(verilog: &Path, cells: &Path, out: &Path) -> Result<u8, S
 /// take the roles from here. With `json`: one JSON array with, per cell, also
 /// the LEF size (um), the pins (direction, use, layers), the schematic path
 /// and cells/<name>/cell.toml as read (flow/block/lefcells.py reads this).
-pub fn run_roles(lef: &Path, cells: &Path, json: bool) -> Result<u8, String> {
+pub fn run_roles(lef: &Path, cells: &Path, json: bool, liberty: Option<&Path>) -> Result<u8, String> {
     let l = thimble::lefread::parse(lef)?;
     let lib = thimble::lefread::convert(&l, lef, 0.001)?;
+    let views = liberty.map(|p| thimble::libcheck::read(p, &mut Vec::new()).map_err(|e| format!("{}: {e}", p.display()))).transpose()?;
     let mut out = Vec::new();
     let mut text = String::new();
     for (n, mac) in &lib.macros {
@@ -344,7 +345,12 @@ pub fn run_roles(lef: &Path, cells: &Path, json: bool) -> Result<u8, String> {
         let class = if m.toml.class.is_empty() { "CORE".to_string() } else { m.toml.class.clone() };
         let aon = m.pins.iter().find(|p| p.pg == Some(PgType::BackupPower)).map(|p| p.name.clone());
         if !json {
-            text.push_str(&format!("{n} {} {class} {}\n", m.kind(), aon.as_deref().unwrap_or("-")));
+            text.push_str(&format!("{n} {} {class} {}", m.kind(), aon.as_deref().unwrap_or("-")));
+            if let Some(v) = &views {
+                let d = v.cells.get(n).and_then(thimble::libcheck::drive_ohm);
+                text.push_str(&d.map_or(" -".into(), |r| format!(" {r:.0}")));
+            }
+            text.push('\n');
             continue;
         }
         let tpath = m.dir.join("cell.toml");

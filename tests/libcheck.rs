@@ -165,3 +165,21 @@ fn bad_input_is_one_line_exit_2() {
         assert!(err.contains(p.file_name().unwrap().to_str().unwrap()), "{err}");
     }
 }
+
+/// drive_ohm orders a family of drives by the tables, not the names: the
+/// committed clock buffers fall strictly from clkbuf_1 to clkbuf_16; doubling
+/// clkbuf_16's delays (rise and fall) doubles its figure; a cell with no output has none.
+#[test]
+fn drive_orders_a_family() {
+    let d = tempfile::tempdir().unwrap();
+    let read = |t: String| { let p = d.path().join("x.lib"); std::fs::write(&p, t).unwrap(); libcheck::read(&p, &mut Vec::new()).unwrap() };
+    let lib = read(lib_text("tt_025C_1v80"));
+    let r: Vec<f64> = [1, 2, 4, 8, 16].iter().map(|n| libcheck::drive_ohm(&lib.cells[&format!("thm_sc__clkbuf_{n}")]).unwrap()).collect();
+    assert!(r.windows(2).all(|w| w[1] < w[0]), "{r:?}");
+    assert!(r[0] > 1000.0 && r[0] < 20000.0 && r[4] > 100.0, "{r:?} ohm");
+    assert!(libcheck::drive_ohm(&lib.cells["thm_sc__tap_1"]).is_none());
+    let t = scale_values(&lib_text("tt_025C_1v80"), "thm_sc__clkbuf_16", "cell_rise", |_, x| 2.0 * x);
+    let t = scale_values(&t, "thm_sc__clkbuf_16", "cell_fall", |_, x| 2.0 * x);
+    let r2 = libcheck::drive_ohm(&read(t).cells["thm_sc__clkbuf_16"]).unwrap();
+    assert!((r2 / r[4] - 2.0).abs() < 1e-9, "{r2} vs {}", r[4]);
+}

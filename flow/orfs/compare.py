@@ -7,9 +7,10 @@ Reads WORK/<platform>/signoff/figures.txt (flow/orfs/signoff.sh),
 the router's wirelength from ORFS's 5_2_route.json and the stage times.
 Writes OUT.md (the table), and OUT.json and WORK/figures.json (machine-readable,
 for the unmet list). Achieved clock period = target period - worst setup slack (WNS
-not clipped at 0); the smallest closing period comes from a bisection on STA of the routed
-result (flow/orfs/period.tcl: setup and hold slack >= 0, I/O delays 20% of each trial period). Goals for thm_sc against sky130hs: cell area and total
-power at most hs's, achieved period at most hs's (fmax at least).
+not clipped at 0); the setup-limited, hold-limited and closing periods come from
+bisections on STA of the routed result (flow/orfs/period.tcl: the clock moves, the I/O
+delays stay as flow/spec.toml states them in ns). Goals for thm_sc against sky130hs:
+cell area and total power at most hs's, closing period at most hs's (fmax at least).
 Exit 1 if a platform's figures are missing (a run failed), else 0: a goal
 missed is reported in the table and the JSON, not an error of the flow.
 """
@@ -70,7 +71,10 @@ ROWS = [
     ("worst setup slack at the target (ns)", "worst_slack_ns", "{:.3f}"),
     ("WNS at the target (ns)", "wns_ns", "{:.3f}"),
     ("TNS at the target (ns)", "tns_ns", "{:.3f}"),
-    ("smallest closing period, STA bisection (ns)", "min_period_ns", "{:.3f}"),
+    ("setup-limited period: worst setup slack >= 0 (ns)", "min_period_setup_ns", "{:.3f}"),
+    ("hold-limited period: worst hold slack >= 0 (ns; none: met at every period)", "min_period_hold_ns", "{:.3f}"),
+    ("smallest closing period, the larger of the two (ns)", "min_period_ns", "{:.3f}"),
+    ("worst hold slack at the closing period (ns)", "hold_slack_ns", "{:.3f}"),
     ("fmax = 1 / smallest closing period (MHz)", "fmax_mhz", "{:.0f}"),
     ("total power at the target (mW, activity 0.2 on inputs)", "power_mw", "{:.3f}"),
     ("wirelength (um, detailed route)", "wirelength_um", "{:.0f}"),
@@ -114,13 +118,13 @@ def main():
              f"Written by `make orfs DESIGN={design}` (flow/orfs/compare.py); machine-readable: "
              f"build/orfs/{design}/figures.json. Same design config, SDC and ORFS settings on both "
              "platforms; power from OpenSTA report_power on the routed design with its SPEF, "
-             "activity 0.2 on every input, at the common target period. Each platform's smallest closing "
-             "period is found by a bisection on OpenSTA of its routed result with the SPEF "
-             "(flow/orfs/period.tcl): the clock and the I/O delays (20% of the period) are set again at each "
-             "trial, and a period closes when the worst setup and hold slack are both >= 0. The netlist "
-             "stays the one ORFS built for the target, so this is the fmax of that layout. The target is "
-             "looser than ORFS's own sky130hs/gcd (1.4 ns) so that both runs fit `make test` on two "
-             "cores: the resizer does not chase an unreachable period. sky130hs has no schematics in the "
+             "activity 0.2 on every input, at the common target period. The clock period and the I/O "
+             "delays (ns) are flow/spec.toml's. Each platform's setup-limited and hold-limited periods are "
+             "found by bisections on OpenSTA of its routed result with the SPEF (flow/orfs/period.tcl): "
+             "only the clock's period moves, the I/O delays stay fixed; the closing period is the larger "
+             "of the two. The netlist stays the one ORFS built for the target, so this is the fmax of that "
+             "layout. thm_sc's clock tree is built from its strongest clock buffer (flow/orfs/platform.sh, "
+             "held by flow/orfs/cts_check.sh). sky130hs has no schematics in the "
              "kit here, so its LVS is not run. The design config is derived by flow/orfs/design_config.py "
              "(build/orfs/<design>/design/).",
              "",

@@ -3,6 +3,11 @@
 # design no ORFS config names (tests/cases/orfs_design/counter: top in two
 # files, clock port "clock", small: a fixed 60 um core), and refuses, with exit 2 and one line, a design
 # without a clock-like input (noclock) and a design folder that is not there.
+# Then flow/orfs/cts_check.sh on the CTS log excerpts of tests/cases/orfs_cts
+# against the built platform (make platform): the strongest-first list passes;
+# a weakest-first list, the list in name order, a root one step short of the
+# strongest and a list with a non-clock buffer fail; a log without a root
+# buffer line is refused (exit 2, one line).
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=$root/build/cases/orfs_design; rm -rf "$out"; mkdir -p "$out"
@@ -19,5 +24,12 @@ for d in noclock absent; do
   if [ $r -eq 2 ] && [ "$(wc -l < "$out/$d.txt")" -eq 1 ] && [ ! -e "$out/$d/config.mk" ]; then
     echo "pass $d refused: $(cat "$out/$d.txt")"
   else echo "FAIL $d: exit $r, expected 2 and one line ($out/$d.txt)"; fail=1; fi
+done
+plat=$root/build/platform/thm_sc
+for c in strongest_first:0 weakest_first:1 name_order:1 second_strongest:1 foreign:1 no_root:2; do
+  n=${c%:*}; want=${c#*:}
+  bash "$root/flow/orfs/cts_check.sh" "$plat" "$root/tests/cases/orfs_cts/$n.log" > "$out/cts_$n.txt" 2>&1; r=$?
+  if [ $r -eq "$want" ] && [ "$(wc -l < "$out/cts_$n.txt")" -eq 1 ]; then echo "pass cts $n (exit $r): $(cat "$out/cts_$n.txt")"
+  else echo "FAIL cts $n: exit $r, expected $want and one line ($out/cts_$n.txt)"; fail=1; fi
 done
 exit $fail

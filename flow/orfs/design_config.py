@@ -10,9 +10,10 @@ its design-side settings are kept (top name, sources, synthesis and floorplan
 knobs) and its SDC gives the clock port; platform-side ones (PLATFORM, cell
 names, macro files) are dropped. Otherwise Yosys finds the top module
 (hierarchy -auto-top), its size (generic gates after a coarse synth) and its clock port (an input named clk, clock, clk_i,
-...). The SDC is ours for every design: one clock at THM_CLK_PERIOD (ns), I/O
-delays 20% of it, so both platforms run at the same target and the period
-search (flow/orfs/period.tcl) can move it.
+...). The SDC is ours for every design: one clock and the I/O delays in ns as
+flow/spec.toml states them ([design.<name>] over [design.default]; the period
+overridden by THM_CLK_PERIOD), so both platforms run at the same target and
+the period search (flow/orfs/period.tcl) can move the clock alone.
 Exit 2 (one line naming the folder and the cause) on a design that cannot be
 derived.
 """
@@ -23,6 +24,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 
 # design-side settings an ORFS design config may carry over to our platform
 KEEP = {"DESIGN_NAME", "DESIGN_NICKNAME", "VERILOG_FILES", "VERILOG_INCLUDE_DIRS", "VERILOG_DEFINES",
@@ -39,6 +41,27 @@ MIN_CORE = 60   # um, side of the smallest core made for a derived design
 def die(msg):
     print(f"design_config: {msg}", file=sys.stderr)
     sys.exit(2)
+
+
+def spec(design):
+    """The design's constraints from flow/spec.toml (ns)."""
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec.toml")
+    try:
+        d = tomllib.load(open(path, "rb")).get("design", {})
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        die(f"{os.path.normpath(path)}: {e}")
+    c = {**d.get("default", {}), **d.get(design, {})}
+    if os.environ.get("THM_CLK_PERIOD"):
+        c["clock_period"] = os.environ["THM_CLK_PERIOD"]
+    out = {}
+    for k in ("clock_period", "input_delay", "output_delay"):
+        try:
+            out[k] = float(c[k])
+        except (KeyError, TypeError, ValueError):
+            die(f"{os.path.normpath(path)}: [design.{design}] or [design.default]: no number {k}")
+        if not (out[k] >= 0 and out[k] < 1e4) or (k == "clock_period" and out[k] == 0):
+            die(f"{os.path.normpath(path)}: {k} = {out[k]} ns is not a delay")
+    return out
 
 
 def parse_mk(path):
@@ -128,6 +151,7 @@ def main():
         keep.setdefault("CORE_UTILIZATION", "40")
     keep.setdefault("PLACE_DENSITY_LB_ADDON", "0.1")
     keep.setdefault("TNS_END_PERCENT", "100")
+    c = spec(design)
     os.makedirs(out, exist_ok=True)
     with open(os.path.join(out, "config.mk"), "w") as f:
         f.write(f"# written by flow/orfs/design_config.py for {design}: {origin};\n"
@@ -136,14 +160,12 @@ def main():
             f.write(f"export {k} = {keep[k]}\n")
         f.write(f"export SDC_FILE = {os.path.abspath(os.path.join(out, 'constraint.sdc'))}\n")
     with open(os.path.join(out, "constraint.sdc"), "w") as f:
-        f.write(f"""# written by flow/orfs/design_config.py: one clock on {clk_port}, the period
-# from THM_CLK_PERIOD (ns) so every platform runs at the same target; I/O 20%.
+        f.write(f"""# written by flow/orfs/design_config.py from flow/spec.toml: one clock on
+# {clk_port}; the period and the I/O delays in ns.
 current_design {top}
-set clk_period [expr {{[info exists ::env(THM_CLK_PERIOD)] ? $::env(THM_CLK_PERIOD) : 2.5}}]
-set clk_io_pct 0.2
-create_clock -name core_clock -period $clk_period [get_ports {clk_port}]
-set_input_delay [expr $clk_period * $clk_io_pct] -clock core_clock [all_inputs -no_clocks]
-set_output_delay [expr $clk_period * $clk_io_pct] -clock core_clock [all_outputs]
+create_clock -name core_clock -period {c['clock_period']:g} [get_ports {clk_port}]
+set_input_delay {c['input_delay']:g} -clock core_clock [all_inputs -no_clocks]
+set_output_delay {c['output_delay']:g} -clock core_clock [all_outputs]
 """)
     print(f"design_config: {design}: top {top}, clock {clk_port}, {len(files)} source(s); {origin}")
 

@@ -1,52 +1,82 @@
-# The smallest clock period the routed design closes at: a bisection on STA
-# of ORFS's 6_final (its SPEF), no re-run of the flow. At each trial period the
-# clock and the I/O delays (THM_IO_PCT of the period, as the design's SDC sets
-# them) are set again; "closes" means worst setup slack >= 0 and worst hold
-# slack >= 0 with propagated clocks. Resolution THM_PERIOD_STEP ns.
-# The netlist stays the one built for the target period: this is the fmax of
-# that layout, not of a flow re-run at each period.
-# env: THM_RUN (ORFS results dir), LIB_FILES, THM_IO_PCT (0.2), THM_PERIOD_STEP (0.005)
-# Prints "THM min_period_ns P" (or "THM min_period_ns none" when even 64x
-# the target fails) and one "THM_TRY period setup hold" line per trial.
+# The smallest clock period the routed design closes at, setup and hold apart:
+# bisections on STA of ORFS's 6_final (its SPEF), no re-run of the flow. Only
+# the clock's period moves; the I/O delays stay as the design's SDC states
+# them in ns (flow/spec.toml), as an interface's would. Propagated clocks.
+#   setup-limited period  the smallest at which the worst setup slack >= 0
+#   hold-limited period   the smallest at which the worst hold slack >= 0; a
+#                         hold check the period does not enter (same edge,
+#                         fixed I/O delays) is met at every period or at none
+#   closing period        the larger of the two
+# The netlist stays the one built for the target period: these are the
+# periods of that layout, not of a flow re-run at each period.
+# env: THM_RUN (ORFS results dir), LIB_FILES, THM_PERIOD_STEP (0.005 ns)
+# Prints one "THM_TRY period setup-slack hold-slack" line per STA trial, then
+#   THM min_period_setup_ns P | never   (never: not met at 64x the target)
+#   THM min_period_hold_ns P | none | never   (none: met at every period down to the step)
+#   THM min_period_ns P | never
+#   THM hold_slack_ns S   (worst hold slack at the closing period, or at the target)
 read_db $env(THM_RUN)/6_final.odb
 foreach l $env(LIB_FILES) { read_liberty $l }
 read_sdc $env(THM_RUN)/6_final.sdc
 read_spef $env(THM_RUN)/6_final.spef
-set io_pct [expr {[info exists ::env(THM_IO_PCT)] ? $::env(THM_IO_PCT) : 0.2}]
 set step [expr {[info exists ::env(THM_PERIOD_STEP)] ? $::env(THM_PERIOD_STEP) : 0.005}]
 set clk [lindex [all_clocks] 0]
 set clk_name [get_property $clk name]
 set clk_src [get_property $clk sources]
 set target [get_property $clk period]
 
-proc closes {p} {
-  global clk_name clk_src io_pct
+# {setup hold} worst slack (ns) at period p; the I/O delays, set against the
+# clock by name, survive its redefinition
+array set memo {}
+proc slacks {p} {
+  global clk_name clk_src memo
+  set k [format %.6f $p]
+  if {[info exists memo($k)]} { return $memo($k) }
   create_clock -name $clk_name -period $p $clk_src
   set_propagated_clock [all_clocks]
-  set ins [all_inputs -no_clocks]
-  set_input_delay [expr {$p * $io_pct}] -clock $clk_name $ins
-  set_output_delay [expr {$p * $io_pct}] -clock $clk_name [all_outputs]
-  # seconds -> ns
   set s [expr {[sta::worst_slack_cmd max] * 1e9}]
   set h [expr {[sta::worst_slack_cmd min] * 1e9}]
   puts [format "THM_TRY %.4f %.4f %.4f" $p $s $h]
-  return [expr {$s >= 0 && $h >= 0}]
+  set memo($k) [list $s $h]
+  return $memo($k)
+}
+proc met {kind p} { expr {[lindex [slacks $p] [expr {$kind eq "setup" ? 0 : 1}]] >= 0} }
+
+# smallest period in [step, 64 x target] at which `kind` is met, the slack
+# taken as non-decreasing in the period: a number, "never" or "none"
+proc smallest {kind} {
+  global target step
+  set hi $target
+  while {![met $kind $hi]} {
+    set hi [expr {$hi * 2}]
+    if {$hi > 64 * $target} { return never }
+  }
+  set lo [expr {$hi / 8.0}]
+  while {[met $kind $lo]} {
+    set hi $lo; set lo [expr {$lo / 2.0}]
+    if {$lo < $step} { return [expr {[met $kind $step] ? "none" : [bisect $kind $step $hi]}] }
+  }
+  return [bisect $kind $lo $hi]
+}
+proc bisect {kind lo hi} {
+  global step
+  while {$hi - $lo > $step} {
+    set mid [expr {($hi + $lo) / 2.0}]
+    if {[met $kind $mid]} { set hi $mid } else { set lo $mid }
+  }
+  return [format %.3f $hi]
 }
 
-set hi $target
-while {![closes $hi]} {
-  set hi [expr {$hi * 2}]
-  if {$hi > 64 * $target} { puts "THM min_period_ns none"; exit 0 }
+set ps [smallest setup]
+set ph [smallest hold]
+puts "THM min_period_setup_ns $ps"
+puts "THM min_period_hold_ns $ph"
+if {$ps eq "never" || $ph eq "never"} {
+  set p never
+} elseif {$ph eq "none"} {
+  set p $ps
+} else {
+  set p [format %.3f [expr {max($ps, $ph)}]]
 }
-set lo [expr {$hi / 8.0}]
-while {[closes $lo]} {
-  set hi $lo; set lo [expr {$lo / 2.0}]
-  if {$lo < 0.01} break
-}
-while {$hi - $lo > $step} {
-  set mid [expr {($hi + $lo) / 2.0}]
-  if {[closes $mid]} { set hi $mid } else { set lo $mid }
-}
-puts [format "THM min_period_ns %.3f" $hi]
-# leave the proof at the period found
-closes $hi
+puts "THM min_period_ns $p"
+puts [format "THM hold_slack_ns %.4f" [lindex [slacks [expr {$p eq "never" ? $target : $p}]] 1]]

@@ -17,7 +17,7 @@
 #                    GDS (flow/orfs/pg_damage.py): LVS must fail
 # Writes build/orfs_pg/<design>/ and reports/orfs_<design>_pg.md
 # (flow/orfs/pg_report.py). Prints pass/FAIL lines and `N passed, N failed`.
-# env: THM_PLATFORM_DIR, THM_ORFS_OUT, THM_REPORT, THM_CLK_PERIOD (2.5), NUM_CORES (2);
+# env: THM_PLATFORM_DIR, THM_ORFS_OUT, THM_REPORT, THM_CLK_PERIOD (flow/spec.toml), NUM_CORES (2);
 #      THM_PG_RESUME=1 keeps OUT and lets ORFS's make go on from the last stage it finished
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -26,7 +26,7 @@ thm=$(realpath -m "${THM_PLATFORM_DIR:-$root/build/platform/thm_sc}")
 [ -f "$thm/pg.mk" ] || { echo "orfs-pg: $thm: not built (make platform)" >&2; exit 2; }
 out=$(realpath -m "${THM_ORFS_OUT:-$root/build/orfs_pg/$design}")
 report=$(realpath -m "${THM_REPORT:-$root/reports/orfs_${design}_pg.md}")
-export TMPDIR=/tmp THM_CLK_PERIOD=${THM_CLK_PERIOD:-2.5}
+export TMPDIR=/tmp
 cores=${NUM_CORES:-2}
 t0=$(date +%s)
 [ "${THM_PG_RESUME:-0}" = 1 ] || rm -rf "$out"
@@ -84,8 +84,7 @@ else
 fi
 s=$(date +%s)
 pgenv THM_RUN=$run openroad -no_init -no_splash -exit "$root/flow/orfs/period.tcl" > "$so/period.log" 2>&1
-mp=$(awk '$1 == "THM" && $2 == "min_period_ns" {print $3}' "$so/period.log")
-echo "min_period_ns ${mp:-none}" >> "$so/figures.txt"
+awk '$1 == "THM" {print $2, $3}' "$so/period.log" >> "$so/figures.txt"
 echo "period_s $(( $(date +%s) - s ))" >> "$w/time.txt"
 
 # ---- damaged copies: the sign-off must fail ----

@@ -16,7 +16,7 @@ views=$(realpath -m "${THM_VIEWS:-$root/lib}")
 lef=$views/thm_sc.lef
 gds=$(realpath -m "${THM_GDS:-$root/build/gds/thm_sc.gds}")   # THM_GDS: another library GDS
 for f in "$hs/lef/sky130_fd_sc_hs.tlef" "$hs/sky130hs.lyt" "$hs/sky130hs.lyp" "$hs/setRC.tcl" "$hs/make_tracks.tcl" \
-         "$hs/fill.json" "$hs/rcx_patterns.rules" "$lef" "$gds" "$thimble" "$views"/thm_sc__*.lib; do
+         "$hs/fill.json" "$hs/rcx_patterns.rules" "$lef" "$gds" "$thimble" "$views/thm_sc__tt_025C_1v80.lib"; do
   [ -f "$f" ] || { echo "platform: $f: not found" >&2; exit 2; }
 done
 rm -rf "$out"; mkdir -p "$out"/{lef,lib,gds}
@@ -35,8 +35,9 @@ python3 "$root/flow/lefdef_map.py" "$out/thm_sc.lyt" "$out/thm_sc.map" || exit 2
 cp "$hs/sky130hs.lyp" "$out/thm_sc.lyp"
 cp "$hs/setRC.tcl" "$hs/fill.json" "$hs/rcx_patterns.rules" "$out/"
 
-roles=$("$thimble" roles "$lef" --cells "$root/cells") || exit 2
-# cell lists by role (name kind class always-on-pin)
+typ=$views/thm_sc__tt_025C_1v80.lib
+roles=$("$thimble" roles "$lef" --cells "$root/cells" --lib "$typ") || exit 2
+# cell lists by role (name kind class always-on-pin drive-ohm)
 pick() { awk "$1"' {print $1}' <<<"$roles" | tr '\n' ' ' | sed 's/ $//'; }
 tap=$(pick '$2 == "tap" && $4 == "-"' | awk '{print $1}')
 tie=$(pick '$2 == "tie"' | awk '{print $1}')
@@ -45,7 +46,13 @@ pg=$(pick '$2 == "header" || $2 == "footer" || $4 != "-"')
 aon=$(awk '$4 != "-" {print $4}' <<<"$roles" | sort -u | tr '\n' ' ' | sed 's/ $//')
 # buffers by the kit's naming (<lib>__buf_<drive>, clkbuf_<drive>)
 bufs=$(pick '$2 == "logic" && $4 == "-" && $1 ~ /__buf_[0-9]+$/' | tr ' ' '\n' | sort -t_ -k5n)
-clkbufs=$(pick '$2 == "logic" && $4 == "-" && $1 ~ /__clkbuf_[0-9]+$/')
+# clock buffers strongest first by the typical Liberty's drive resistance:
+# OpenROAD's CTS takes the first of its -buf_list as the root buffer and as
+# the sink buffer (CTS-0050, CTS-0051); flow/orfs/cts_check.sh holds the flow
+# to it. Weakest first, gcd's clock latency was 0.74 ns (clkbuf_1 at the root
+# and sinks), strongest first 0.21 ns.
+clkbufs=$(awk '$2 == "logic" && $4 == "-" && $1 ~ /__clkbuf_[0-9]+$/ && $5 != "-" {print $5, $1}' <<<"$roles" \
+  | sort -g | awk '{print $2}' | tr '\n' ' ' | sed 's/ $//')
 # antenna diodes: OpenROAD's repair_antennas takes the CLASS CORE ANTENNACELL cell by itself
 diode=$(pick '$3 == "ANTENNACELL"')
 driver=$(head -n1 <<<"$bufs")

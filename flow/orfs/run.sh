@@ -11,9 +11,10 @@
 # ORFS's GDS merge gets sky130hs's own layer map as a LEF/DEF map file on
 # both platforms (GDS_LAYER_MAP; without it KLayout 0.30 writes the metal on
 # made-up layers): a command-line setting, the sky130hs platform is untouched.
+# After the flow, thm_sc's clock tree is held to the platform's strongest clock
+# buffer (flow/orfs/cts_check.sh).
 # env: THM_PLATFORM_DIR (another thm_sc platform build), THM_ORFS_OUT, THM_REPORT;
-# THM_CLK_PERIOD (ns, default 2.5: ORFS's sky130hs/gcd asks 1.4, which hs
-# misses by 1 ns and spends minutes of repair on), THM_PLATFORMS.
+# THM_CLK_PERIOD (ns, overrides flow/spec.toml's target), THM_PLATFORMS.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 design=${1:?usage: run.sh DESIGN}
@@ -28,7 +29,6 @@ plats=${THM_PLATFORMS:-thm_sc sky130hs}
 # every run may use every core: when the shorter run ends, the router of the
 # other gets the cores it leaves
 per=$(nproc)
-export THM_CLK_PERIOD=${THM_CLK_PERIOD:-2.5}
 mkdir -p "$out"
 python3 "$root/flow/lefdef_map.py" "$FLOW_HOME/platforms/sky130hs/sky130hs.lyt" "$out/sky130hs.map" || exit 2
 pids=()
@@ -54,6 +54,9 @@ for p in $plats; do
     echo "FAIL $p: ORFS stopped (exit $r, $out/$p/flow.log)"; fail=1
   else
     echo "pass $p: ORFS through finish in $(awk '{print $2}' "$out/$p/time.txt") s"
+    if [ "$p" = thm_sc ]; then
+      bash "$root/flow/orfs/cts_check.sh" "$thm" "$out/$p/logs/$p/$design/base/4_1_cts.log" || fail=1
+    fi
   fi
 done
 for p in $plats; do
@@ -66,10 +69,9 @@ for p in $plats; do
   s=$(date +%s)
   THM_RUN=$out/$p/results/$p/$design/base LIB_FILES=$lib openroad -no_init -no_splash -exit \
     "$root/flow/orfs/period.tcl" > "$out/$p/signoff/period.log" 2>&1
-  mp=$(awk '$1 == "THM" && $2 == "min_period_ns" {print $3}' "$out/$p/signoff/period.log")
-  echo "min_period_ns ${mp:-none}" >> "$out/$p/signoff/figures.txt"
+  awk '$1 == "THM" {print $2, $3}' "$out/$p/signoff/period.log" >> "$out/$p/signoff/figures.txt"
   echo "period_s $(( $(date +%s) - s ))" >> "$out/$p/time.txt"
-  echo "$p: smallest closing period ${mp:-not found} ns ($(grep -c '^THM_TRY' "$out/$p/signoff/period.log") STA trials)"
+  echo "$p: $(awk '$1 == "THM" {printf "%s %s; ", $2, $3}' "$out/$p/signoff/period.log")$(grep -c '^THM_TRY' "$out/$p/signoff/period.log") STA trials"
 done
 python3 "$root/flow/orfs/compare.py" "$design" "$out" "$report" $plats || fail=1
 exit $fail

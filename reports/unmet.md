@@ -256,9 +256,9 @@ Written by `make test` (`thimble goals`) from the goals in `reports/goals.toml`.
 | thimble char core-seconds per cell-corner | <= 2.0 | 7.89 (4087 CPU s / 518 cell-corners) | `make char` |
 | char-kit: kit hs cells' delay and transition points within 10 % of the kit's Liberty | >= 95 % | 49.7 % | `make char-kit` |
 | Liberty corners of sky130_fd_sc_hd's NLDM set | all 16 | 7 of 16 | `make lib` |
-| gcd cell area (um2) | <= hs | 4600.2 vs 3844.15 (1.197x) | `make orfs DESIGN=gcd` |
-| gcd fmax (MHz) | >= hs | 272.4 vs 429.4 (0.634x) | `make orfs DESIGN=gcd` |
-| gcd total power (mW) | <= hs | 5.25 vs 4.4 (1.193x) | `make orfs DESIGN=gcd` |
+| gcd cell area (um2) | <= hs | 4539.46 vs 3844.15 (1.181x) | `make orfs DESIGN=gcd` |
+| gcd fmax (MHz) | >= hs | 345.5 vs 426.3 (0.810x) | `make orfs DESIGN=gcd` |
+| gcd total power (mW) | <= hs | 5.49 vs 4.4 (1.248x) | `make orfs DESIGN=gcd` |
 | make test on 2 cores | <= 60 min | 69.6 min | `taskset -c 0,1 make test` |
 | a21oi_1 cell_leakage_power against the independent bench | within tolerance (flow/verify.toml) | 1 of 3 out; worst ff_n40C_1v95 cell_leakage_power (mean over input states): 0.062452 vs 0.055342 | `make verify` |
 | a21oi_1 leakage_power against the independent bench | within tolerance (flow/verify.toml) | 11 of 24 out; worst ff_n40C_1v95 leakage_power when A1&!A2&!B1: 0.014531 vs 0.000501 | `make verify` |
