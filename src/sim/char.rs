@@ -60,6 +60,11 @@ pub struct CellChar {
     /// Sequential cells: groups, constraint tables, pulse widths, input energy.
     #[serde(default)]
     pub seq: Option<super::flop::SeqView>,
+    /// Leakage of a backup supply per state: (when, pg pin, nW, nW of it
+    /// that the primary's group states too: the nwell both relate to as
+    /// their bias pin); `leakage` then holds the rest of the cell's.
+    #[serde(default)]
+    pub leakage_pg: Vec<(String, String, f64, f64)>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -537,7 +542,7 @@ fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, di
         if failures.is_empty() {
             return Err(e);
         }
-        return Ok(CellChar { name: meta.name.clone(), kind, area, vdd, slews_ns: g.slews_ns.clone(), loads_pf: g.loads_pf.clone(), cap, leakage, arcs: Vec::new(), test, failures, constraints: Vec::new(), pin_power: Vec::new(), clock: None, next_state: None, seq: None });
+        return Ok(CellChar { name: meta.name.clone(), kind, area, vdd, slews_ns: g.slews_ns.clone(), loads_pf: g.loads_pf.clone(), cap, leakage, arcs: Vec::new(), test, failures, constraints: Vec::new(), pin_power: Vec::new(), clock: None, next_state: None, seq: None, leakage_pg: Vec::new() });
     }
     let mut out_arcs = Vec::new();
     let (ns, nl) = (g.slews_ns.len(), g.loads_pf.len());
@@ -582,7 +587,7 @@ fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, di
             rise: (0..ns).map(|si| e(si, "r")).collect::<Result<_, _>>()?,
             fall: (0..ns).map(|si| e(si, "f")).collect::<Result<_, _>>()? });
     }
-    Ok(CellChar { name: meta.name.clone(), kind, area, vdd, slews_ns: g.slews_ns.clone(), loads_pf: g.loads_pf.clone(), cap, leakage, arcs: out_arcs, test, failures, constraints: Vec::new(), pin_power, clock: None, next_state: None, seq: None })
+    Ok(CellChar { name: meta.name.clone(), kind, area, vdd, slews_ns: g.slews_ns.clone(), loads_pf: g.loads_pf.clone(), cap, leakage, arcs: out_arcs, test, failures, constraints: Vec::new(), pin_power, clock: None, next_state: None, seq: None, leakage_pg: Vec::new() })
 }
 
 /// `ctl` (".control\nset noaskquit\n...") keeping only the vectors it measures.

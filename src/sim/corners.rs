@@ -44,7 +44,11 @@ pub struct Grid {
     pub merge_r_ohm: f64,
     /// Axes of setup/hold/recovery/removal tables (related and constrained pin), ns.
     #[serde(default)]
-    pub constraint_slews_ns: Vec<f64> }
+    pub constraint_slews_ns: Vec<f64>,
+    /// Sequential cells' leakage: each state held this long, us.
+    pub leak_hold_us: f64,
+    /// ngspice's gmin (S) wherever leakage is read.
+    pub leak_gmin: f64 }
 
 fn one() -> f64 { 1.0 }
 

@@ -290,6 +290,11 @@ impl Scene {
         Scene { w }
     }
     fn p(&mut self, pin: &str) -> &mut Pwl { self.w.get_mut(pin).unwrap() }
+    /// Where the first ramp of any pin starting after `t` (ns) starts: the end
+    /// of a window that holds one edge's energy and no other's.
+    fn next_edge(&self, t: f64) -> Option<f64> {
+        self.w.values().flat_map(|w| (1..w.pts.len()).step_by(2).map(|i| w.pts[i].0)).filter(|x| *x > t + 1e-9).reduce(f64::min)
+    }
     fn emit(&self, ctl: &mut String) {
         for (p, w) in &self.w { w.emit(&format!("v{}_x1", p.to_lowercase()), ctl); }
     }
@@ -325,21 +330,44 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     let models = super::corners::model_statements(&c.lib, &[netlist], &dir.join("models"))?;
     let ext_ports = crate::views::meta::subckt_ports(netlist, &meta.name)?;
     let pp = meta.pins.iter().find(|p| p.pg == Some(PgType::PrimaryPower)).map(|p| p.name.clone()).unwrap_or("VPWR".into());
+    // X1's supplies: one source, or, where the cell has a backup supply, one
+    // per supply pin (primary, backup, nwell), so each one's leakage is its own
+    let split = meta.pins.iter().any(|x| x.pg == Some(PgType::BackupPower));
+    let own = |p: &str| split && meta.pins.iter().any(|x| x.name == p && matches!(x.pg, Some(PgType::BackupPower) | Some(PgType::Nwell)));
     let node = |inst: &str, p: &str| -> String {
         match meta.pins.iter().find(|x| x.name == p).and_then(|x| x.pg) {
             Some(PgType::PrimaryGround) | Some(PgType::Pwell) => "0".into(),
             Some(PgType::PrimaryPower) if inst == "x2" && cell.retention => "vpwr_x2".into(),
+            Some(_) if inst == "x1" && own(p) => format!("{}_x1", p.to_lowercase()),
             Some(_) => format!("vdd_{inst}"),
             None => format!("{}_{inst}", p.to_lowercase()),
         }
     };
+    let mut supplies = vec!["Vdd_x1".to_string()];
+    let mut supplies_pin = vec![pp.clone()];
+    for x in meta.pins.iter().filter(|x| own(&x.name)) {
+        supplies.push(format!("V{}_x1", x.name.to_lowercase()));
+        supplies_pin.push(x.name.clone());
+    }
+    let backup_idx = meta.pins.iter().find(|x| x.pg == Some(PgType::BackupPower)).and_then(|x| supplies_pin.iter().position(|p| *p == x.name));
+    let bias_idx = meta.pins.iter().find(|x| x.pg == Some(PgType::Nwell)).and_then(|x| supplies_pin.iter().position(|p| *p == x.name));
     let mut d = String::new();
     let _ = writeln!(d, "* thimble sequential cell: {} at {}\n{models}\n.include {}\n.temp {}", meta.name, c.name, netlist.display(), c.temp);
     for inst in ["x1", "x2"] {
         let _ = writeln!(d, "Vdd_{inst} vdd_{inst} 0 {vdd}");
+        if inst == "x1" {
+            for src in &supplies[1..] { let _ = writeln!(d, "{src} {}_x1 0 {vdd}", src[1..src.len() - 3].to_string()); }
+        }
         let nodes: Vec<String> = ext_ports.iter().map(|p| node(inst, p)).collect();
         let _ = writeln!(d, "{inst} {} {}", nodes.join(" "), meta.name);
     }
+    // The energy of a window over every supply of X1: one INTEG each, summed
+    // by `sum_integ`.
+    let integ = |ctl: &mut String, key: &str, from: f64, to: f64| {
+        for (j, src) in supplies.iter().enumerate() {
+            let _ = writeln!(ctl, "meas tran {key}_{j} INTEG i({src}) FROM={from}n TO={to}n\necho THM {key}_{j} $&{key}_{j}");
+        }
+    };
     let vof = |b: bool| if b { vdd } else { 0.0 };
     let h = g.delay_at * vdd;
 
@@ -478,7 +506,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     if !failures.is_empty() {
         return Ok(CellChar { name: meta.name.clone(), kind: meta.kind(), area, vdd, slews_ns: g.slews_ns.clone(), loads_pf: g.loads_pf.clone(),
             cap: BTreeMap::new(), leakage: Vec::new(), arcs: Vec::new(), test, failures, constraints: Vec::new(), pin_power: Vec::new(),
-            clock: None, next_state: None, seq: None });
+            clock: None, next_state: None, seq: None, leakage_pg: Vec::new() });
     }
 
     // ---- X1: arcs ----
@@ -491,7 +519,9 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     type Trig = Vec<(f64, bool, bool)>;
     let arc_scene = |a: usize, r: f64, settle: f64| -> (Scene, Trig, f64) {
         let mut s = Scene::new(&cell, vdd);
-        let w = settle / 2.0 + r;
+        // the clock stays high a whole settle: the window of its rising
+        // edge's energy ends where it falls
+        let w = settle + r;
         let tc = 2.0 * r + w + settle;
         let t0 = 0.2 + r;
         let (t1, t2) = (t0 + tc, t0 + 2.0 * tc);
@@ -508,15 +538,32 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 let p0 = cell.outs[0].1;
                 (s, vec![(t1, ck_on, p0), (t2, ck_on, !p0)], stop)
             }
-            // async control k -> Q (one edge)
+            // async control k -> Q, from every state of the clock and the
+            // data with the output at the other value (the clock high only
+            // where it holds the state: flops): the other value clocked in,
+            // the clock and the data set, the control asserted for `w` and
+            // released. The tables take the slowest delay and the mean energy.
             k if (1..=cell.asyncs.len()).contains(&k) => {
                 let (ap, low, val) = cell.asyncs[k - 1].clone();
-                // the opposite state first, clocked in
-                s.p(&dp).edge(0.1, vof(!val), 0.0);
-                s.p(&ck).edge(t0, ck_hi, mid).edge(t0 + w, ck_lo, mid);
-                s.p(&ap).edge(t1, vof(!low), r).edge(t2, vof(low), r);
                 let p0 = cell.outs[0].1;
-                (s, vec![(t1, !low, val == p0)], stop)
+                let u = settle / 2.0 + r;
+                let mut trig = Vec::new();
+                let mut b = t0;
+                let highs: &[bool] = if cell.kind == Kind::Flop { &[false, true] } else { &[false] };
+                for &c in highs {
+                    for dd in [!val, val] {
+                        s.p(&dp).edge(b, vof(!val), mid);
+                        s.p(&ck).edge(b + u, ck_hi, mid);
+                        if !c { s.p(&ck).edge(b + 2.0 * u, ck_lo, mid); }
+                        s.p(&dp).edge(b + 3.0 * u, vof(dd), mid);
+                        let ta = b + 4.0 * u;
+                        s.p(&ap).edge(ta, vof(!low), r).edge(ta + w, vof(low), r);
+                        trig.push((ta, !low, val == p0));
+                        if c { s.p(&ck).edge(ta + w + u, ck_lo, mid); }
+                        b = ta + w + 2.0 * u;
+                    }
+                }
+                (s, trig, b)
             }
             // latch D -> Q while open; clock gate CLK -> GCLK with GATE on
             _ => {
@@ -572,12 +619,14 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                     let td = t - r;
                     let (e, f) = (if *ri { "RISE" } else { "FALL" }, if *oi { "RISE" } else { "FALL" });
                     let (a1, b1) = if *oi { (lo_v, hi_v) } else { (hi_v, lo_v) };
-                    let te = trig.get(n + 1).map(|x| x.0 - r).unwrap_or(stop);
+                    // the window ends where the next edge of any pin starts
+                    // (the clock's fall, a data edge: their energy is the pins')
+                    let te = s.next_edge(t + r / 2.0).unwrap_or(stop).min(stop);
                     let _ = writeln!(ctl, "meas tran {k}_d{n} TRIG {rv} VAL={h} TD={td}n {e}=1 TARG {qn} VAL={h} TD={td}n {f}=1");
                     let _ = writeln!(ctl, "meas tran {k}_t{n} TRIG {qn} VAL={a1} TD={td}n {f}=1 TARG {qn} VAL={b1} TD={td}n {f}=1");
-                    let _ = writeln!(ctl, "meas tran {k}_q{n} INTEG i(Vdd_x1) FROM={td}n TO={te}n");
+                    integ(&mut ctl, &format!("{k}_q{n}"), td, te);
                     let _ = writeln!(ctl, "meas tran {k}_c{n} INTEG i(V{rp}_x1) FROM={td}n TO={}n", td + r + settle / 4.0);
-                    for m in ["d", "t", "q", "c"] {
+                    for m in ["d", "t", "c"] {
                         let _ = writeln!(ctl, "echo THM {k}_{m}{n} $&{k}_{m}{n}");
                     }
                 }
@@ -602,12 +651,17 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 for li in 0..nl {
                     let (_, trig, _) = arc_scene(a, span(g.slews_ns[si]), g.settle(g.loads_pf[li]));
                     let k = format!("a{a}_{si}_{li}");
+                    // over the states of one edge: the slowest delay and transition, the mean energy
+                    let n_of = |up: bool| trig.iter().filter(|x| x.2 == up).count() as f64;
                     for (n, (_, _, up)) in trig.iter().enumerate() {
                         let dl = get(&format!("{k}_d{n}"))? * 1e9;
                         let tr = get(&format!("{k}_t{n}"))? * 1e9;
-                        let e = -get(&format!("{k}_q{n}"))? * vdd * 1e12;
+                        let e = -sum_integ(res, &format!("{k}_q{n}"), supplies.len())? * vdd * 1e12;
                         let cv2 = g.loads_pf[li] * vdd * vdd;
-                        if *up { cr[si][li] = dl; rt[si][li] = tr; rpw[si][li] = e - cv2; has_r = true; } else { cf[si][li] = dl; ft[si][li] = tr; fpw[si][li] = e; has_f = true; }
+                        let first = if *up { !has_r || trig[..n].iter().all(|x| x.2 != *up) } else { !has_f || trig[..n].iter().all(|x| x.2 != *up) };
+                        let (c_, t_, p_, e_) = if *up { (&mut cr, &mut rt, &mut rpw, (e - cv2) / n_of(true)) } else { (&mut cf, &mut ft, &mut fpw, e / n_of(false)) };
+                        if first { c_[si][li] = dl; t_[si][li] = tr; p_[si][li] = e_; } else { c_[si][li] = c_[si][li].max(dl); t_[si][li] = t_[si][li].max(tr); p_[si][li] += e_; }
+                        if *up { has_r = true } else { has_f = true }
                         if li == 0 && si == ns / 2 && n == 0 {
                             let cin = get(&format!("{k}_c{n}"))?.abs() / vdd * 1e12;
                             let ent = cap.entry(rp.clone()).or_insert(0.0);
@@ -628,7 +682,9 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 let sw = *pos == cell.outs[0].1;
                 let (a_cr, a_cf, a_rt, a_ft) = if sw { (cr.clone(), cf.clone(), rt.clone(), ft.clone()) } else { (cf.clone(), cr.clone(), ft.clone(), rt.clone()) };
                 let (hr, hf) = if sw { (has_r, has_f) } else { (has_f, has_r) };
-                arcs.push(Arc { pin: rp.clone(), out: o.clone(), sense: sense.clone(), when: String::new(),
+                // a latch passes D only while open: its D->Q arc says so
+                let when = if a == 99 && cell.kind == Kind::Latch { if cell.en_high { cell.clock.clone() } else { format!("!{}", cell.clock) } } else { String::new() };
+                arcs.push(Arc { pin: rp.clone(), out: o.clone(), sense: sense.clone(), when,
                     cell_rise: e(hr, a_cr), cell_fall: e(hf, a_cf), rise_transition: e(hr, a_rt), fall_transition: e(hf, a_ft),
                     rise_power: e(hr, if sw { rpw.clone() } else { fpw.clone() }), fall_power: e(hf, if sw { fpw.clone() } else { rpw.clone() }) });
             }
@@ -639,7 +695,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
         let (arcs, cap) = arc_tables(&run_deck("char", only("_x2"), ctl)?)?;
         return Ok(CellChar { name: meta.name.clone(), kind: meta.kind(), area, vdd, slews_ns: g.slews_ns.clone(), loads_pf: g.loads_pf.clone(), cap,
             leakage: Vec::new(), arcs: arcs.into_iter().filter(|a| a.out == s.out).collect(), test: format!("arc {}->{} only", s.pin, s.out),
-            failures, constraints: Vec::new(), pin_power: Vec::new(), clock: None, next_state: None, seq: None });
+            failures, constraints: Vec::new(), pin_power: Vec::new(), clock: None, next_state: None, seq: None, leakage_pg: Vec::new() });
     }
 
     // ---- X1: constraints and pulse widths, by bisection on x ----
@@ -919,45 +975,71 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     }
 
     // ---- X1: energy of input edges that move no output ----
+    // For every input, each state of the other inputs and the outputs in
+    // which its edge moves no output (its Liberty `when`): that edge's supply
+    // energy, from the held state, in a window that ends where the next edge
+    // starts. The retention controls are measured as they are used, with the
+    // balloon latch holding the flop's value (clock low, data = Q), without a
+    // `when`. One transient per slew walks every such state; the model finds
+    // the path to each (`walk`).
     let _ = writeln!(ctl, "{}", g.char_options().replacen(".options", "option", 1));
-    // flop: CLK with D = Q, D with CLK low; latch: enable with D = Q, D closed;
-    // clock gate: CLK with GATE off, GATE with CLK high.
-    let quiet_pins: Vec<String> = vec![cell.clock.clone(), cell.data.clone()];
-    for (si, sl) in g.slews_ns.iter().enumerate() {
-        let r = span(*sl);
-        let mut s = Scene::new(&cell, vdd);
-        let (ckp, dpp) = (cell.clock.clone(), cell.data.clone());
-        let (on, off) = (vof(ck_on), vof(!ck_on));
-        s.p(&ckp).edge(0.05, off, 0.0);
-        // state 0 everywhere: a first pulse with data 0
-        s.p(&ckp).edge(0.5, on, mid).edge(1.5, off, mid);
-        let (a0, a1, a2, a3) = (3.0, 3.0 + 1.5 + r, 3.0 + 3.0 + 2.0 * r, 3.0 + 4.5 + 3.0 * r);
-        match cell.kind {
-            Kind::Icg => {
-                s.p(&ckp).edge(a0, vdd, r).edge(a1, 0.0, r).edge(a2 - 0.6, vdd, mid);
-                s.p(&dpp).edge(a2, vdd, r).edge(a3, 0.0, r);
+    let ctl_pins: Vec<String> = [&cell.save, &cell.restore].into_iter().flatten().cloned().collect();
+    let fpins: Vec<String> = ins.iter().filter(|p| !ctl_pins.contains(p)).cloned().collect();
+    let quiet = quiet_edges(&meta.model, &cell, &rest, &fpins, &ctl_pins)?;
+    let mut by_name = ins.clone();
+    by_name.sort();
+    // One transient: each group (pin, `when`) reached once, then its rising
+    // and falling edges at every slew in turn (the reverse of a quiet edge
+    // starts from the other state of the same group); the model finds any
+    // path in between. An edge's window ends where the next edge starts.
+    let hold = settle0;
+    let mut order: Vec<usize> = (0..quiet.len()).collect();
+    order.sort_by_key(|&i| (quiet[i].pin.clone(), quiet[i].when.clone(), quiet[i].val, !quiet[i].rising));
+    let mut s = Scene::new(&cell, vdd);
+    let mut msim = Sim::new(&meta.model, &rest)?;
+    let mut t = 0.3;
+    let mut windows = Vec::new();
+    let mut k = 0;
+    while k < order.len() {
+        let grp: Vec<usize> = order[k..].iter().copied().take_while(|&i| quiet[i].pin == quiet[order[k]].pin && quiet[i].when == quiet[order[k]].when && quiet[i].val == quiet[order[k]].val).collect();
+        k += grp.len();
+        for (si, sl) in g.slews_ns.iter().enumerate() {
+            let r = span(*sl);
+            for &qi in &grp {
+                let q = &quiet[qi];
+                let path = walk(&msim, &by_name, |m| q.matches(m, &cell, &fpins))
+                    .ok_or(format!("{}: no input sequence reaches the state of {} {} ({})", meta.name, q.pin, if q.rising { "rising" } else { "falling" }, q.when))?;
+                for (p, b) in path {
+                    s.p(&p).edge(t, vof(b), edge);
+                    msim.set(&p, b)?;
+                    t += hold;
+                }
+                s.p(&q.pin).edge(t + r / 2.0, vof(q.rising), r);
+                msim.set(&q.pin, q.rising)?;
+                windows.push((qi, si, t - 0.01));
+                t += r + 2.0 * hold;
             }
-            _ => {
-                s.p(&ckp).edge(a0, on, r).edge(a1, off, r);
-                s.p(&dpp).edge(a2, vdd, r).edge(a3, 0.0, r);
-            }
-        }
-        let stop = a3 + 1.5 + r;
-        s.emit(&mut ctl);
-        for (o, _) in &cell.outs {
-            let _ = writeln!(ctl, "alter cl_{}_x1 = {:e}", o.to_lowercase(), g.loads_pf[0] * 1e-12);
-        }
-        let _ = writeln!(ctl, "tran {}p {stop}n 0 {}p", (r * 1000.0 / 20.0).clamp(1.0, 10.0), g.char_max_step_ps);
-        for (n, (ta, tb)) in [(a0, a1), (a1, a2 - 0.7), (a2, a3), (a3, stop)].iter().enumerate() {
-            let _ = writeln!(ctl, "meas tran ip{si}_{n} INTEG i(Vdd_x1) FROM={}n TO={}n\necho THM ip{si}_{n} $&ip{si}_{n}", ta - r, tb - r);
         }
     }
+    let stop = t;
+    s.emit(&mut ctl);
+    for (o, _) in &cell.outs {
+        let _ = writeln!(ctl, "alter cl_{}_x1 = {:e}", o.to_lowercase(), g.loads_pf[0] * 1e-12);
+    }
+    let _ = writeln!(ctl, "tran 1p {stop}n 0 {}p", g.char_max_step_ps);
+    for (qi, si, ta) in &windows {
+        let tb = s.next_edge(*ta + 0.02).unwrap_or(stop).min(stop);
+        integ(&mut ctl, &format!("ip{si}_{qi}"), *ta, tb);
+    }
 
-    // ---- X1: leakage of every state, held still until it settles ----
+    // ---- X1: leakage of every state, held until it settles ----
     // States: every input vector (retention controls low) with the state
-    // both ways where the model can hold it there.
-    let lk_pins: Vec<String> = ins.iter().filter(|p| Some(*p) != cell.save.as_ref() && Some(*p) != cell.restore.as_ref()).cloned().collect();
-    let hold_ns = 30.0;
+    // both ways where the model can hold it there. Each is held
+    // [grid] leak_hold_us and read over its last microsecond, per supply; the
+    // power at half the hold shows the settling (a transient average a few
+    // ns after the edges read 2-11x the settled value, up to 10 us later).
+    let lk_pins: Vec<String> = fpins.clone();
+    let hold_ns = g.leak_hold_us * 1e3;
     let mut lk_keys = Vec::new();
     {
         let mut s = Scene::new(&cell, vdd);
@@ -985,8 +1067,9 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 let st = msim.v[&cell.state];
                 if st != Some(qv) { t += 0.5; continue; } // not a state this vector can hold
                 let mut when: Vec<String> = lk_pins.iter().map(|p| if env[p] { p.clone() } else { format!("!{p}") }).collect();
-                if let Some((o, pos)) = cell.outs.iter().find(|_| cell.kind != Kind::Icg) {
-                    when.push(if qv == *pos { o.clone() } else { format!("!{o}") });
+                // the outputs name the state (a clock gate's GCLK shows its latch while CLK is high)
+                for (o, _) in &cell.outs {
+                    if let Some(b) = msim.out(o)? { when.push(if b { o.clone() } else { format!("!{o}") }); }
                 }
                 let key = when.join("&");
                 if lk_keys.iter().any(|(k, _): &(String, f64)| *k == key) { t += 0.5; continue; }
@@ -998,16 +1081,19 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
         let stop = t;
         s.emit(&mut ctl);
         // Gear integration with the tight tolerances: the trapezoidal rule's
-        // ringing biased these pA-nA averages of a circuit held still. Against
-        // trapezoidal steps of 2 ps (dlxtp_1, ss_n40C_1v76), the former default
-        // control at 100 ps read up to 3.1x and one state's sign wrong
-        // (libcheck: negative leakage), the tight control 26 % off; Gear at
-        // 100 ps is within 0.2 % at a fifth of the 2 ps run's cost.
-        let _ = writeln!(ctl, "{} method=gear\ntran 20p {stop}n 0 100p", g.dc_options().replacen(".options", "option", 1));
+        // ringing biased these pA-nA averages of a circuit held still
+        // (dlxtp_1 at ss_n40C_1v76 read one state's sign wrong).
+        // gmin far below the smallest leakage: ngspice's default (1e-12 S on
+        // every node) read ~0.05 nW of a flop's 0.07-0.25 nW at ff_n40C_1v95
+        let _ = writeln!(ctl, "{} method=gear gmin={:e}\ntran 20p {stop}n 0 {}p", g.dc_options().replacen(".options", "option", 1), g.leak_gmin, LEAK_STEP_PS);
         for (k, (_, t_end)) in lk_keys.iter().enumerate() {
-            let _ = writeln!(ctl, "meas tran lk{k} AVG i(Vdd_x1) FROM={}n TO={}n\necho THM lk{k} $&lk{k}", t_end - 2.0, t_end);
+            for (j, src) in supplies.iter().enumerate() {
+                for (tag, at) in [("", *t_end), ("h", t_end - hold_ns / 2.0)] {
+                    let _ = writeln!(ctl, "meas tran lk{tag}{k}_{j} AVG i({src}) FROM={}n TO={at}n\necho THM lk{tag}{k}_{j} $&lk{tag}{k}_{j}", at - 1e3);
+                }
+            }
         }
-        let _ = writeln!(ctl, "option method=trap");
+        let _ = writeln!(ctl, "option method=trap gmin=1e-12");
     }
     // ---- X1: capacitance of every input: charge drawn by one ramp ----
     let _ = writeln!(ctl, "{}", g.char_options().replacen(".options", "option", 1));
@@ -1055,25 +1141,42 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
         if tab.is_empty() { *tab = vec![vec![f64::NEG_INFINITY; n]; n]; }
         tab[*i][*j] = tab[*i][*j].max(x);
     }
-    // input energy (pJ per edge) over the slews
-    let mut input_power = Vec::new();
-    for (pi, p) in quiet_pins.iter().enumerate() {
-        let (mut r, mut f) = (Vec::new(), Vec::new());
-        for si in 0..ns {
-            let e = |n: usize| -> Result<f64, String> { Ok(-get(&format!("ip{si}_{n}"))? * vdd * 1e12) };
-            // windows: 0 clock on, 1 clock off, 2 data rise, 3 data fall
-            let (er, ef) = if pi == 0 { (e(0)?, e(1)?) } else { (e(2)?, e(3)?) };
-            let on_rising = cell.kind != Kind::Latch || cell.en_high;
-            if pi == 0 && !on_rising { r.push(ef); f.push(er); } else { r.push(er); f.push(ef); }
-        }
-        input_power.push(super::char::PinPower { pin: p.clone(), when: String::new(), rise: r, fall: f });
+    // input energy (pJ per edge) over the slews, one group per pin and `when`
+    let energy = |key: &str| -> Result<f64, String> { Ok(-sum_integ(&res, key, supplies.len())? * vdd * 1e12) };
+    let mut groups: BTreeMap<(String, String), (Vec<Vec<f64>>, Vec<Vec<f64>>)> = BTreeMap::new();
+    for (qi, q) in quiet.iter().enumerate() {
+        let e: Vec<f64> = (0..ns).map(|si| energy(&format!("ip{si}_{qi}"))).collect::<Result<_, _>>()?;
+        let gr = groups.entry((q.pin.clone(), q.when.clone())).or_default();
+        if q.rising { gr.0.push(e) } else { gr.1.push(e) }
     }
+    // the mean over the states of one group; an edge that moves an output
+    // in that group's state counts 0 here (its energy is the arc's)
+    let mean = |v: &Vec<Vec<f64>>| -> Vec<f64> { (0..ns).map(|si| if v.is_empty() { 0.0 } else { v.iter().map(|x| x[si]).sum::<f64>() / v.len() as f64 }).collect() };
+    let input_power: Vec<super::char::PinPower> = groups.iter().map(|((pin, when), (r, f))| super::char::PinPower { pin: pin.clone(), when: when.clone(), rise: mean(r), fall: mean(f) }).collect();
+    // leakage per state: the primary supply's group holds every supply but
+    // the backup one's (with the bias pin, as the Liberty relates it)
     let mut leakage = Vec::new();
+    let mut leakage_pg = Vec::new();
+    let mut unsettled: Option<(String, f64, f64)> = None;
     for (k, (when, _)) in lk_keys.iter().enumerate() {
-        let mut v = -get(&format!("lk{k}"))? * vdd * 1e9;
-        if v.abs() < 1e-6 { v = 0.0; }
-        leakage.push((when.clone(), v));
+        let per: Vec<f64> = (0..supplies.len()).map(|j| get(&format!("lk{k}_{j}")).map(|i| -i * vdd * 1e9)).collect::<Result<_, _>>()?;
+        let half: f64 = (0..supplies.len()).map(|j| get(&format!("lkh{k}_{j}")).map(|i| -i * vdd * 1e9)).sum::<Result<f64, _>>()?;
+        let total: f64 = per.iter().sum();
+        let drift = (half - total).abs() / total.abs().max(1e-6);
+        if unsettled.as_ref().is_none_or(|u| drift > u.1) { unsettled = Some((when.clone(), drift, total)); }
+        match backup_idx {
+            Some(bi) => {
+                let bias: f64 = bias_idx.map(|i| per[i]).unwrap_or(0.0);
+                leakage.push((when.clone(), total - per[bi]));
+                leakage_pg.push((when.clone(), supplies_pin[bi].clone(), per[bi] + bias, bias));
+            }
+            None => leakage.push((when.clone(), total)),
+        }
     }
+    let test = match &unsettled {
+        Some((w, d, v)) => format!("{test}; leakage: each state held {} us, read over the last 1 us; at half the hold within {:.2} % of it (worst {w}: {v:.4} nW)", g.leak_hold_us, d * 100.0),
+        None => test,
+    };
     // capacitance of the remaining inputs: the data pin from its arcs, others
     // from the quiet-edge run (charge on the source over the first edge)
     for p in &ins {
@@ -1110,7 +1213,126 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     };
     let next_state = (cell.kind == Kind::Flop).then(|| seq.next_state.clone());
     Ok(CellChar { name: meta.name.clone(), kind: meta.kind(), area, vdd, slews_ns: g.slews_ns.clone(), loads_pf: g.loads_pf.clone(), cap,
-        leakage, arcs, test, failures, constraints: Vec::new(), pin_power: input_power, clock: (cell.kind == Kind::Flop).then(|| cell.clock.clone()), next_state, seq: Some(seq) })
+        leakage, arcs, test, failures, constraints: Vec::new(), pin_power: input_power, clock: (cell.kind == Kind::Flop).then(|| cell.clock.clone()), next_state, seq: Some(seq), leakage_pg })
+}
+
+/// Leakage transients: the step ceiling while states are held (Gear; within
+/// 0.01 % of 10 ns steps on dfrtp_1's states).
+const LEAK_STEP_PS: f64 = 100e3;
+/// Depth of the search for an input sequence into a state.
+const WALK_DEPTH: usize = 8;
+
+/// The sum over X1's supplies of the INTEG measurements `key`_0.. (`integ`).
+fn sum_integ(res: &BTreeMap<String, f64>, key: &str, n: usize) -> Result<f64, String> {
+    (0..n).map(|j| res.get(&format!("{key}_{j}")).copied().filter(|v| v.is_finite()).ok_or(format!("measurement {key}_{j} failed"))).sum()
+}
+
+/// A quiet edge to measure: `pin` moves to `rising` from a state with the
+/// other pins and the outputs as `when` says (for a retention control: the
+/// balloon latch holding `val`, the clock off, every other pin at `val`).
+struct Quiet { pin: String, rising: bool, when: String, env: BTreeMap<String, bool>, val: Option<bool> }
+
+impl Quiet {
+    /// Whether the model is in this edge's state, the edge moving no output.
+    fn matches(&self, m: &Sim, cell: &Cell, fpins: &[String]) -> bool {
+        if m.v.get(&self.pin).copied().flatten() != Some(!self.rising) { return false; }
+        if self.env.iter().any(|(k, b)| m.v.get(k).copied().flatten().or_else(|| m.out(k).ok().flatten()) != Some(*b)) { return false; }
+        if let Some(a) = self.val {
+            // the balloon (every clocked or latched variable but the state) holds a too
+            let others = m.m.clocked.iter().map(|c| &c.1).chain(m.m.latches.iter().map(|l| &l.1)).filter(|t| **t != cell.state);
+            if others.into_iter().any(|t| m.v.get(t).copied().flatten() != Some(a)) { return false; }
+        }
+        let _ = fpins;
+        quiet_toggle(m, &self.pin, self.rising, cell)
+    }
+}
+
+/// Whether moving `pin` to `b` leaves every output known and where it was.
+fn quiet_toggle(m: &Sim, pin: &str, b: bool, cell: &Cell) -> bool {
+    let mut n = Sim { m: m.m, v: m.v.clone() };
+    if n.set(pin, b).is_err() { return false; }
+    cell.outs.iter().all(|(o, _)| matches!((m.out(o), n.out(o)), (Ok(Some(x)), Ok(Some(y))) if x == y))
+}
+
+/// Every quiet edge of the cell: for each pin of `fpins` and each reachable
+/// state of the others and the outputs (a `when`), rising and falling; for
+/// each retention control in `ctl`, with the balloon holding 0 and 1.
+fn quiet_edges(model: &Model, cell: &Cell, rest: &BTreeMap<String, bool>, fpins: &[String], ctl: &[String]) -> Result<Vec<Quiet>, String> {
+    // the states the model reaches from rest, breadth first
+    let start = Sim::new(model, rest)?;
+    let key = |m: &Sim| m.v.iter().map(|(k, v)| format!("{k}{}", match v { Some(true) => 1, Some(false) => 0, None => 2 })).collect::<Vec<_>>().join(",");
+    let mut seen = std::collections::BTreeSet::from([key(&start)]);
+    let mut todo = std::collections::VecDeque::from([start]);
+    let mut states = Vec::new();
+    while let Some(m) = todo.pop_front() {
+        for p in &cell.ins {
+            let Some(now) = m.v.get(p).copied().flatten() else { continue };
+            let mut n = Sim { m: m.m, v: m.v.clone() };
+            if n.set(p, !now).is_err() { continue; }
+            if seen.insert(key(&n)) { todo.push_back(n); }
+        }
+        states.push(m);
+    }
+    let mut out: Vec<Quiet> = Vec::new();
+    let lit = |k: &str, b: bool| if b { k.to_string() } else { format!("!{k}") };
+    for p in fpins {
+        for m in &states {
+            // retention controls rest low while the others are measured
+            if ctl.iter().any(|c| m.v.get(c).copied().flatten() != Some(false)) { continue; }
+            let Some(now) = m.v.get(p).copied().flatten() else { continue };
+            if !quiet_toggle(m, p, !now, cell) { continue; }
+            let mut env = BTreeMap::new();
+            let mut terms = Vec::new();
+            for o in fpins.iter().filter(|o| *o != p) {
+                let Some(b) = m.v.get(o).copied().flatten() else { continue };
+                env.insert(o.clone(), b);
+                terms.push(lit(o, b));
+            }
+            for (o, _) in &cell.outs {
+                let Ok(Some(b)) = m.out(o) else { continue };
+                env.insert(o.clone(), b);
+                terms.push(lit(o, b));
+            }
+            for c in ctl { env.insert(c.clone(), false); }
+            let q = Quiet { pin: p.clone(), rising: !now, when: terms.join("&"), env, val: None };
+            if !out.iter().any(|x| x.pin == q.pin && x.rising == q.rising && x.when == q.when) { out.push(q); }
+        }
+    }
+    let off = match cell.kind { Kind::Latch => !cell.en_high, _ => false };
+    for c in ctl {
+        for a in [false, true] {
+            for rising in [true, false] {
+                let mut env: BTreeMap<String, bool> = fpins.iter().map(|p| (p.clone(), if *p == cell.clock { off } else if let Some(x) = cell.asyncs.iter().find(|x| &x.0 == p) { x.1 } else { a })).collect();
+                for (o, pos) in &cell.outs { env.insert(o.clone(), a == *pos); }
+                for o in ctl.iter().filter(|o| *o != c) { env.insert(o.clone(), false); }
+                out.push(Quiet { pin: c.clone(), rising, when: String::new(), env, val: Some(a) });
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// The shortest sequence of single-pin moves (pin, level) from `m` into a
+/// state `want` accepts (at most WALK_DEPTH moves).
+fn walk(m: &Sim, pins: &[String], want: impl Fn(&Sim) -> bool) -> Option<Vec<(String, bool)>> {
+    let key = |m: &Sim| format!("{:?}", m.v);
+    let mut seen = std::collections::BTreeSet::from([key(m)]);
+    let mut todo = std::collections::VecDeque::from([(Sim { m: m.m, v: m.v.clone() }, Vec::new())]);
+    while let Some((s, path)) = todo.pop_front() {
+        if want(&s) { return Some(path); }
+        if path.len() >= WALK_DEPTH { continue; }
+        for p in pins {
+            let Some(now) = s.v.get(p).copied().flatten() else { continue };
+            let mut n = Sim { m: s.m, v: s.v.clone() };
+            if n.set(p, !now).is_err() { continue; }
+            if seen.insert(key(&n)) {
+                let mut np = path.clone();
+                np.push((p.clone(), !now));
+                todo.push_back((n, np));
+            }
+        }
+    }
+    None
 }
 
 fn rename(e: &Expr, from: &str, to: &str) -> Expr {

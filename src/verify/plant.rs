@@ -3,7 +3,10 @@
 //! passes when the damaged entry is out of tolerance and every other entry
 //! keeps its verdict. The faults: a factor of 2, rise and fall swapped, the
 //! sense swapped (or the supply named wrong), and a minimum taken for a
-//! maximum. The target is the first entry of its type in the sample that is
+//! maximum, 20 ps optimism in a constraint, an output energy that also counts
+//! the clock's other edge (the energy of a window that runs past the clock's
+//! fall) and an input-energy table shifted by one slew (a window that starts
+//! one edge early). The target is the first entry of its type in the sample that is
 //! within tolerance and where the fault makes a difference larger than the
 //! tolerance; where no entry of the type is within tolerance (a table the
 //! Liberty has wrong), the first one is first set to the bench's values.
@@ -14,11 +17,14 @@ use crate::views::libparse::Group;
 use std::path::Path;
 
 #[derive(Clone, Copy, PartialEq, Debug)]
-enum Fault { Double, Swap, Sense, MinForMax, Optimistic }
+enum Fault { Double, Swap, Sense, MinForMax, Optimistic, ClockFallAdded, ShiftedSlew }
 
 impl Fault {
     fn name(&self) -> &'static str {
-        match self { Fault::Double => "x2", Fault::Swap => "swapped", Fault::Sense => "sense", Fault::MinForMax => "min-for-max", Fault::Optimistic => "20ps-optimistic" }
+        match self {
+            Fault::Double => "x2", Fault::Swap => "swapped", Fault::Sense => "sense", Fault::MinForMax => "min-for-max", Fault::Optimistic => "20ps-optimistic",
+            Fault::ClockFallAdded => "clock-fall-added", Fault::ShiftedSlew => "shifted-one-slew",
+        }
     }
 }
 
@@ -39,6 +45,8 @@ const CASES: &[(&str, Fault, Option<&str>)] = &[
     ("pin rise_power", Fault::Double, Some("dfxtp_1")), ("cell_fall", Fault::Double, Some("dfrtp_1")), ("constraint", Fault::Double, None),
     ("constraint", Fault::Swap, None), ("constraint push-out", Fault::Optimistic, None), ("min_pulse_width", Fault::Double, None),
     ("retention_pin", Fault::Sense, None), ("clock_gating_integrated_cell", Fault::Sense, None),
+    ("output rise_power", Fault::ClockFallAdded, Some("dfxtp_1")), ("output fall_power", Fault::ClockFallAdded, Some("dfxtp_1")),
+    ("pin rise_power", Fault::ShiftedSlew, None), ("pin fall_power", Fault::ShiftedSlew, None),
 ];
 
 /// The partner of a rise/fall table or attribute.
@@ -158,10 +166,46 @@ impl Case<'_> {
             }
         }
         let repaired = compare_file(self.cfg, self.build, self.corner, &self.dir.join(format!("{tag}.right.lib")), &write_lib(self.head, &cells))?;
+        // the related pin's fall energy per input transition: the mean of its
+        // internal_power groups (a clock's other edge, for ClockFallAdded)
+        let fall_of_related = |cell: &Group| -> Option<Vec<(f64, f64)>> {
+            let ip = group_mut(&mut cell.clone(), &t.loc)?.clone();
+            let rp = ip.attr("related_pin").and_then(|v| v.first())?.clone();
+            let pin = cell.children("pin").find(|p| p.args.first() == Some(&rp))?;
+            let rows: Vec<(Vec<f64>, Vec<f64>)> = pin.children("internal_power").filter_map(|g| g.groups.iter().find(|x| x.kind == "fall_power"))
+                .filter_map(|t| Some((axes(self.head, t).0, t.table().ok()?.into_iter().next()?))).collect();
+            let (xs, _) = rows.first()?.clone();
+            Some(xs.iter().enumerate().map(|(i, x)| (*x, rows.iter().map(|r| r.1[i]).sum::<f64>() / rows.len() as f64)).collect())
+        };
+        let clock_fall = if fault == Fault::ClockFallAdded { Some(fall_of_related(&cells[ci]).ok_or("the arc's related pin has no fall energy")?) } else { None };
         let g = group_mut(&mut cells[ci], &t.loc).ok_or("entry not found")?;
         let attr = t.loc.attr.as_str();
         let m = self.meas(&t.cell)?;
         match fault {
+            Fault::ClockFallAdded => {
+                let add = clock_fall.unwrap();
+                let tb = g.groups.iter_mut().find(|x| x.kind == attr).ok_or(format!("no {attr} table"))?;
+                let (xs, _) = axes(self.head, tb);
+                let mut v = tb.table()?;
+                for (i, row) in v.iter_mut().enumerate() {
+                    let e = add.iter().find(|a| (a.0 - xs[i]).abs() <= 1e-9).ok_or("the pin table and the arc table have other slews")?.1;
+                    row.iter_mut().for_each(|x| *x += e);
+                }
+                tb.set_table(&v);
+            }
+            Fault::ShiftedSlew => {
+                let tb = g.groups.iter_mut().find(|x| x.kind == attr).ok_or(format!("no {attr} table"))?;
+                let (xs, _) = axes(self.head, tb);
+                let mut v = tb.table()?;
+                let row = v.first_mut().ok_or("empty table")?;
+                let i = t.point.and_then(|p| xs.iter().position(|x| (x - p.0).abs() <= 1e-9)).ok_or("no compared point on the table")?;
+                if i + 1 >= row.len() { return Err("the compared point is the table's last".into()); }
+                // a shift must move the compared point past its tolerance
+                let tol = tol_of(self.cfg, &t.entry);
+                if (row[i + 1] - row[i]).abs() <= tol.allow(row[i]) { return Err("one slew on, the table is within tolerance of itself".into()); }
+                for k in 0..row.len() - 1 { row[k] = row[k + 1]; }
+                tb.set_table(&v);
+            }
             Fault::Double if t.point.is_some() => scale_table(g, attr, 2.0)?,
             Fault::Double => { let v = num(g, attr).ok_or("not a number")?; g.set(attr, &format!("{}", 2.0 * v)); }
             Fault::Swap if partner(attr).is_some() => swap_tables(g, attr, partner(attr).unwrap())?,
@@ -237,7 +281,7 @@ fn matters(cfg: &Config, t: &Finding, all: &[Finding], fault: Fault, m: &CellMea
             };
             (e - lo).abs() > tol.allow(e)
         }
-        Fault::Sense | Fault::Optimistic => true,
+        Fault::Sense | Fault::Optimistic | Fault::ClockFallAdded | Fault::ShiftedSlew => true,
     }
 }
 

@@ -146,7 +146,8 @@ fn cell(o: &mut String, m: &CellMeta, ch: &CellChar, g: &Grid, lc: &LibertyCfg) 
     if let Some(r) = &t.retention_cell {
         let _ = writeln!(o, "    retention_cell : \"{r}\";");
     }
-    let leak: Vec<f64> = ch.leakage.iter().map(|l| l.1).collect();
+    // a state's leakage: every supply's (a backup supply's stated apart)
+    let leak: Vec<f64> = ch.leakage.iter().map(|l| l.1 + ch.leakage_pg.iter().filter(|x| x.0 == l.0).map(|x| x.2 - x.3).sum::<f64>()).collect();
     let avg = if leak.is_empty() { 0.0 } else { leak.iter().sum::<f64>() / leak.len() as f64 };
     let _ = writeln!(o, "    cell_leakage_power : {};", num(avg));
     let pp = primary_power(m).to_string();
@@ -158,6 +159,9 @@ fn cell(o: &mut String, m: &CellMeta, ch: &CellChar, g: &Grid, lc: &LibertyCfg) 
             continue;
         }
         let _ = writeln!(o, "    leakage_power () {{\n      when : \"{when}\";\n      value : {};\n      related_pg_pin : {out_power};\n    }}", num(*v));
+    }
+    for (when, pgp, v, _) in &ch.leakage_pg {
+        let _ = writeln!(o, "    leakage_power () {{\n      when : \"{when}\";\n      value : {};\n      related_pg_pin : {pgp};\n    }}", num(*v));
     }
     let mut pgs: Vec<_> = m.pg_pins().collect();
     pgs.sort_by(|a, b| a.name.cmp(&b.name));
