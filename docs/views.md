@@ -105,7 +105,10 @@ first window). A point that does not settle at 16x fails the run.
 
 Leakage: per input state, by DC operating point (the tie cells' test loads
 are set to 0 first: conb_1 once read 3600/3200/3900 nW at tt/ss/ff, which
-was its two 1 uA test loads times VDD). Leakage ceiling: the X2 deck also
+was its two 1 uA test loads times VDD), at gmin 1e-18 S, the leakage ceiling
+below too: ngspice's default 1e-12 S across every junction is ~2 pW per node,
+more than the lowest states leak (inv_1 A=0 at ff_n40C_1v95 read 3.8 pW where
+it leaks 0.008 pW). Leakage ceiling: the X2 deck also
 holds an off copy of every device of the netlist (gate, source, body at 0,
 the full supply across it); without a DC path a cell cannot leak more than
 all of them together, so a state above that sum fails the cell
