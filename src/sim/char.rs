@@ -149,6 +149,10 @@ fn quiet_states(meta: &CellMeta) -> Result<Vec<(String, BTreeMap<String, bool>)>
     Ok(out)
 }
 
+/// Time (ns) each edge transient holds its initial state before the input
+/// moves: the supply charge over it gives the state's static current.
+const T1_NS: f64 = 0.1;
+
 /// gmin (S) of the leakage DC points and of the leakage ceiling. ngspice's
 /// default 1e-12 S across every junction adds ~2 pW per node at 1.8 V, more
 /// than a cell's lowest states leak (inv_1 A=0 at ff_n40C_1v95: 3.8 pW read
@@ -363,94 +367,95 @@ fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, di
         }
     }
     let span = |s: f64| s / (g.slew_hi - g.slew_lo); // 0-100% ramp time for a 20-80 slew
-    // One point: the input rises at t1 and falls back at t2; each edge gets
-    // `settle` (times `stretch`) for the output to settle before the next.
-    // The output level just before t2 and at the end is measured too: a point
-    // whose output had not settled (a slow corner) runs again stretched.
-    let emit = |ctl: &mut String, ai: usize, si: usize, li: usize, stretch: f64| -> Result<(), String> {
-        let (pin, out, _sense, side) = &arcs[ai];
-        let f = meta.model.function(out).unwrap();
-        let mut e = side.clone();
-        e.insert(pin.clone(), true);
-        let rises_first = f.eval(&e)?; // output direction after the input's rising edge
-        let (o, i) = (format!("v({}_x1)", out.to_lowercase()), format!("v({}_x1)", pin.to_lowercase()));
-        let (h, lo, hi) = (g.delay_at * vdd, g.slew_lo * vdd, g.slew_hi * vdd);
-        let (s, l) = (g.slews_ns[si], g.loads_pf[li]);
-        let tr = span(s);
-        let t1 = 0.1;
-        let settle = g.settle(l) * stretch;
-        let t2 = t1 + tr + settle;
-        let stop = t2 + tr + settle;
-        let k = format!("a{ai}_{si}_{li}");
-        for p in &ins {
-            let (v0, v1) = if p == pin { (0.0, vdd) } else if side[p] { (vdd, vdd) } else { (0.0, 0.0) };
-            let _ = writeln!(ctl, "alter @v{}_x1[pwl] = [ 0 {v0} {t1}e-9 {v0} {}e-9 {v1} {t2}e-9 {v1} {}e-9 {v0} ]", p.to_lowercase(), t1 + tr, t2 + tr);
-        }
-        for o in &outs {
-            let _ = writeln!(ctl, "alter cl_{}_x1 = {l}e-12", o.to_lowercase());
-        }
-        let _ = writeln!(ctl, "tran {}p {stop}n 0 {}p", (tr * 1000.0 / 20.0).clamp(1.0, 10.0), g.char_max_step_ps);
-        let (e1, e2) = if rises_first { ("RISE", "FALL") } else { ("FALL", "RISE") };
-        let _ = writeln!(ctl, "meas tran {k}_d1 TRIG {i} VAL={h} RISE=1 TARG {o} VAL={h} {e1}=1");
-        let _ = writeln!(ctl, "meas tran {k}_d2 TRIG {i} VAL={h} FALL=1 TARG {o} VAL={h} {e2}=1");
-        let (a1, b1) = if rises_first { (lo, hi) } else { (hi, lo) };
-        let _ = writeln!(ctl, "meas tran {k}_t1 TRIG {o} VAL={a1} {e1}=1 TARG {o} VAL={b1} {e1}=1");
-        let _ = writeln!(ctl, "meas tran {k}_t2 TRIG {o} VAL={b1} {e2}=1 TARG {o} VAL={a1} {e2}=1");
-        let _ = writeln!(ctl, "meas tran {k}_q1 INTEG i(Vdd_x1) FROM={t1}n TO={t2}n");
-        let _ = writeln!(ctl, "meas tran {k}_q2 INTEG i(Vdd_x1) FROM={t2}n TO={stop}n");
-        let _ = writeln!(ctl, "meas tran {k}_c INTEG i(V{pin}_x1) FROM={t1}n TO={}n", t1 + tr + settle / 4.0);
-        let _ = writeln!(ctl, "meas tran {k}_v1 FIND {o} AT={t2}n\nmeas tran {k}_v2 FIND {o} AT={}n", stop - 0.001);
-        for m in ["d1", "d2", "t1", "t2", "q1", "q2", "c", "v1", "v2"] {
-            let _ = writeln!(ctl, "echo THM {k}_{m} $&{k}_{m}");
-        }
-        Ok(())
-    };
-    // settled: every measurement there and the output within 1% of VDD of its rail
-    let settled = |r: &BTreeMap<String, f64>, ai: usize, si: usize, li: usize| -> Result<bool, String> {
-        let (pin, out, _, side) = &arcs[ai];
-        let mut e = side.clone();
-        e.insert(pin.clone(), true);
-        let up = meta.model.function(out).unwrap().eval(&e)?;
-        let k = format!("a{ai}_{si}_{li}");
-        let v = |m: &str| r.get(&format!("{k}_{m}")).copied().filter(|x| x.is_finite());
-        if ["d1", "d2", "t1", "t2", "q1", "q2", "c"].iter().any(|m| v(m).is_none()) { return Ok(false); }
-        let (Some(v1), Some(v2)) = (v("v1"), v("v2")) else { return Ok(false) };
-        let at = |x: f64, hi: bool| if hi { vdd - x <= 0.01 * vdd } else { x <= 0.01 * vdd };
-        Ok(at(v1, up) && at(v2, !up))
-    };
-    let points: Vec<(usize, usize, usize)> = (0..arcs.len()).flat_map(|a| (0..g.slews_ns.len()).flat_map(move |si| (0..g.loads_pf.len()).map(move |li| (a, si, li)))).collect();
-    for &(ai, si, li) in &points {
-        emit(&mut ctl, ai, si, li, 1.0)?;
-    }
-    // Input pins: each input toggles at every table slew, in one transient,
-    // with the side inputs in a state that keeps every output still.
-    let quiet = if kind == "logic" && sel.is_none() { quiet_states(meta)? } else { Vec::new() };
-    for (qi, (pin, side)) in quiet.iter().enumerate() {
-        let settle = g.settle(g.loads_pf[0]);
-        let mut t = 0.1;
-        let mut pwl = format!("0 0 {t}e-9 0");
-        let mut windows = Vec::new();
-        for s in &g.slews_ns {
-            let tr = span(*s);
-            let _ = write!(pwl, " {}e-9 {vdd} {}e-9 {vdd} {}e-9 0", t + tr, t + tr + settle, t + 2.0 * tr + settle);
-            windows.push((t, t + tr + settle, t + 2.0 * tr + 2.0 * settle));
-            t += 2.0 * (tr + settle);
-        }
+    // One input edge per transient: `pin` starts at its initial level, so the
+    // transient starts from that state's DC operating point (as a cell that
+    // has rested in it does), moves at T1_NS and gets `settle` (times
+    // `stretch`) to settle. One edge right after another starts from internal
+    // nodes that have not settled: xor2_1's a_139_382# floats with both inputs
+    // at 1, 1.65 V at DC but 0.59 V 1.5 ns after B rose, which made its rising
+    // output 5 % fast and its energy 9 % low. Measured: the supply charge over
+    // [0, T1_NS] (the start state's static current) and over the rest, and the
+    // window's end (for the energy beyond the static power, below).
+    let drive = |ctl: &mut String, k: &str, pin: &str, side: &BTreeMap<String, bool>, rising: bool, tr: f64, stop: f64, l: f64| {
+        // The previous edges' plots go (their values are echoed): ngspice
+        // keeps every plot, and each transient cost more the more it held
+        // (fa_1's 1470 edges at tt: the last arcs' 1.8x the first's).
+        let _ = writeln!(ctl, "destroy all");
+        let (v0, v1) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
         for p in &ins {
             if p == pin {
-                let _ = writeln!(ctl, "alter @v{}_x1[pwl] = [ {} ]", p.to_lowercase(), pwl);
+                let _ = writeln!(ctl, "alter @v{}_x1[pwl] = [ 0 {v0} {T1_NS}e-9 {v0} {}e-9 {v1} ]", p.to_lowercase(), T1_NS + tr);
             } else {
                 let x = if side[p] { vdd } else { 0.0 };
                 let _ = writeln!(ctl, "alter @v{}_x1[pwl] = [ 0 {x} 1 {x} ]", p.to_lowercase());
             }
         }
         for o in &outs {
-            let _ = writeln!(ctl, "alter cl_{}_x1 = {}e-12", o.to_lowercase(), g.loads_pf[0]);
+            let _ = writeln!(ctl, "alter cl_{}_x1 = {l}e-12", o.to_lowercase());
         }
-        let _ = writeln!(ctl, "tran 10p {t}n 0 {}p", g.char_max_step_ps);
-        for (si, (a, b, z)) in windows.iter().enumerate() {
-            let _ = writeln!(ctl, "meas tran p{qi}_{si}_r INTEG i(Vdd_x1) FROM={a}n TO={b}n\necho THM p{qi}_{si}_r $&p{qi}_{si}_r");
-            let _ = writeln!(ctl, "meas tran p{qi}_{si}_f INTEG i(Vdd_x1) FROM={b}n TO={z}n\necho THM p{qi}_{si}_f $&p{qi}_{si}_f");
+        let _ = writeln!(ctl, "tran {}p {stop}n 0 {}p", (tr * 1000.0 / 20.0).clamp(1.0, 10.0), g.char_max_step_ps);
+        let _ = writeln!(ctl, "meas tran {k}_q0 INTEG i(Vdd_x1) FROM=0 TO={T1_NS}n\nmeas tran {k}_q INTEG i(Vdd_x1) FROM={T1_NS}n TO={stop}n");
+        let _ = writeln!(ctl, "echo THM {k}_q0 $&{k}_q0\necho THM {k}_q $&{k}_q\necho THM {k}_end {stop}e-9");
+    };
+    let edge_key = |ai: usize, si: usize, li: usize, rising: bool| format!("a{ai}_{si}_{li}_{}", if rising { "r" } else { "f" });
+    // One arc edge at one point; the output's level at the end is measured
+    // too: an edge whose output had not settled (a slow corner) runs again
+    // stretched.
+    let emit = |ctl: &mut String, ai: usize, si: usize, li: usize, rising: bool, stretch: f64| -> Result<(), String> {
+        let (pin, out, _sense, side) = &arcs[ai];
+        let mut e = side.clone();
+        e.insert(pin.clone(), true);
+        let up = meta.model.function(out).unwrap().eval(&e)? == rising; // the output rises on this edge
+        let (o, i) = (format!("v({}_x1)", out.to_lowercase()), format!("v({}_x1)", pin.to_lowercase()));
+        let (h, lo, hi) = (g.delay_at * vdd, g.slew_lo * vdd, g.slew_hi * vdd);
+        let (s, l) = (g.slews_ns[si], g.loads_pf[li]);
+        let tr = span(s);
+        let settle = g.settle(l) * stretch;
+        let stop = T1_NS + tr + settle;
+        let k = edge_key(ai, si, li, rising);
+        drive(ctl, &k, pin, side, rising, tr, stop, l);
+        let (ei, eo) = (if rising { "RISE" } else { "FALL" }, if up { "RISE" } else { "FALL" });
+        let (a, b) = if up { (lo, hi) } else { (hi, lo) };
+        let _ = writeln!(ctl, "meas tran {k}_d TRIG {i} VAL={h} {ei}=1 TARG {o} VAL={h} {eo}=1");
+        let _ = writeln!(ctl, "meas tran {k}_t TRIG {o} VAL={a} {eo}=1 TARG {o} VAL={b} {eo}=1");
+        let _ = writeln!(ctl, "meas tran {k}_v FIND {o} AT={}n", stop - 0.001);
+        let mut ms = vec!["d", "t", "v"];
+        if rising {
+            let _ = writeln!(ctl, "meas tran {k}_c INTEG i(V{pin}_x1) FROM={T1_NS}n TO={}n", T1_NS + tr + settle / 4.0);
+            ms.push("c");
+        }
+        for m in ms {
+            let _ = writeln!(ctl, "echo THM {k}_{m} $&{k}_{m}");
+        }
+        Ok(())
+    };
+    // settled: every measurement there and the output within 1% of VDD of its rail
+    let settled = |r: &BTreeMap<String, f64>, ai: usize, si: usize, li: usize, rising: bool| -> Result<bool, String> {
+        let (pin, out, _, side) = &arcs[ai];
+        let mut e = side.clone();
+        e.insert(pin.clone(), rising);
+        let up = meta.model.function(out).unwrap().eval(&e)?;
+        let k = edge_key(ai, si, li, rising);
+        let v = |m: &str| r.get(&format!("{k}_{m}")).copied().filter(|x| x.is_finite());
+        if ["d", "t", "q0", "q", "end"].iter().chain(if rising { &["c"][..] } else { &[][..] }).any(|m| v(m).is_none()) { return Ok(false); }
+        let Some(x) = v("v") else { return Ok(false) };
+        Ok(if up { vdd - x <= 0.01 * vdd } else { x <= 0.01 * vdd })
+    };
+    let edges: Vec<(usize, usize, usize, bool)> = (0..arcs.len()).flat_map(|a| (0..g.slews_ns.len()).flat_map(move |si| (0..g.loads_pf.len()).flat_map(move |li| [(a, si, li, true), (a, si, li, false)]))).collect();
+    for &(ai, si, li, rising) in &edges {
+        emit(&mut ctl, ai, si, li, rising, 1.0)?;
+    }
+    // Input pins: each input rises and falls at every table slew, each edge
+    // in its own transient from its state's DC point like the arcs, with the
+    // side inputs in a state that keeps every output still.
+    let quiet = if kind == "logic" && sel.is_none() { quiet_states(meta)? } else { Vec::new() };
+    for (qi, (pin, side)) in quiet.iter().enumerate() {
+        let l = g.loads_pf[0];
+        for (si, s) in g.slews_ns.iter().enumerate() {
+            let tr = span(*s);
+            for rising in [true, false] {
+                drive(&mut ctl, &format!("p{qi}_{si}_{}", if rising { "r" } else { "f" }), pin, side, rising, tr, T1_NS + tr + g.settle(l), l);
+            }
         }
     }
     let sim_dir = dir.join(&c.name).join(&meta.name);
@@ -462,13 +467,13 @@ fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, di
         let _ = writeln!(deck, "{}echo THM done 1\nquit\n.endc\n.end", with_save(&ctl));
         res.extend(ngspice::to_map(&ngspice::run(&sim_dir, name, &deck).map_err(|e| format!("{} at {}: {e}", meta.name, c.name))?));
     }
-    // Points that had not settled run again with 4x, then 16x the time.
+    // Edges that had not settled run again with 4x, then 16x the time.
     for (pass, stretch) in [(1, 4.0), (2, 16.0)] {
-        let again: Vec<&(usize, usize, usize)> = points.iter().filter(|p| !settled(&res, p.0, p.1, p.2).unwrap_or(false)).collect();
+        let again: Vec<&(usize, usize, usize, bool)> = edges.iter().filter(|p| !settled(&res, p.0, p.1, p.2, p.3).unwrap_or(false)).collect();
         if again.is_empty() { break; }
         let mut c2 = String::from(".control\nset noaskquit\n");
         for p in again {
-            emit(&mut c2, p.0, p.1, p.2, stretch)?;
+            emit(&mut c2, p.0, p.1, p.2, p.3, stretch)?;
         }
         let mut deck = d_arcs.clone();
         let _ = writeln!(deck, "{}echo THM done 1\nquit\n.endc\n.end", with_save(&c2));
@@ -478,11 +483,20 @@ fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, di
     // already fails its functional test (an output that moves against the
     // model never reaches the level the bench waits for): then that verdict.
     let mut unsettled = None;
-    if let Some(p) = points.iter().find(|p| !settled(&res, p.0, p.1, p.2).unwrap_or(false)) {
-        unsettled = Some(format!("{}: arc {}->{} at slew {} ns, load {} pF did not settle at {} even with 16x the time (see {})", meta.name, arcs[p.0].0, arcs[p.0].1, g.slews_ns[p.1], g.loads_pf[p.2], c.name, sim_dir.display()));
+    if let Some(p) = edges.iter().find(|p| !settled(&res, p.0, p.1, p.2, p.3).unwrap_or(false)) {
+        unsettled = Some(format!("{}: arc {}->{} ({} input) at slew {} ns, load {} pF did not settle at {} even with 16x the time (see {})", meta.name, arcs[p.0].0, arcs[p.0].1, if p.3 { "rising" } else { "falling" }, g.slews_ns[p.1], g.loads_pf[p.2], c.name, sim_dir.display()));
     }
     let get = |k: &str| -> Result<f64, String> {
         res.get(k).copied().filter(|v| v.is_finite()).ok_or(format!("{}: measurement {k} failed at {}", meta.name, c.name))
+    };
+    // Energy of edge `k` beyond the static power, pJ: the start state's
+    // before the input crosses delay_at, the end state's (the start of the
+    // opposite edge `back`) after it; ramp `tr` ns.
+    let energy = |k: &str, back: &str, tr: f64| -> Result<f64, String> {
+        let t1 = T1_NS * 1e-9;
+        let (i0, i1) = (get(&format!("{k}_q0"))? / t1, get(&format!("{back}_q0"))? / t1);
+        let (tx, end) = ((T1_NS + g.delay_at * tr) * 1e-9, get(&format!("{k}_end"))?);
+        Ok(-(get(&format!("{k}_q"))? - i0 * (tx - t1) - i1 * (end - tx)) * vdd * 1e12)
     };
     let mut leakage = Vec::new();
     let mut cap: BTreeMap<String, f64> = BTreeMap::new();
@@ -561,17 +575,19 @@ fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, di
         let (mut cr, mut cf, mut rt, mut ft, mut rp, mut fp) = (t(()), t(()), t(()), t(()), t(()), t(()));
         for si in 0..ns {
             for li in 0..nl {
-                let k = format!("a{ai}_{si}_{li}");
-                let (d1, d2, t1, t2) = (get(&format!("{k}_d1"))?, get(&format!("{k}_d2"))?, get(&format!("{k}_t1"))?, get(&format!("{k}_t2"))?);
-                // Supply energy per window (pJ); the rising output also charged the load: C VDD^2.
-                let (e1, e2) = (-get(&format!("{k}_q1"))? * vdd * 1e12, -get(&format!("{k}_q2"))? * vdd * 1e12);
+                let (kr, kf) = (edge_key(ai, si, li, true), edge_key(ai, si, li, false));
+                let tr = span(g.slews_ns[si]);
+                // the input's rising edge, then its falling one: delay, transition, energy
+                let (d1, t1, e1) = (get(&format!("{kr}_d"))?, get(&format!("{kr}_t"))?, energy(&kr, &kf, tr)?);
+                let (d2, t2, e2) = (get(&format!("{kf}_d"))?, get(&format!("{kf}_t"))?, energy(&kf, &kr, tr)?);
+                // the rising output also charged the load: C VDD^2
                 let cv2 = g.loads_pf[li] * vdd * vdd;
                 let (dr, df, trr, trf, er, ef) = if rises_first { (d1, d2, t1, t2, e1 - cv2, e2) } else { (d2, d1, t2, t1, e2 - cv2, e1) };
                 cr[si][li] = dr * 1e9; cf[si][li] = df * 1e9;
                 rt[si][li] = trr * 1e9; ft[si][li] = trf * 1e9;
                 rp[si][li] = er; fp[si][li] = ef;
                 if li == 0 && si == ns / 2 {
-                    let q = get(&format!("{k}_c"))?.abs();
+                    let q = get(&format!("{kr}_c"))?.abs();
                     let cin = q / vdd * 1e12;
                     let ent = cap.entry(pin.clone()).or_insert(0.0);
                     *ent = ent.max(cin);
@@ -588,10 +604,10 @@ fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, di
     }
     let mut pin_power = Vec::new();
     for (qi, (pin, side)) in quiet.iter().enumerate() {
-        let e = |si: usize, w: &str| get(&format!("p{qi}_{si}_{w}")).map(|q| -q * vdd * 1e12);
+        let e = |si: usize, w: &str, back: &str| energy(&format!("p{qi}_{si}_{w}"), &format!("p{qi}_{si}_{back}"), span(g.slews_ns[si]));
         pin_power.push(PinPower { pin: pin.clone(), when: when_of(&ins, side, pin),
-            rise: (0..ns).map(|si| e(si, "r")).collect::<Result<_, _>>()?,
-            fall: (0..ns).map(|si| e(si, "f")).collect::<Result<_, _>>()? });
+            rise: (0..ns).map(|si| e(si, "r", "f")).collect::<Result<_, _>>()?,
+            fall: (0..ns).map(|si| e(si, "f", "r")).collect::<Result<_, _>>()? });
     }
     Ok(CellChar { name: meta.name.clone(), kind, area, vdd, slews_ns: g.slews_ns.clone(), loads_pf: g.loads_pf.clone(), cap, leakage, arcs: out_arcs, test, failures, constraints: Vec::new(), pin_power, clock: None, next_state: None, seq: None })
 }

@@ -74,9 +74,11 @@ reference without the merge gives 7.78, so the merged netlist is the closer.
 Each cell at each corner is two ngspice runs, one per instance: X2 (the
 functional test, leakage per state at DC, the leakage ceiling) and X1 (every
 arc point); a transient solves every instance in its deck, so each deck holds
-one. All cells and corners run in parallel (rayon). Inside a run the points
-are separate transients with the sources and load changed by `alter` (no
-`reset`, which cost more than the transient). ngspice runs single-threaded
+one. All cells and corners run in parallel (rayon). Inside a run every input
+edge is a transient of its own, with the sources and load changed by `alter`
+(no `reset`, which cost more than the transient), and the previous edges'
+plots destroyed once their values are out (ngspice keeps every plot, and each
+transient cost more the more it held). ngspice runs single-threaded
 (`OMP_NUM_THREADS=1`) so results repeat exactly and the byte comparison holds.
 
 Model loading: a whole section of `sky130.lib.spice` takes ~4.5 s to load,
@@ -89,11 +91,20 @@ it defines is used: ~0.1 s, and the results equal the full section's to the
 last printed digit (`cargo test subset_equals_full_lib`). A device only the
 legacy decks define gets the full `.lib` line.
 
-Settling: a point's input rises, then falls after `settle_ns +
-settle_ns_per_pf x load`; the output level just before the fall and at the
-end must be within 1% of VDD of its rail, else the point runs again with 4x
-(then 16x) the time (nor2_1's rise into 0.12 pF at tt reached 98.2% in the
-first window). A point that does not settle at 16x fails the run.
+Edges: every input edge of a point (the input rising, and falling) is its own
+transient, the input starting at its initial level so that the transient
+starts from that state's DC operating point, as in a cell that has rested
+there. An edge right after another starts from internal nodes that have not
+settled: xor2_1's node between its nor2's pfets floats with both inputs at 1,
+at 1.65 V at DC but 0.59 V 1.5 ns after B rose; started from there, its rising
+output (B falling, A at 1) came out 5 % fast and 9 % low in energy (fa_1's and
+nor4_1's tables moved by up to 12 % and 9 % in delay). Two transients per
+point cost within 1.5 % of the CPU time of one with both edges (49
+combinational cells at tt). Settling: each edge gets `settle_ns +
+settle_ns_per_pf x load` after its ramp; the output level at the end must be
+within 1% of VDD of its rail, else that edge runs again with 4x (then 16x) the
+time (nor2_1's rise into 0.12 pF at tt reached 98.2% in the first window). An
+edge that does not settle at 16x fails the run.
 
 | kind | test (fails the build) |
 |---|---|
@@ -117,8 +128,11 @@ to VGND, caught by `make lib-check`).
 
 The X1 run measures, per arc: cell_rise/fall (50%-50%),
 rise/fall_transition (20%-80%), internal energy per output transition (supply
-charge x VDD, minus C VDD^2 on the rising one), input capacitance (charge drawn
-during the input ramp / VDD) and leakage per input state; flops also
+charge x VDD beyond the static power, the start state's before the input
+crosses 50 % and the end state's after, each read off the quiet start of the
+transient from that state; minus C VDD^2 on the rising one), input
+capacitance (charge drawn during the rising input's ramp / VDD) and leakage
+per input state; flops also
 setup/hold (coarse sweep, then a fine sweep inside the bracket: 16 + 16 points
 over -0.5..1 ns, resolution 6 ps; 50%-to-50% on both pins; passing means the
 state is right after the edge, no push-out limit).
@@ -127,9 +141,13 @@ Arcs: a unate input is measured at the first side-input state that makes
 the output follow it; a non-unate one (xor, mux select) at every such state,
 each with its own sense there, as the kit does. Every arc of a multi-input
 cell states its side inputs as `when` and `sdf_cond`. Input-pin internal
-power: each input toggles at every table slew in ONE transient, with the
-side inputs in a state where no output moves (the first such state, given as
-`when`); inputs with no such state (inv, buf) have none, as in the kit.
+power: each input rises and falls at every table slew, each edge a transient
+of its own from its state's DC point and its energy counted beyond the static
+power as for the arcs, with the side inputs in a state where no output moves
+(the first such state, given as `when`); inputs with no such state (inv, buf)
+have none, as in the kit. (All slews in one transient once started each rise
+at the end of the previous fall, part of it in the fall's window: nand2_1 A
+at tt read -0.00008 / +0.00023 pJ where the edges draw -0.0044 / +0.0044.)
 
 Grid: 7 x 7 (input transition 0.01..1.5 ns, load 0.0005..0.12 pF). A coarser
 5 x 5 grid failed the 10% re-simulation check at ff (inverter fall, -10.2%),
