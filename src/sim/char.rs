@@ -338,8 +338,12 @@ fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, di
             let _ = writeln!(d2, "{rl} {}", vdd / load);
             let _ = writeln!(ctl2, "op\nlet sv = {across}\necho THM swing $&sv");
             let _ = writeln!(ctl2, "alter V{sw}_x2 dc = {}\n{}\nop\nlet ov = {across}\necho THM offv $&ov\nlet ik = -i(Vdd_x2)\necho THM leak $&ik", vdd - on, leak_gmin());
-            // Switch-pin capacitance on X1: charge drawn by one 50 ps ramp.
-            let _ = writeln!(d, "V{sw}_x1 {}_x1 0 pwl(0 0 0.1n 0 0.15n {vdd})\nCl_{vp}_x1 {vp}_x1 0 {}p", sw.to_lowercase(), tst.logic_load_pf);
+            // X1, the switch pin's capacitance (charge drawn by one 50 ps
+            // ramp) and energy (below, as an input pin's), with the switched
+            // rail held where its powered domain holds it: then every edge
+            // draws the pin's own energy, not the rail's.
+            let held = if kind == "footer" { 0.0 } else { vdd };
+            let _ = writeln!(d, "V{sw}_x1 {}_x1 0 pwl(0 0 0.1n 0 0.15n {vdd})\nVrail_x1 {vp}_x1 0 {held}", sw.to_lowercase());
             let _ = writeln!(ctl, "tran 2p 1.5n 0 {}p\nmeas tran csw INTEG i(V{sw}_x1) FROM=0.1n TO=1.2n\necho THM csw $&csw", g.char_max_step_ps);
             test = format!("DC: the load across {vp} keeps at least {swing} VDD with {sw} on, drawing {load:.3e} A at VDD, and below {} VDD with {sw} off", tst.logic_lo);
         }
@@ -447,8 +451,9 @@ fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, di
     }
     // Input pins: each input rises and falls at every table slew, each edge
     // in its own transient from its state's DC point like the arcs, with the
-    // side inputs in a state that keeps every output still.
-    let quiet = if kind == "logic" && sel.is_none() { quiet_states(meta)? } else { Vec::new() };
+    // side inputs in a state that keeps every output still (a power switch:
+    // its switch pin, no output).
+    let quiet = if ["logic", "header", "footer"].contains(&kind.as_str()) && sel.is_none() { quiet_states(meta)? } else { Vec::new() };
     for (qi, (pin, side)) in quiet.iter().enumerate() {
         let l = g.loads_pf[0];
         for (si, s) in g.slews_ns.iter().enumerate() {

@@ -146,8 +146,12 @@ of its own from its state's DC point and its energy counted beyond the static
 power as for the arcs, with the side inputs in a state where no output moves
 (the first such state, given as `when`); inputs with no such state (inv, buf)
 have none, as in the kit. (All slews in one transient once started each rise
-at the end of the previous fall, part of it in the fall's window: nand2_1 A
-at tt read -0.00008 / +0.00023 pJ where the edges draw -0.0044 / +0.0044.)
+at the end of the previous fall, part of it in the fall's window: nand2_1 A at
+tt read -0.00008 / +0.00023 pJ where the edges draw -0.0044 / +0.0044.) A
+power switch's switch pin likewise (no side input, no output), with the
+switched rail held at its powered level (VDD on a header, 0 on a footer), as
+for its capacitance: the energy and charge are then the pin's own, not the
+rail's.
 
 Grid: 7 x 7 (input transition 0.01..1.5 ns, load 0.0005..0.12 pF). A coarser
 5 x 5 grid failed the 10% re-simulation check at ff (inverter fall, -10.2%),
