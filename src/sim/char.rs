@@ -158,14 +158,11 @@ fn quiet_states(meta: &CellMeta) -> Result<Vec<(String, BTreeMap<String, bool>)>
 /// moves: the supply charge over it gives the state's static current.
 const T1_NS: f64 = 0.1;
 
-/// gmin (S) of the leakage DC points and of the leakage ceiling. ngspice's
-/// default 1e-12 S across every junction adds ~2 pW per node at 1.8 V, more
-/// than a cell's lowest states leak (inv_1 A=0 at ff_n40C_1v95: 3.8 pW read
-/// where it leaks 0.008 pW); at 1e-18 S that share is ~1e-5 of it.
-const LEAK_GMIN: f64 = 1e-18;
-
-/// The control line setting `LEAK_GMIN` for the analyses after it.
-fn leak_gmin() -> String { format!("option gmin={LEAK_GMIN:e}") }
+/// The control line setting gmin for the leakage DC points and the leakage
+/// ceiling after it ([grid] leak_gmin). ngspice's default 1e-12 S across every
+/// junction adds ~2 pW per node at 1.8 V, more than a cell's lowest states leak
+/// (inv_1 A=0 at ff_n40C_1v95: 3.8 pW read where it leaks 0.008 pW).
+fn leak_gmin(g: &super::corners::Grid) -> String { format!("option gmin={:e}", g.leak_gmin) }
 
 /// Node of a supply pin; every supply gets its own source so currents are separable.
 fn supply_node(p: PgType) -> &'static str {
@@ -278,7 +275,7 @@ fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, di
                 }
             }
             // Leakage per input state at DC (a transient's tail still holds charge currents).
-            let _ = writeln!(ctl2, "{}", leak_gmin());
+            let _ = writeln!(ctl2, "{}", leak_gmin(g));
             for v in 0..nvec {
                 for p in &ins {
                     let x = if env_of(&ins, v)[p] { vdd } else { 0.0 };
@@ -296,7 +293,7 @@ fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, di
             }
         }
         "tap" | "fill" => {
-            let _ = writeln!(ctl2, "{}\nop\nlet ik = -i(Vdd_x2)\necho THM leak $&ik", leak_gmin());
+            let _ = writeln!(ctl2, "{}\nop\nlet ik = -i(Vdd_x2)\necho THM leak $&ik", leak_gmin(g));
             test = format!("DC: supply current VPWR->VGND below {} A", tst.tap_fill_max_leak_a);
         }
         "tie" => {
@@ -318,7 +315,7 @@ fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, di
             for o in &outs {
                 let _ = writeln!(ctl2, "alter il_{} dc = 0", o.to_lowercase());
             }
-            let _ = writeln!(ctl2, "{}\nop\nlet ik = -i(Vdd_x2)\necho THM leak $&ik", leak_gmin());
+            let _ = writeln!(ctl2, "{}\nop\nlet ik = -i(Vdd_x2)\necho THM leak $&ik", leak_gmin(g));
             test = format!("DC: each tie output holds its rail within {:.0}% of VDD while carrying {} A", (1.0 - tst.tie_level) * 100.0, tst.tie_load_a);
         }
         "header" | "footer" => {
@@ -342,7 +339,7 @@ fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, di
             let _ = writeln!(d2, "V{sw}_x2 {}_x2 0 {on}", sw.to_lowercase());
             let _ = writeln!(d2, "{rl} {}", vdd / load);
             let _ = writeln!(ctl2, "op\nlet sv = {across}\necho THM swing $&sv");
-            let _ = writeln!(ctl2, "alter V{sw}_x2 dc = {}\n{}\nop\nlet ov = {across}\necho THM offv $&ov\nlet ik = -i(Vdd_x2)\necho THM leak $&ik", vdd - on, leak_gmin());
+            let _ = writeln!(ctl2, "alter V{sw}_x2 dc = {}\n{}\nop\nlet ov = {across}\necho THM offv $&ov\nlet ik = -i(Vdd_x2)\necho THM leak $&ik", vdd - on, leak_gmin(g));
             // X1, the switch pin's capacitance (charge drawn by one 50 ps
             // ramp) and energy (below, as an input pin's), with the switched
             // rail held where its powered domain holds it: then every edge
@@ -364,7 +361,7 @@ fn run(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all: &Corners, di
         let (lines, sum) = off_copies(netlist, vdd)?;
         d2.push_str(&lines);
         // at the leakage points' gmin: the two are compared
-        let _ = writeln!(ctl2, "{}\nop\nlet ioff = {sum}\necho THM ioff $&ioff", leak_gmin());
+        let _ = writeln!(ctl2, "{}\nop\nlet ioff = {sum}\necho THM ioff $&ioff", leak_gmin(g));
     }
     // Arc points.
     let mut arcs = if kind == "logic" { find_arcs(meta)? } else { Vec::new() };
