@@ -153,6 +153,35 @@ switched rail held at its powered level (VDD on a header, 0 on a footer), as
 for its capacitance: the energy and charge are then the pin's own, not the
 rail's.
 
+Sequential cells (`src/sim/flop.rs`): each energy is counted once, in the
+window of its own edge, which ends where the next edge of any pin starts.
+- Clock->Q (latch enable->Q): the clock stays high a whole settle time, so the
+  window of its rising edge holds neither its fall nor a data edge (it held
+  both: dfxtp_1 tt rise_power 0.0777 pJ where the edge alone costs 0.033).
+- Asynchronous clear/preset->Q: from every state of the clock and the data
+  with the output at the other value (the other value clocked in, the clock
+  and data set, the control asserted and released); the tables take the
+  slowest delay and the mean energy (dfrtp_1 RESET_B->Q at tt, 0.1 ns / 0.01
+  pF: 0.059, 0.041, 0.089, 0.078 pJ over the four states; dfstp_1's SET_B->Q
+  is twice as slow with the clock high).
+- Input-pin power: for every input and every reachable state of the other
+  inputs and the outputs in which its edge moves no output, one
+  `internal_power` group with that state as `when` (a rising edge that moves
+  an output in that state counts 0 there: its energy is the arc's). One
+  transient walks the groups (the model finds the input sequence into each),
+  each group's rising and falling edges at every table slew in turn. The
+  retention controls are measured as used: clock low, data = Q, the balloon
+  latch holding that value, no `when` (the mean of both values). A latch's
+  D->Q arc states `when` its enable is open.
+- Leakage: every state is held `[grid] leak_hold_us` (20 us; Gear, 100 ns
+  step ceiling) at gmin `[grid] leak_gmin` and read over its last
+  microsecond; the power at half the hold is printed beside it (within 3.5 %
+  at every corner: a transient average 30 ns after the edges read 2-11x the
+  settled value). Where a cell has a backup supply (srdfxtp_1's KAPWR) each
+  supply pin has its own source: the backup supply's leakage is a
+  `leakage_power` of its own with `related_pg_pin`, the nwell's counted with
+  both groups (both name it their bias pin) and once in `cell_leakage_power`.
+
 Grid: 7 x 7 (input transition 0.01..1.5 ns, load 0.0005..0.12 pF). A coarser
 5 x 5 grid failed the 10% re-simulation check at ff (inverter fall, -10.2%),
 so the grid was made finer rather than the tolerance wider.
