@@ -5,7 +5,8 @@
 //! schematics (no extraction): an arc of mux2_1 that is neither its first nor
 //! its only select arc (the `when` picks it), clock->Q of the flop with a
 //! clear (whose arc runs after it in the full deck), and the data arc of the
-//! latch, which the full run simulates after its enable arc. Skips without ngspice.
+//! latch (stated `when` its enable is open), which the full run simulates
+//! after its enable arc. Skips without ngspice.
 use std::path::Path;
 use thimble::sim::{char, corners::Corners, off_grid};
 
@@ -60,5 +61,5 @@ fn one_arc_equals_full_characterisation_flop() {
 
 #[test]
 fn one_arc_equals_full_characterisation_latch() {
-    if have_ngspice() { same("dlxtp_1", "D", "Q", ""); }
+    if have_ngspice() { same("dlxtp_1", "D", "Q", "GATE"); }
 }

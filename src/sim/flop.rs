@@ -11,8 +11,9 @@
 //!    transition and min_pulse_width (a retention flop's SAVE and RESTORE
 //!    too: their widths, SAVE's separation from CLK rising), each found
 //!    by bisection inside ngspice's control language (one transient per
-//!    step, no reset), the energy of input edges that move no output, and the
-//!    leakage of every state after it has settled (transient held still).
+//!    step, no reset), the energy of input edges that move no output per
+//!    state (`when`), each energy in the window of its own edge, and the
+//!    leakage of every state after it has settled (held 20 us), per supply.
 use super::char::{Arc, CellChar};
 use super::corners::{Corner, Corners};
 use super::ngspice;
@@ -534,7 +535,10 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
             // clock (latch enable) -> Q: D 0 at t0, 1 at t1, 0 at t2
             0 => {
                 for t in [t0, t1, t2] { s.p(&ck).edge(t, ck_hi, r).edge(t + w, ck_lo, r); }
-                s.p(&dp).edge(t0 + tc / 2.0 + r, vdd, mid).edge(t1 + tc / 2.0 + r, 0.0, mid);
+                // data moves halfway through the clock's low phase: clear of a
+                // latch's hold after its closing edge and of the next setup
+                let dt = w + r + settle / 2.0;
+                s.p(&dp).edge(t0 + dt, vdd, mid).edge(t1 + dt, 0.0, mid);
                 let p0 = cell.outs[0].1;
                 (s, vec![(t1, ck_on, p0), (t2, ck_on, !p0)], stop)
             }
@@ -591,11 +595,13 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
         match a { 0 => cell.clock.clone(), 99 => if cell.kind == Kind::Latch { cell.data.clone() } else { cell.clock.clone() }, k => cell.asyncs[k - 1].0.clone() }
     };
     // One arc: the one from sel's related pin (it drives every output, no `when`).
+    // a latch passes D only while open: its D->Q arc says so
+    let arc_when = |a: usize| if a == 99 && cell.kind == Kind::Latch { if cell.en_high { cell.clock.clone() } else { format!("!{}", cell.clock) } } else { String::new() };
     let arc_ids: Vec<usize> = match sel {
         None => arc_ids,
         Some(s) => {
-            let a: Vec<usize> = arc_ids.into_iter().filter(|&a| related(a) == s.pin).collect();
-            if a.is_empty() || !s.when.is_empty() || !cell.outs.iter().any(|o| o.0 == s.out) {
+            let a: Vec<usize> = arc_ids.into_iter().filter(|&a| related(a) == s.pin && arc_when(a) == s.when).collect();
+            if a.is_empty() || !cell.outs.iter().any(|o| o.0 == s.out) {
                 return Err(format!("{}: arc {}->{} (when {}) is not an arc of its Verilog model", meta.name, s.pin, s.out, s.when));
             }
             a
@@ -613,7 +619,13 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                     let _ = writeln!(ctl, "alter cl_{}_x1 = {:e}", o.to_lowercase(), l * 1e-12);
                 }
                 let k = format!("a{a}_{si}_{li}");
+                // the related pin's capacitance is read at this point: ngspice's
+                // default reltol (1e-3) read dlxtp_1's GATE 11 % high at
+                // ss_100C_1v60 (1e-4, or 10 ps steps: the bench's value)
+                let cap_pt = li == 0 && si == ns / 2;
+                if cap_pt { let _ = writeln!(ctl, "option reltol=1e-4"); }
                 let _ = writeln!(ctl, "tran {}p {}n 0 {}p", (r * 1000.0 / 20.0).clamp(1.0, 10.0), stop, g.char_max_step_ps);
+                if cap_pt { let _ = writeln!(ctl, "option reltol=1e-3"); }
                 let rv = format!("v({}_x1)", rp.to_lowercase());
                 for (n, (t, ri, oi)) in trig.iter().enumerate() {
                     let td = t - r;
@@ -682,9 +694,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 let sw = *pos == cell.outs[0].1;
                 let (a_cr, a_cf, a_rt, a_ft) = if sw { (cr.clone(), cf.clone(), rt.clone(), ft.clone()) } else { (cf.clone(), cr.clone(), ft.clone(), rt.clone()) };
                 let (hr, hf) = if sw { (has_r, has_f) } else { (has_f, has_r) };
-                // a latch passes D only while open: its D->Q arc says so
-                let when = if a == 99 && cell.kind == Kind::Latch { if cell.en_high { cell.clock.clone() } else { format!("!{}", cell.clock) } } else { String::new() };
-                arcs.push(Arc { pin: rp.clone(), out: o.clone(), sense: sense.clone(), when,
+                arcs.push(Arc { pin: rp.clone(), out: o.clone(), sense: sense.clone(), when: arc_when(a),
                     cell_rise: e(hr, a_cr), cell_fall: e(hf, a_cf), rise_transition: e(hr, a_rt), fall_transition: e(hf, a_ft),
                     rise_power: e(hr, if sw { rpw.clone() } else { fpw.clone() }), fall_power: e(hf, if sw { fpw.clone() } else { rpw.clone() }) });
             }

@@ -176,7 +176,11 @@ and of the cell, max_capacitance, max_transition); rise and fall swapped
 (timing_sense, function, always_on, switch_function); a wrong supply named
 (related_power_pin, pg_function); a minimum taken for a maximum (capacitance:
 the smallest state's; cell_leakage_power: the lowest state's;
-max_capacitance and max_transition: the axis's first value). The target is
+max_capacitance and max_transition: the axis's first value); an energy
+counted twice (dfxtp_1's CLK->Q rise and fall power with the CLK pin's fall
+energy added, what a window running past the clock's fall reads); a window
+one edge early (a pin energy table shifted by one slew, on the first table
+whose next slew's value is out of tolerance of the compared one). The target is
 the first entry of its type that is within tolerance and where the fault
 makes a difference larger than the tolerance; where every entry of a type is
 out of tolerance (pin energies today), the target is first set to the bench's

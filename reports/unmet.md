@@ -253,97 +253,52 @@ Written by `make test` (`thimble goals`) from the goals in `reports/goals.toml`.
 | xor2_1 B->X fall delay at 0.05 ns / 0.02 pF vs hs__xor2_1 | <= 1.00x | 1.049x (192.1 vs 183.0 ps) | `make ppa` |
 | xor2_1 B->X rise delay at FO4 vs hs__xor2_1 | <= 1.00x | 1.154x (429.9 vs 372.4 ps) | `make ppa` |
 | xor2_1 B->X fall delay at FO4 vs hs__xor2_1 | <= 1.00x | 1.136x (221.5 vs 195.0 ps) | `make ppa` |
-| thimble char core-seconds per cell-corner | <= 2.0 | 7.89 (4087 CPU s / 518 cell-corners) | `make char` |
+| thimble char core-seconds per cell-corner | <= 2.0 | 8.03 (4158 CPU s / 518 cell-corners) | `make char` |
 | char-kit: kit hs cells' delay and transition points within 10 % of the kit's Liberty | >= 95 % | 49.7 % | `make char-kit` |
 | Liberty corners of sky130_fd_sc_hd's NLDM set | all 16 | 7 of 16 | `make lib` |
-| gcd cell area (um2) | <= hs | 4539.46 vs 3844.15 (1.181x) | `make orfs DESIGN=gcd` |
-| gcd fmax (MHz) | >= hs | 345.5 vs 426.3 (0.810x) | `make orfs DESIGN=gcd` |
-| gcd total power (mW) | <= hs | 5.49 vs 4.4 (1.248x) | `make orfs DESIGN=gcd` |
+| gcd cell area (um2) | <= hs | 4525.07 vs 3844.15 (1.177x) | `make orfs DESIGN=gcd` |
+| gcd fmax (MHz) | >= hs | 358.3 vs 426.3 (0.840x) | `make orfs DESIGN=gcd` |
+| gcd total power (mW) | <= hs | 5.7 vs 4.4 (1.295x) | `make orfs DESIGN=gcd` |
 | make test on 2 cores | <= 60 min | 69.6 min | `taskset -c 0,1 make test` |
-| a21oi_1 cell_leakage_power against the independent bench | within tolerance (flow/verify.toml) | 1 of 3 out; worst ff_n40C_1v95 cell_leakage_power (mean over input states): 0.062452 vs 0.055342 | `make verify` |
-| a21oi_1 leakage_power against the independent bench | within tolerance (flow/verify.toml) | 11 of 24 out; worst ff_n40C_1v95 leakage_power when A1&!A2&!B1: 0.014531 vs 0.000501 | `make verify` |
-| a21oi_1 pin fall_power against the independent bench | within tolerance (flow/verify.toml) | 27 of 27 out; worst ss_100C_1v60 B1 when A1&A2 fall_power at 0.025 ns: 0.000130 vs 0.003714 | `make verify` |
-| a21oi_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 27 of 27 out; worst ff_n40C_1v95 A2 when !A1&!B1 rise_power at 0.025 ns: -0.000117 vs -0.005013 | `make verify` |
 | a21oi_1 timing arc against the independent bench | within tolerance (flow/verify.toml) | 6 of 6 out; worst ff_n40C_1v95 B1->Y at A1=1 A2=0: arc: missing vs negative_unate combinational arc measured | `make verify` |
-| dfrtp_1 capacitance against the independent bench | within tolerance (flow/verify.toml) | 6 of 9 out; worst ff_n40C_1v95 D capacitance: 0.004042 vs 0.004302 | `make verify` |
-| dfrtp_1 cell_leakage_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 3 out; worst ff_n40C_1v95 cell_leakage_power (mean over input states): 1.834163 vs 0.189717 | `make verify` |
+| dfrtp_1 capacitance against the independent bench | within tolerance (flow/verify.toml) | 7 of 9 out; worst tt_025C_1v80 CLK capacitance: 0.007282 vs 0.006495 | `make verify` |
 | dfrtp_1 constraint push-out against the independent bench | within tolerance (flow/verify.toml) | 11 of 18 out; worst ss_100C_1v60 RESET_B recovery_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.010011 vs >= 0.260293 | `make verify` |
-| dfrtp_1 fall_capacitance against the independent bench | within tolerance (flow/verify.toml) | 6 of 9 out; worst ff_n40C_1v95 D fall_capacitance: 0.004042 vs 0.004293 | `make verify` |
-| dfrtp_1 fall_transition against the independent bench | within tolerance (flow/verify.toml) | 3 of 18 out; worst ss_100C_1v60 RESET_B->Q fall_transition at 0.05 ns / 0.05 pF: 0.284880 vs 0.301761 | `make verify` |
-| dfrtp_1 leakage_power against the independent bench | within tolerance (flow/verify.toml) | 26 of 30 out; worst ff_n40C_1v95 leakage_power when !CLK&!D&RESET_B&Q: 3.898070 vs 0.094148 | `make verify` |
-| dfrtp_1 output fall_power against the independent bench | within tolerance (flow/verify.toml) | 9 of 18 out; worst ss_100C_1v60 CLK->Q fall_power at 0.025 ns / 0.002 pF: 0.041486 vs 0.026623 | `make verify` |
-| dfrtp_1 output rise_power against the independent bench | within tolerance (flow/verify.toml) | 9 of 9 out; worst ff_n40C_1v95 CLK->Q rise_power at 0.1 ns / 0.0005 pF: 0.098709 vs 0.042161 | `make verify` |
-| dfrtp_1 pin fall_power against the independent bench | within tolerance (flow/verify.toml) | 6 of 6 out; worst ss_100C_1v60 D fall_power at 0.1 ns: 0.019858 vs 0.010127 | `make verify` |
-| dfrtp_1 pin power against the independent bench | within tolerance (flow/verify.toml) | 3 of 3 out; worst ff_n40C_1v95 RESET_B internal_power: missing vs edges that move no output measured | `make verify` |
-| dfrtp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 4 of 6 out; worst ff_n40C_1v95 D rise_power at 0.1 ns: 0.021175 vs 0.006794 | `make verify` |
-| dfrtp_1 rise_capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 9 out; worst ff_n40C_1v95 D rise_capacitance: 0.004042 vs 0.004302 | `make verify` |
-| dfstp_1 capacitance against the independent bench | within tolerance (flow/verify.toml) | 4 of 9 out; worst ss_100C_1v60 SET_B capacitance: 0.007329 vs 0.006555 | `make verify` |
-| dfstp_1 cell_leakage_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 3 out; worst ff_n40C_1v95 cell_leakage_power (mean over input states): 1.508997 vs 0.137944 | `make verify` |
-| dfstp_1 cell_rise against the independent bench | within tolerance (flow/verify.toml) | 9 of 18 out; worst ss_100C_1v60 SET_B->Q cell_rise at 0.025 ns / 0.002 pF: 0.305811 vs 0.648681 | `make verify` |
+| dfrtp_1 fall_capacitance against the independent bench | within tolerance (flow/verify.toml) | 7 of 9 out; worst tt_025C_1v80 CLK fall_capacitance: 0.007282 vs 0.006495 | `make verify` |
+| dfrtp_1 pin fall_power against the independent bench | within tolerance (flow/verify.toml) | 2 of 48 out; worst ff_n40C_1v95 D when CLK&RESET_B&!Q fall_power at 0.1 ns: 0.003916 vs 0.003696 | `make verify` |
+| dfrtp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 13 of 42 out; worst tt_025C_1v80 RESET_B when !CLK&D&!Q rise_power at 0.1 ns: 0.006027 vs 0.007280 | `make verify` |
+| dfrtp_1 rise_capacitance against the independent bench | within tolerance (flow/verify.toml) | 5 of 9 out; worst tt_025C_1v80 CLK rise_capacitance: 0.007282 vs 0.006478 | `make verify` |
+| dfstp_1 capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 9 out; worst ff_n40C_1v95 CLK capacitance: 0.005153 vs 0.005470 | `make verify` |
 | dfstp_1 constraint push-out against the independent bench | within tolerance (flow/verify.toml) | 13 of 18 out; worst ss_100C_1v60 D setup_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.000000 vs >= 0.250282 | `make verify` |
-| dfstp_1 fall_capacitance against the independent bench | within tolerance (flow/verify.toml) | 4 of 9 out; worst ss_100C_1v60 SET_B fall_capacitance: 0.007329 vs 0.006555 | `make verify` |
-| dfstp_1 leakage_power against the independent bench | within tolerance (flow/verify.toml) | 28 of 30 out; worst ff_n40C_1v95 leakage_power when !CLK&!D&!SET_B&Q: 2.727329 vs 0.036882 | `make verify` |
+| dfstp_1 fall_capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 9 out; worst ff_n40C_1v95 CLK fall_capacitance: 0.005153 vs 0.005468 | `make verify` |
 | dfstp_1 min_pulse_width against the independent bench | within tolerance (flow/verify.toml) | 3 of 6 out; worst ss_100C_1v60 CLK min_pulse_width_high: 0.211183 vs 0.301497 | `make verify` |
-| dfstp_1 output fall_power against the independent bench | within tolerance (flow/verify.toml) | 9 of 9 out; worst ss_100C_1v60 CLK->Q fall_power at 0.025 ns / 0.002 pF: 0.041647 vs 0.027493 | `make verify` |
-| dfstp_1 output rise_power against the independent bench | within tolerance (flow/verify.toml) | 18 of 18 out; worst ss_100C_1v60 CLK->Q rise_power at 0.05 ns / 0.05 pF: 0.064046 vs 0.027032 | `make verify` |
-| dfstp_1 pin fall_power against the independent bench | within tolerance (flow/verify.toml) | 6 of 6 out; worst ff_n40C_1v95 D fall_power at 0.1 ns: 0.030370 vs 0.018633 | `make verify` |
-| dfstp_1 pin power against the independent bench | within tolerance (flow/verify.toml) | 3 of 3 out; worst ff_n40C_1v95 SET_B internal_power: missing vs edges that move no output measured | `make verify` |
-| dfstp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 6 of 6 out; worst ss_100C_1v60 D rise_power at 0.1 ns: 0.014377 vs 0.008018 | `make verify` |
-| dfstp_1 rise_capacitance against the independent bench | within tolerance (flow/verify.toml) | 4 of 9 out; worst ss_100C_1v60 SET_B rise_capacitance: 0.007329 vs 0.006451 | `make verify` |
-| dfxtp_1 capacitance against the independent bench | within tolerance (flow/verify.toml) | 1 of 6 out; worst ss_100C_1v60 CLK capacitance: 0.008622 vs 0.007816 | `make verify` |
-| dfxtp_1 cell_leakage_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 3 out; worst ff_n40C_1v95 cell_leakage_power (mean over input states): 1.418949 vs 0.152688 | `make verify` |
+| dfstp_1 pin fall_power against the independent bench | within tolerance (flow/verify.toml) | 7 of 48 out; worst tt_025C_1v80 CLK when D&!SET_B&Q fall_power at 0.1 ns: 0.017959 vs 0.019762 | `make verify` |
+| dfstp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 6 of 42 out; worst ff_n40C_1v95 SET_B when CLK&!D&Q rise_power at 0.1 ns: -0.009879 vs -0.007645 | `make verify` |
+| dfstp_1 rise_capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 9 out; worst ff_n40C_1v95 CLK rise_capacitance: 0.005153 vs 0.005470 | `make verify` |
 | dfxtp_1 constraint push-out against the independent bench | within tolerance (flow/verify.toml) | 9 of 12 out; worst ss_100C_1v60 D hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.000000 vs >= 0.025028 | `make verify` |
-| dfxtp_1 fall_capacitance against the independent bench | within tolerance (flow/verify.toml) | 1 of 6 out; worst ss_100C_1v60 CLK fall_capacitance: 0.008622 vs 0.007816 | `make verify` |
-| dfxtp_1 leakage_power against the independent bench | within tolerance (flow/verify.toml) | 15 of 18 out; worst ff_n40C_1v95 leakage_power when !CLK&D&Q: 2.353572 vs 0.073429 | `make verify` |
 | dfxtp_1 min_pulse_width against the independent bench | within tolerance (flow/verify.toml) | 4 of 6 out; worst ss_100C_1v60 CLK min_pulse_width_high: 0.205290 vs 0.276729 | `make verify` |
-| dfxtp_1 output fall_power against the independent bench | within tolerance (flow/verify.toml) | 9 of 9 out; worst tt_025C_1v80 CLK->Q fall_power at 0.05 ns / 0.05 pF: 0.048587 vs 0.028437 | `make verify` |
-| dfxtp_1 output rise_power against the independent bench | within tolerance (flow/verify.toml) | 9 of 9 out; worst ss_100C_1v60 CLK->Q rise_power at 0.05 ns / 0.05 pF: 0.063272 vs 0.025684 | `make verify` |
-| dfxtp_1 pin fall_power against the independent bench | within tolerance (flow/verify.toml) | 6 of 6 out; worst tt_025C_1v80 CLK fall_power at 0.1 ns: 0.018877 vs 0.028339 | `make verify` |
-| dfxtp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 6 of 6 out; worst ss_100C_1v60 D rise_power at 0.1 ns: 0.014378 vs 0.008168 | `make verify` |
-| dfxtp_1 rise_capacitance against the independent bench | within tolerance (flow/verify.toml) | 1 of 6 out; worst ss_100C_1v60 CLK rise_capacitance: 0.008622 vs 0.007756 | `make verify` |
-| dlclkp_1 capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 6 out; worst ss_100C_1v60 CLK capacitance: 0.006348 vs 0.006644 | `make verify` |
-| dlclkp_1 cell_leakage_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 3 out; worst ff_n40C_1v95 cell_leakage_power (mean over input states): 0.827052 vs 0.155171 | `make verify` |
+| dfxtp_1 output fall_power against the independent bench | within tolerance (flow/verify.toml) | 1 of 9 out; worst ss_100C_1v60 CLK->Q fall_power at 0.05 ns / 0.05 pF: 0.022884 vs 0.024360 | `make verify` |
+| dfxtp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 18 out; worst ss_100C_1v60 D when !CLK&!Q rise_power at 0.1 ns: 0.013346 vs 0.014470 | `make verify` |
+| dlclkp_1 capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 6 out; worst ss_100C_1v60 CLK capacitance: 0.007099 vs 0.006644 | `make verify` |
 | dlclkp_1 constraint push-out against the independent bench | within tolerance (flow/verify.toml) | 6 of 12 out; worst tt_025C_1v80 GATE setup_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.112500 vs >= 0.221875 | `make verify` |
-| dlclkp_1 fall_capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 6 out; worst ss_100C_1v60 CLK fall_capacitance: 0.006348 vs 0.006644 | `make verify` |
-| dlclkp_1 leakage_power against the independent bench | within tolerance (flow/verify.toml) | 10 of 12 out; worst ff_n40C_1v95 leakage_power when !CLK&GATE: 1.860887 vs 0.198134 | `make verify` |
+| dlclkp_1 fall_capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 6 out; worst ss_100C_1v60 CLK fall_capacitance: 0.007099 vs 0.006644 | `make verify` |
 | dlclkp_1 min_pulse_width against the independent bench | within tolerance (flow/verify.toml) | 5 of 6 out; worst ss_100C_1v60 CLK min_pulse_width_high: 0.128688 vs 0.190041 | `make verify` |
-| dlclkp_1 pin fall_power against the independent bench | within tolerance (flow/verify.toml) | 6 of 6 out; worst ss_100C_1v60 GATE fall_power at 0.1 ns: 0.001897 vs 0.013311 | `make verify` |
-| dlclkp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 6 out; worst ff_n40C_1v95 GATE rise_power at 0.1 ns: -0.002833 vs 0.011769 | `make verify` |
-| dlxtp_1 cell_leakage_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 3 out; worst ff_n40C_1v95 cell_leakage_power (mean over input states): 0.745989 vs 0.111045 | `make verify` |
+| dlclkp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 2 of 12 out; worst ff_n40C_1v95 GATE when CLK&!GCLK rise_power at 0.1 ns: -0.002871 vs -0.002667 | `make verify` |
+| dlclkp_1 rise_capacitance against the independent bench | within tolerance (flow/verify.toml) | 1 of 6 out; worst ss_100C_1v60 CLK rise_capacitance: 0.007099 vs 0.006532 | `make verify` |
+| dlxtp_1 capacitance against the independent bench | within tolerance (flow/verify.toml) | 1 of 6 out; worst ss_100C_1v60 GATE capacitance: 0.006172 vs 0.005564 | `make verify` |
 | dlxtp_1 constraint push-out against the independent bench | within tolerance (flow/verify.toml) | 9 of 12 out; worst ff_n40C_1v95 D setup_falling rise_constraint vs GATE at 0.05 / 0.05 ns (10 % push-out): 0.081250 vs >= 0.237500 | `make verify` |
-| dlxtp_1 leakage_power against the independent bench | within tolerance (flow/verify.toml) | 12 of 18 out; worst ff_n40C_1v95 leakage_power when D&GATE&Q: 1.488004 vs 0.073161 | `make verify` |
-| dlxtp_1 output fall_power against the independent bench | within tolerance (flow/verify.toml) | 9 of 18 out; worst ss_100C_1v60 GATE->Q fall_power at 0.05 ns / 0.05 pF: 0.030733 vs 0.019997 | `make verify` |
-| dlxtp_1 output rise_power against the independent bench | within tolerance (flow/verify.toml) | 9 of 18 out; worst ss_100C_1v60 GATE->Q rise_power at 0.05 ns / 0.05 pF: 0.046893 vs 0.030038 | `make verify` |
-| dlxtp_1 pin fall_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 6 out; worst tt_025C_1v80 GATE fall_power at 0.1 ns: 0.012394 vs 0.014636 | `make verify` |
-| dlxtp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 4 of 6 out; worst ff_n40C_1v95 GATE rise_power at 0.1 ns: -0.000401 vs 0.010080 | `make verify` |
-| hdrsleep_1 cell_leakage_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 3 out; worst ss_100C_1v60 cell_leakage_power (mean over input states): 0.016744 vs 0.006504 | `make verify` |
-| hdrsleep_1 leakage_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 3 out; worst ss_100C_1v60 leakage_power when SLEEP: 0.016744 vs 0.006504 | `make verify` |
-| hdrsleep_1 pin power against the independent bench | within tolerance (flow/verify.toml) | 3 of 3 out; worst ff_n40C_1v95 SLEEP internal_power: missing vs edges that move no output measured | `make verify` |
-| inv_1 leakage_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 6 out; worst ff_n40C_1v95 leakage_power when !A: 0.003811 vs 0.000008 | `make verify` |
-| mux2_1 cell_fall against the independent bench | within tolerance (flow/verify.toml) | 6 of 60 out; worst tt_025C_1v80 A0->X when !A1&!S cell_fall at 0.025 ns / 0.002 pF: 0.121143 vs 0.126415 | `make verify` |
-| mux2_1 leakage_power against the independent bench | within tolerance (flow/verify.toml) | 4 of 24 out; worst ff_n40C_1v95 leakage_power when A0&!A1&!S: 0.085663 vs 0.059912 | `make verify` |
-| mux2_1 pin fall_power against the independent bench | within tolerance (flow/verify.toml) | 26 of 27 out; worst ff_n40C_1v95 A0 when !A1&S fall_power at 0.025 ns: 0.000419 vs 0.006604 | `make verify` |
-| mux2_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 27 of 27 out; worst ss_100C_1v60 S when !A0&!A1 rise_power at 0.5 ns: 0.002457 vs -0.001035 | `make verify` |
+| dlxtp_1 fall_capacitance against the independent bench | within tolerance (flow/verify.toml) | 1 of 6 out; worst ss_100C_1v60 GATE fall_capacitance: 0.006172 vs 0.005515 | `make verify` |
+| dlxtp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 12 out; worst ss_100C_1v60 GATE when !D&!Q rise_power at 0.1 ns: -0.000194 vs -0.000296 | `make verify` |
+| dlxtp_1 rise_capacitance against the independent bench | within tolerance (flow/verify.toml) | 1 of 6 out; worst ss_100C_1v60 GATE rise_capacitance: 0.006172 vs 0.005564 | `make verify` |
 | mux2_1 timing arc against the independent bench | within tolerance (flow/verify.toml) | 6 of 6 out; worst ff_n40C_1v95 A1->X at A0=1 S=1: arc: missing vs positive_unate combinational arc measured | `make verify` |
-| nand2_1 cell_leakage_power against the independent bench | within tolerance (flow/verify.toml) | 1 of 3 out; worst ff_n40C_1v95 cell_leakage_power (mean over input states): 0.069585 vs 0.063201 | `make verify` |
-| nand2_1 leakage_power against the independent bench | within tolerance (flow/verify.toml) | 8 of 12 out; worst ff_n40C_1v95 leakage_power when !A&!B: 0.003908 vs 0.000010 | `make verify` |
-| nand2_1 pin fall_power against the independent bench | within tolerance (flow/verify.toml) | 18 of 18 out; worst tt_025C_1v80 A when !B fall_power at 0.025 ns: 0.000226 vs 0.004424 | `make verify` |
-| nand2_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 18 of 18 out; worst ss_100C_1v60 B when !A rise_power at 0.025 ns: -0.000057 vs -0.003173 | `make verify` |
-| srdfxtp_1 capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 12 out; worst ss_100C_1v60 SAVE capacitance: 0.005509 vs 0.005832 | `make verify` |
-| srdfxtp_1 cell_leakage_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 3 out; worst ff_n40C_1v95 cell_leakage_power (mean over input states): 1.897600 vs 0.194277 | `make verify` |
+| srdfxtp_1 capacitance against the independent bench | within tolerance (flow/verify.toml) | 4 of 12 out; worst ff_n40C_1v95 CLK capacitance: 0.009978 vs 0.009006 | `make verify` |
+| srdfxtp_1 cell_leakage_power against the independent bench | within tolerance (flow/verify.toml) | 1 of 3 out; worst ss_100C_1v60 cell_leakage_power (mean over input states): 6.679397 vs 5.788770 | `make verify` |
 | srdfxtp_1 constraint against the independent bench | within tolerance (flow/verify.toml) | 3 of 15 out; worst ff_n40C_1v95 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (stated criterion): 0.197656 vs 0.269661 | `make verify` |
 | srdfxtp_1 constraint push-out against the independent bench | within tolerance (flow/verify.toml) | 13 of 15 out; worst ff_n40C_1v95 D hold_rising fall_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): -0.006250 vs >= 0.009375 | `make verify` |
-| srdfxtp_1 fall_capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 12 out; worst ss_100C_1v60 SAVE fall_capacitance: 0.005509 vs 0.005820 | `make verify` |
-| srdfxtp_1 leakage_power against the independent bench | within tolerance (flow/verify.toml) | 21 of 21 out; worst ff_n40C_1v95 leakage_power of KAPWR: missing vs 0.024450 nW (mean over states) | `make verify` |
+| srdfxtp_1 fall_capacitance against the independent bench | within tolerance (flow/verify.toml) | 4 of 12 out; worst ff_n40C_1v95 CLK fall_capacitance: 0.009978 vs 0.008713 | `make verify` |
+| srdfxtp_1 leakage_power against the independent bench | within tolerance (flow/verify.toml) | 6 of 39 out; worst ss_100C_1v60 leakage_power when !CLK&D&Q: 2.401540 vs 1.434881 | `make verify` |
 | srdfxtp_1 min_pulse_width against the independent bench | within tolerance (flow/verify.toml) | 5 of 12 out; worst ss_100C_1v60 CLK min_pulse_width_low: 0.134581 vs 0.177657 | `make verify` |
-| srdfxtp_1 output fall_power against the independent bench | within tolerance (flow/verify.toml) | 9 of 9 out; worst tt_025C_1v80 CLK->Q fall_power at 0.05 ns / 0.05 pF: 0.059387 vs 0.037098 | `make verify` |
-| srdfxtp_1 output rise_power against the independent bench | within tolerance (flow/verify.toml) | 9 of 9 out; worst ff_n40C_1v95 CLK->Q rise_power at 0.1 ns / 0.0005 pF: 0.080569 vs 0.033313 | `make verify` |
-| srdfxtp_1 pin fall_power against the independent bench | within tolerance (flow/verify.toml) | 6 of 6 out; worst ff_n40C_1v95 D fall_power at 0.1 ns: 0.018742 vs 0.010331 | `make verify` |
-| srdfxtp_1 pin power against the independent bench | within tolerance (flow/verify.toml) | 6 of 6 out; worst ff_n40C_1v95 SAVE internal_power: missing vs edges that move no output measured | `make verify` |
-| srdfxtp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 6 of 6 out; worst ss_100C_1v60 CLK rise_power at 0.1 ns: -0.001010 vs 0.000013 | `make verify` |
+| srdfxtp_1 output fall_power against the independent bench | within tolerance (flow/verify.toml) | 2 of 9 out; worst ss_100C_1v60 CLK->Q fall_power at 0.05 ns / 0.05 pF: 0.029124 vs 0.031729 | `make verify` |
+| srdfxtp_1 pin fall_power against the independent bench | within tolerance (flow/verify.toml) | 5 of 30 out; worst ff_n40C_1v95 CLK when D&Q fall_power at 0.1 ns: 0.023636 vs 0.025862 | `make verify` |
+| srdfxtp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 11 of 24 out; worst ss_100C_1v60 CLK when D&Q rise_power at 0.1 ns: 0.000595 vs 0.000879 | `make verify` |
 | srdfxtp_1 retention_pin against the independent bench | within tolerance (flow/verify.toml) | 6 of 6 out; worst ff_n40C_1v95 SAVE retention_pin (save) disable value: 1 vs 0 | `make verify` |
-| srdfxtp_1 rise_capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 12 out; worst ss_100C_1v60 SAVE rise_capacitance: 0.005509 vs 0.005832 | `make verify` |
-| xor2_1 cell_leakage_power against the independent bench | within tolerance (flow/verify.toml) | 1 of 3 out; worst ff_n40C_1v95 cell_leakage_power (mean over input states): 0.102080 vs 0.086620 | `make verify` |
-| xor2_1 cell_rise against the independent bench | within tolerance (flow/verify.toml) | 6 of 60 out; worst ss_100C_1v60 B->X when A cell_rise at 0.1 ns / 0.0005 pF: 0.120567 vs 0.127094 | `make verify` |
-| xor2_1 leakage_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 12 out; worst ff_n40C_1v95 leakage_power when A&!B: 0.046914 vs 0.030230 | `make verify` |
-| xor2_1 output rise_power against the independent bench | within tolerance (flow/verify.toml) | 14 of 60 out; worst ss_100C_1v60 B->X when A rise_power at 0.05 ns / 0.05 pF: 0.013935 vs 0.015366 | `make verify` |
+| srdfxtp_1 rise_capacitance against the independent bench | within tolerance (flow/verify.toml) | 4 of 12 out; worst ff_n40C_1v95 CLK rise_capacitance: 0.009978 vs 0.009006 | `make verify` |
