@@ -103,12 +103,12 @@ At tt_025C_1v80, input transition 0.1 ns, load 0.01 pF; delay = mean of cell_ris
 | thm_sc__decap_12 | 19.181 | - | - | (none in the kit) | - | - | - |
 | thm_sc__decap_4 | 6.394 | - | - | sky130_fd_sc_hs__decap_4 | 6.394 | - | - |
 | thm_sc__decap_8 | 12.787 | - | - | sky130_fd_sc_hs__decap_8 | 12.787 | - | - |
-| thm_sc__dfrtp_1 | 47.952 | 0.3678 | 0.05167 | sky130_fd_sc_hs__dfrtp_1 | 36.763 | - | - |
-| thm_sc__dfstp_1 | 41.558 | 0.3237 | 0.05095 | sky130_fd_sc_hs__dfstp_1 | 36.763 | - | - |
-| thm_sc__dfxtp_1 | 36.763 | 0.3157 | 0.04708 | sky130_fd_sc_hs__dfxtp_1 | 27.173 | 0.2347 | 0.05890 |
+| thm_sc__dfrtp_1 | 47.952 | 0.3678 | 0.05168 | sky130_fd_sc_hs__dfrtp_1 | 36.763 | - | - |
+| thm_sc__dfstp_1 | 41.558 | 0.3237 | 0.05074 | sky130_fd_sc_hs__dfstp_1 | 36.763 | - | - |
+| thm_sc__dfxtp_1 | 36.763 | 0.3157 | 0.04619 | sky130_fd_sc_hs__dfxtp_1 | 27.173 | 0.2347 | 0.05890 |
 | thm_sc__diode_2 | 3.197 | - | - | sky130_fd_sc_hs__diode_2 | 2.502 | - | - |
 | thm_sc__dlclkp_1 | 35.165 | 0.1679 | 0.05957 | sky130_fd_sc_hs__dlclkp_1 | 22.378 | 0.1275 | 0.06776 |
-| thm_sc__dlxtp_1 | 25.574 | 0.2771 | 0.04790 | sky130_fd_sc_hs__dlxtp_1 | 25.574 | 0.2520 | 0.05657 |
+| thm_sc__dlxtp_1 | 25.574 | 0.2771 | 0.04767 | sky130_fd_sc_hs__dlxtp_1 | 25.574 | 0.2520 | 0.05657 |
 | thm_sc__fa_1 | 33.566 | 0.2132 | 0.07216 | sky130_fd_sc_hs__fa_1 | 28.771 | 0.2121 | 0.06679 |
 | thm_sc__fill_1 | 1.598 | - | - | (none in the kit) | - | - | - |
 | thm_sc__fill_2 | 3.197 | - | - | (none in the kit) | - | - | - |
@@ -144,7 +144,7 @@ At tt_025C_1v80, input transition 0.1 ns, load 0.01 pF; delay = mean of cell_ris
 | thm_sc__or2_1 | 7.992 | 0.1476 | 0.03096 | sky130_fd_sc_hs__or2_1 | 7.992 | 0.1472 | 0.02998 |
 | thm_sc__or3_1 | 9.590 | 0.1874 | 0.03415 | sky130_fd_sc_hs__or3_1 | 9.590 | 0.1822 | 0.03690 |
 | thm_sc__or4_1 | 12.787 | 0.2385 | 0.03791 | sky130_fd_sc_hs__or4_1 | 11.189 | 0.2208 | 0.04155 |
-| thm_sc__srdfxtp_1 | 51.149 | 0.2963 | 0.04974 | sky130_fd_sc_hs__dfxtp_1 | 27.173 | 0.2347 | 0.05890 |
+| thm_sc__srdfxtp_1 | 51.149 | 0.2963 | 0.05015 | sky130_fd_sc_hs__dfxtp_1 | 27.173 | 0.2347 | 0.05890 |
 | thm_sc__tap_1 | 1.598 | - | - | (none in the kit) | - | - | - |
 | thm_sc__tapkapwr_1 | 1.598 | - | - | (none in the kit) | - | - | - |
 | thm_sc__tapvgnd_1 | 1.598 | - | - | (none in the kit) | - | - | - |
@@ -175,7 +175,7 @@ it a damaged input and sees it fail (the last column).
 | `libcheck`, `libcheck-test` | `thimble libcheck LIB...`: a library's Liberty across its corners (units, corner, same structure, table sanity, causal delays, monotonic in load, ss >= tt >= ff where the kit's device models order the corners, leakage rising with temperature) on hd's 16 NLDM corners and ours (`reports/libcheck.md`, `docs/checks.md`) | `src/libcheck.rs` | `tests/libcheck.rs`: a missing pin, ss faster than tt, non-monotonic table, negative delay, leakage falling with temperature, missing units, truncated file |
 | `tapkapwr-mutant` | the switched-row tap strapped to the rail fails LVS and `always-on`; the footer-row tap strapped to VIRTGND fails LVS; a two-row header with an unmirrored upper row fails `wells` | `flow/tapkapwr_mutant.sh` | itself |
 | `char`, `risefall`, `risefall-test`, `lib-check` | extracted (R+C) cells vs Verilog at the corners of `lib/corners.toml` (7 of hd's 16 NLDM corners: tt, ss and ff at both ends of the temperature range, and ff_100C_1v65); leakage per state under a ceiling (all devices off at full VDD); rise/fall drift bound (`docs/risefall.md`); views regenerate byte for byte, OpenSTA reads them and runs `report_power`, one arc per cell per corner re-simulates within 10 % | `src/sim/`, `src/views/` | halved delay, wrong model, weak header, floating node, DC path (`char_leaky`), power table on the wrong axis, arcs made slower at ff/ss |
-| `verify`, `verify-test` | the independent bench: a sample of every kind of cell (inv_1, nand2_1, a21oi_1, xor2_1, mux2_1, conb_1, hdrsleep_1, bufkapwr_1 and the flip-flops, latch, clock gate and retention flop) measured at tt, ss and ff with decks of its own (states and arcs from DC points or from the Liberty's ff/latch statements executed; one edge per transient from a held state, waveforms read by the bench; leakage at gmin 1e-18 S or after 20 us holds; setup/hold/recovery/removal by the stated and a 10 % push-out criterion), every Liberty entry type against it within the tolerance of its type (`reports/verify.md`, `docs/verify.md`); entries out of tolerance are rows of the one list | `src/verify/`, `flow/verify.toml` | a copy of each corner's Liberty with one entry doubled, rise/fall swapped, sense swapped, a minimum for a maximum, a wrong supply or a constraint 20 ps optimistic (41 cases per corner) |
+| `verify`, `verify-test` | the independent bench: a sample of every kind of cell (inv_1, nand2_1, a21oi_1, xor2_1, mux2_1, conb_1, hdrsleep_1, bufkapwr_1 and the flip-flops, latch, clock gate and retention flop) measured at tt, ss and ff with decks of its own (states and arcs from DC points or from the Liberty's ff/latch statements executed; one edge per transient from a held state, waveforms read by the bench; leakage at gmin 1e-18 S or after 20 us holds; setup/hold/recovery/removal by the stated and a 10 % push-out criterion), every Liberty entry type against it within the tolerance of its type (`reports/verify.md`, `docs/verify.md`); entries out of tolerance are rows of the one list | `src/verify/`, `flow/verify.toml` | a copy of each corner's Liberty with one entry doubled, rise/fall swapped, sense swapped, a minimum for a maximum, a wrong supply, a constraint 20 ps optimistic, a clock's fall counted in an output energy or a pin energy table one slew early (45 cases per corner) |
 | `char-bench`, `char-kit` (not in `make test`) | core-s per cell-corner of `thimble char` on 2 cores; our characteriser on hs cells vs the kit's tt Liberty (`reports/charkit.md`) | `flow/char_bench.sh`, `src/sim/charkit.rs` | exit 1 above 2 core-s / below 95 % |
 | `abc` | Yosys + ABC map ORFS's gcd onto the tt Liberty alone, flip-flops included | `flow/synth/` | the Liberty without nand/nor/and/or, without flip-flops |
 | `mutants` | damaged copies of landed cells and views, each caught by its owner check | `flow/mutants.py` | itself |

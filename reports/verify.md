@@ -62,13 +62,13 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | conb_1 | function | 6 | 0 | - |
 | conb_1 | related_power_pin | 3 | 0 | - |
 | dfrtp_1 | behaviour | 39 | 0 | - |
-| dfrtp_1 | capacitance | 9 | 7 | tt_025C_1v80 CLK capacitance: 0.007282 vs 0.006495 (1.121x) |
+| dfrtp_1 | capacitance | 9 | 5 | ff_n40C_1v95 D capacitance: 0.004042 vs 0.004302 (0.939x) |
 | dfrtp_1 | cell_fall | 18 | 0 | - |
 | dfrtp_1 | cell_leakage_power | 3 | 0 | - |
 | dfrtp_1 | cell_rise | 9 | 0 | - |
 | dfrtp_1 | constraint | 18 | 0 | - |
 | dfrtp_1 | constraint push-out | 18 | 11 | ss_100C_1v60 RESET_B recovery_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.010011 vs >= 0.260293 (0.038x) |
-| dfrtp_1 | fall_capacitance | 9 | 7 | tt_025C_1v80 CLK fall_capacitance: 0.007282 vs 0.006495 (1.121x) |
+| dfrtp_1 | fall_capacitance | 9 | 5 | ff_n40C_1v95 D fall_capacitance: 0.004042 vs 0.004293 (0.942x) |
 | dfrtp_1 | fall_transition | 18 | 0 | - |
 | dfrtp_1 | leakage_power | 30 | 0 | - |
 | dfrtp_1 | max_capacitance | 3 | 0 | - |
@@ -78,7 +78,7 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | dfrtp_1 | output rise_power | 9 | 0 | - |
 | dfrtp_1 | pin fall_power | 48 | 2 | ff_n40C_1v95 D when CLK&RESET_B&!Q fall_power at 0.1 ns: 0.003916 vs 0.003696 (1.060x) |
 | dfrtp_1 | pin rise_power | 42 | 13 | tt_025C_1v80 RESET_B when !CLK&D&!Q rise_power at 0.1 ns: 0.006027 vs 0.007280 (0.828x) |
-| dfrtp_1 | rise_capacitance | 9 | 5 | tt_025C_1v80 CLK rise_capacitance: 0.007282 vs 0.006478 (1.124x) |
+| dfrtp_1 | rise_capacitance | 9 | 4 | ff_n40C_1v95 D rise_capacitance: 0.004042 vs 0.004302 (0.939x) |
 | dfrtp_1 | rise_transition | 9 | 0 | - |
 | dfrtp_1 | timing_sense | 3 | 0 | - |
 | dfrtp_1 | timing_type | 6 | 0 | - |
@@ -116,7 +116,7 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | dfxtp_1 | max_capacitance | 3 | 0 | - |
 | dfxtp_1 | max_transition | 6 | 0 | - |
 | dfxtp_1 | min_pulse_width | 6 | 4 | ss_100C_1v60 CLK min_pulse_width_high: 0.205290 vs 0.276729 (0.742x) |
-| dfxtp_1 | output fall_power | 9 | 1 | ss_100C_1v60 CLK->Q fall_power at 0.05 ns / 0.05 pF: 0.022884 vs 0.024360 (0.939x) |
+| dfxtp_1 | output fall_power | 9 | 0 | - |
 | dfxtp_1 | output rise_power | 9 | 0 | - |
 | dfxtp_1 | pin fall_power | 24 | 0 | - |
 | dfxtp_1 | pin rise_power | 18 | 3 | ss_100C_1v60 D when !CLK&!Q rise_power at 0.1 ns: 0.013346 vs 0.014470 (0.922x) |
@@ -124,14 +124,14 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | dfxtp_1 | rise_transition | 9 | 0 | - |
 | dfxtp_1 | timing_type | 3 | 0 | - |
 | dlclkp_1 | behaviour | 21 | 0 | - |
-| dlclkp_1 | capacitance | 6 | 3 | ss_100C_1v60 CLK capacitance: 0.007099 vs 0.006644 (1.068x) |
+| dlclkp_1 | capacitance | 6 | 3 | ff_n40C_1v95 CLK capacitance: 0.006468 vs 0.006765 (0.956x) |
 | dlclkp_1 | cell_fall | 9 | 0 | - |
 | dlclkp_1 | cell_leakage_power | 3 | 0 | - |
 | dlclkp_1 | cell_rise | 9 | 0 | - |
 | dlclkp_1 | clock_gating_integrated_cell | 3 | 0 | - |
 | dlclkp_1 | constraint | 12 | 0 | - |
 | dlclkp_1 | constraint push-out | 12 | 6 | tt_025C_1v80 GATE setup_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.112500 vs >= 0.221875 (0.507x) |
-| dlclkp_1 | fall_capacitance | 6 | 3 | ss_100C_1v60 CLK fall_capacitance: 0.007099 vs 0.006644 (1.068x) |
+| dlclkp_1 | fall_capacitance | 6 | 3 | ff_n40C_1v95 CLK fall_capacitance: 0.006468 vs 0.006765 (0.956x) |
 | dlclkp_1 | fall_transition | 9 | 0 | - |
 | dlclkp_1 | leakage_power | 12 | 0 | - |
 | dlclkp_1 | max_capacitance | 3 | 0 | - |
@@ -141,18 +141,18 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | dlclkp_1 | output rise_power | 9 | 0 | - |
 | dlclkp_1 | pin fall_power | 15 | 0 | - |
 | dlclkp_1 | pin rise_power | 12 | 2 | ff_n40C_1v95 GATE when CLK&!GCLK rise_power at 0.1 ns: -0.002871 vs -0.002667 (1.077x) |
-| dlclkp_1 | rise_capacitance | 6 | 1 | ss_100C_1v60 CLK rise_capacitance: 0.007099 vs 0.006532 (1.087x) |
+| dlclkp_1 | rise_capacitance | 6 | 0 | - |
 | dlclkp_1 | rise_transition | 9 | 0 | - |
 | dlclkp_1 | timing_sense | 3 | 0 | - |
 | dlclkp_1 | timing_type | 3 | 0 | - |
 | dlxtp_1 | behaviour | 21 | 0 | - |
-| dlxtp_1 | capacitance | 6 | 1 | ss_100C_1v60 GATE capacitance: 0.006172 vs 0.005564 (1.109x) |
+| dlxtp_1 | capacitance | 6 | 0 | - |
 | dlxtp_1 | cell_fall | 18 | 0 | - |
 | dlxtp_1 | cell_leakage_power | 3 | 0 | - |
 | dlxtp_1 | cell_rise | 18 | 0 | - |
 | dlxtp_1 | constraint | 12 | 0 | - |
 | dlxtp_1 | constraint push-out | 12 | 9 | ff_n40C_1v95 D setup_falling rise_constraint vs GATE at 0.05 / 0.05 ns (10 % push-out): 0.081250 vs >= 0.237500 (0.342x) |
-| dlxtp_1 | fall_capacitance | 6 | 1 | ss_100C_1v60 GATE fall_capacitance: 0.006172 vs 0.005515 (1.119x) |
+| dlxtp_1 | fall_capacitance | 6 | 0 | - |
 | dlxtp_1 | fall_transition | 18 | 0 | - |
 | dlxtp_1 | leakage_power | 18 | 0 | - |
 | dlxtp_1 | max_capacitance | 3 | 0 | - |
@@ -162,7 +162,7 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | dlxtp_1 | output rise_power | 18 | 0 | - |
 | dlxtp_1 | pin fall_power | 12 | 0 | - |
 | dlxtp_1 | pin rise_power | 12 | 3 | ss_100C_1v60 GATE when !D&!Q rise_power at 0.1 ns: -0.000194 vs -0.000296 (0.656x) |
-| dlxtp_1 | rise_capacitance | 6 | 1 | ss_100C_1v60 GATE rise_capacitance: 0.006172 vs 0.005564 (1.109x) |
+| dlxtp_1 | rise_capacitance | 6 | 0 | - |
 | dlxtp_1 | rise_transition | 18 | 0 | - |
 | dlxtp_1 | timing_sense | 3 | 0 | - |
 | dlxtp_1 | timing_type | 6 | 0 | - |
@@ -239,25 +239,25 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | nand2_1 | timing_sense | 6 | 0 | - |
 | nand2_1 | timing_type | 6 | 0 | - |
 | srdfxtp_1 | behaviour | 30 | 0 | - |
-| srdfxtp_1 | capacitance | 12 | 4 | ff_n40C_1v95 CLK capacitance: 0.009978 vs 0.009006 (1.108x) |
+| srdfxtp_1 | capacitance | 12 | 4 | ss_100C_1v60 CLK capacitance: 0.009438 vs 0.008878 (1.063x) |
 | srdfxtp_1 | cell_fall | 9 | 0 | - |
 | srdfxtp_1 | cell_leakage_power | 3 | 1 | ss_100C_1v60 cell_leakage_power (mean over input states): 6.679397 vs 5.788770 (1.154x) |
 | srdfxtp_1 | cell_rise | 9 | 0 | - |
 | srdfxtp_1 | constraint | 15 | 3 | ff_n40C_1v95 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (stated criterion): 0.197656 vs 0.269661 (0.733x) |
 | srdfxtp_1 | constraint push-out | 15 | 13 | ff_n40C_1v95 D hold_rising fall_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): -0.006250 vs >= 0.009375 (-0.667x) |
-| srdfxtp_1 | fall_capacitance | 12 | 4 | ff_n40C_1v95 CLK fall_capacitance: 0.009978 vs 0.008713 (1.145x) |
+| srdfxtp_1 | fall_capacitance | 12 | 4 | ss_100C_1v60 CLK fall_capacitance: 0.009438 vs 0.008579 (1.100x) |
 | srdfxtp_1 | fall_transition | 9 | 0 | - |
 | srdfxtp_1 | leakage_power | 39 | 6 | ss_100C_1v60 leakage_power when !CLK&D&Q: 2.401540 vs 1.434881 (1.674x) |
 | srdfxtp_1 | max_capacitance | 3 | 0 | - |
 | srdfxtp_1 | max_transition | 12 | 0 | - |
 | srdfxtp_1 | min_pulse_width | 12 | 5 | ss_100C_1v60 CLK min_pulse_width_low: 0.134581 vs 0.177657 (0.758x) |
-| srdfxtp_1 | output fall_power | 9 | 2 | ss_100C_1v60 CLK->Q fall_power at 0.05 ns / 0.05 pF: 0.029124 vs 0.031729 (0.918x) |
-| srdfxtp_1 | output rise_power | 9 | 0 | - |
+| srdfxtp_1 | output fall_power | 9 | 2 | ss_100C_1v60 CLK->Q fall_power at 0.05 ns / 0.05 pF: 0.029202 vs 0.031729 (0.920x) |
+| srdfxtp_1 | output rise_power | 9 | 2 | ff_n40C_1v95 CLK->Q rise_power at 0.05 ns / 0.05 pF: 0.036094 vs 0.033464 (1.079x) |
 | srdfxtp_1 | pin fall_power | 30 | 5 | ff_n40C_1v95 CLK when D&Q fall_power at 0.1 ns: 0.023636 vs 0.025862 (0.914x) |
 | srdfxtp_1 | pin rise_power | 24 | 11 | ss_100C_1v60 CLK when D&Q rise_power at 0.1 ns: 0.000595 vs 0.000879 (0.677x) |
 | srdfxtp_1 | retention_cell | 3 | 0 | - |
 | srdfxtp_1 | retention_pin | 6 | 6 | ff_n40C_1v95 SAVE retention_pin (save) disable value: 1 vs 0 |
-| srdfxtp_1 | rise_capacitance | 12 | 4 | ff_n40C_1v95 CLK rise_capacitance: 0.009978 vs 0.009006 (1.108x) |
+| srdfxtp_1 | rise_capacitance | 12 | 4 | ss_100C_1v60 CLK rise_capacitance: 0.009438 vs 0.008878 (1.063x) |
 | srdfxtp_1 | rise_transition | 9 | 0 | - |
 | srdfxtp_1 | timing_type | 3 | 0 | - |
 | xor2_1 | always_on | 3 | 0 | - |
@@ -279,4 +279,4 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | xor2_1 | timing_sense | 12 | 0 | - |
 | xor2_1 | timing_type | 12 | 0 | - |
 
-**3546 entries compared, 211 out of tolerance** (each cell and entry type with one stands on reports/unmet.md).
+**3546 entries compared, 203 out of tolerance** (each cell and entry type with one stands on reports/unmet.md).
