@@ -236,6 +236,30 @@ Sequential cells (tt unless named):
   forbids), 0.591 at ss (0.626), 0.270 at ff where it says 0.198
   (optimistic).
 
+## After the characteriser's fixes
+
+With each energy in its own edge's window (one transient per edge from its
+DC state for combinational cells; for sequential ones a window that ends
+where the next edge starts, pin power per state with `when`, asynchronous
+arcs over every clock and data state), leakage held until settled and read at
+gmin 1e-18 S, the sample's rows on the list went from 86 to 38 at the three
+corners. Every combinational, tie, switch and always-on power and leakage
+entry is within tolerance. What stays:
+
+- Sequential input-pin energies in some states, 5-25 % (dfrtp_1 RESET_B
+  rising when !CLK&D&!Q at tt: Liberty 0.0060 pJ, bench 0.0073). The energy
+  depends on how the state was entered: the same edge from a DC point with D
+  raised 4 ns before reads 0.0070, held 20 us 0.0070; the characteriser's
+  walk (the previous edge of the same group 2 ns before) 0.0060, the bench's
+  path 0.0073. Nodes the `when` does not name carry the history; each side's
+  number is right for its own history, and a `when` cannot state it.
+- srdfxtp_1's leakage at ss_100C_1v60, 1.5-1.7x the bench's in some states
+  (within tolerance at tt and ff); not traced yet. Its balloon latch's value
+  is named by no `when`.
+- Capacitance (3 % tolerance) of some sequential pins, 4-6 % apart, and the
+  constraints, pulse widths and retention_pin values (their own criterion,
+  still the characteriser's "state right after the edge").
+
 ## Cost
 
 The combinational sample: one DC deck and one or two edge decks per cell
