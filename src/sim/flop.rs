@@ -32,7 +32,16 @@ const X_LO: f64 = -0.6;
 const WARM: f64 = 0.05e-9;
 const WARM_ITER: usize = 4;
 const X_HI: f64 = 1.0;
+/// A pulse-width search starts this much above its ramp, ns.
 const W_LO: f64 = 0.01;
+/// Constraint criterion: the delay from the related edge at most this times
+/// its settled value (10 % push-out) ...
+const PUSH: f64 = 1.1;
+/// ... or, where no output moves at the related edge, no output straying
+/// more than this fraction of VDD.
+const STRAY: f64 = 0.1;
+/// Output load of the constraint and pulse-width probes, pF (two to three inputs).
+const CONSTRAINT_LOAD_PF: f64 = 0.005;
 
 /// What the Liberty needs beyond combinational cells.
 #[derive(Debug, Clone, Default, Serialize, Deserialize)]
@@ -699,23 +708,32 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     }
 
     // ---- X1: constraints and pulse widths, by bisection on x ----
+    // Setup, hold, recovery, removal pass when the right value is captured
+    // AND the output that moves at the related edge crosses 50 % no later
+    // than PUSH x its settled delay (read at the search's wide end, once per
+    // related slew); where no output moves there, when it strays no more than
+    // STRAY x VDD from its level after the related edge. Right at the cliff
+    // (the state alone) CLK->Q was +93 % on dfxtp_1 at tt.
     let cs = if g.constraint_slews_ns.is_empty() { vec![g.slews_ns[ns / 2]] } else { g.constraint_slews_ns.clone() };
+    // at the grid load nearest CONSTRAINT_LOAD_PF: with no load the output's
+    // own edge, which the no-stray criterion reads, is faster than any fanout's
+    let c_load = *g.loads_pf.iter().min_by(|a, b| (*a - CONSTRAINT_LOAD_PF).abs().total_cmp(&(*b - CONSTRAINT_LOAD_PF).abs())).unwrap();
+    let settle_c = g.settle(c_load);
     let settle0 = g.settle(g.loads_pf[0]);
     // search range, wider at slow corners (Grid::time_scale); the reference
     // edge moves later by as much, so the earliest moving edge stays put
     let (x_lo, x_hi) = (X_LO * g.time_scale, X_HI * g.time_scale);
     let t1 = 3.2 + (x_hi - X_HI); // reference edge (50%), ns: moving edges stay after the preamble
-    let t_s = t1 + x_hi + 0.1 + settle0; // sample time
-    // (name, constrained pin, related pin, kind, constrained edge rises?, scene(rr, rc) -> (scene, output, want high, MAX instead of FIND))
+    let t_s = t1 + x_hi + 0.1 + settle_c; // sample time
+    // pulse widths at the fastest table slew: the narrowest pulse is its ramps'
+    let r0 = span(g.slews_ns[0]);
     struct Case { name: String, pin: String, related: String, kind: String, rise: bool, lo: f64, hi: f64 }
     let mut cases: Vec<Case> = Vec::new();
     let ck = cell.clock.clone();
     let dp = cell.data.clone();
     let mk = |name: &str, pin: &str, rel: &str, kind: &str, rise: bool, lo: f64, hi: f64| Case { name: name.into(), pin: pin.into(), related: rel.into(), kind: kind.into(), rise, lo, hi };
     let (ss, st) = (g.time_scale, 1.0 * g.time_scale); // retention scenes: time scale, a long control pulse
-    // SAVE after CLK: SAVE pulses of the measured min width (or its ramp),
-    // so the search may reach before the clock edge
-    let sh_lo = x_lo - x_hi;
+    let w_lo = r0 + W_LO;
     match cell.kind {
         Kind::Flop => {
             for rise in [true, false] {
@@ -728,13 +746,18 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 cases.push(mk(&format!("rc{i}"), ap, &ck, "recovery_rising", *low, x_lo, x_hi));
                 cases.push(mk(&format!("rm{i}"), ap, &ck, "removal_rising", *low, x_lo, x_hi));
             }
-            cases.push(mk("pwh", &ck, &ck, "min_pulse_width_high", true, W_LO, x_hi));
-            cases.push(mk("pwl", &ck, &ck, "min_pulse_width_low", true, W_LO, x_hi));
+            cases.push(mk("pwh", &ck, &ck, "min_pulse_width_high", true, w_lo, x_hi));
+            cases.push(mk("pwl", &ck, &ck, "min_pulse_width_low", true, w_lo, x_hi));
+            for (i, (ap, low, _)) in cell.asyncs.iter().enumerate() {
+                cases.push(mk(&format!("apw{i}"), ap, ap, if *low { "min_pulse_width_low" } else { "min_pulse_width_high" }, true, w_lo, x_hi));
+            }
             if let (true, Some(sv), Some(rs)) = (cell.retention, &cell.save, &cell.restore) {
-                // each for both saved values (the table keeps the larger)
-                for v in 0..2 { cases.push(mk(&format!("spw{v}"), sv, sv, "min_pulse_width_high", true, W_LO, x_hi)); }
-                for v in 0..2 { cases.push(mk(&format!("sh{v}"), sv, &ck, "non_seq_hold_rising", true, sh_lo, x_hi)); }
-                for v in 0..2 { cases.push(mk(&format!("rpw{v}"), rs, rs, "min_pulse_width_high", true, W_LO, x_hi)); }
+                // each for both saved values (the table keeps the larger);
+                // SAVE's width before its hold (its pulses are that wide)
+                for v in 0..2 { cases.push(mk(&format!("spw{v}"), sv, sv, "min_pulse_width_high", true, w_lo, x_hi)); }
+                // the range starts at the protocol's floor, found in the deck
+                for v in 0..2 { cases.push(mk(&format!("sh{v}"), sv, &ck, "non_seq_hold_rising", true, 0.0, 2.5 * x_hi)); }
+                for v in 0..2 { cases.push(mk(&format!("rpw{v}"), rs, rs, "min_pulse_width_high", true, w_lo, x_hi)); }
             }
         }
         Kind::Latch => {
@@ -744,7 +767,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 cases.push(mk(&format!("su_{s}"), &dp, &ck, &format!("setup_{e}"), rise, x_lo, x_hi));
                 cases.push(mk(&format!("ho_{s}"), &dp, &ck, &format!("hold_{e}"), rise, x_lo, x_hi));
             }
-            cases.push(mk("pwh", &ck, &ck, if cell.en_high { "min_pulse_width_high" } else { "min_pulse_width_low" }, true, W_LO, x_hi));
+            cases.push(mk("pwh", &ck, &ck, if cell.en_high { "min_pulse_width_high" } else { "min_pulse_width_low" }, true, w_lo, x_hi));
         }
         Kind::Icg => {
             for rise in [true, false] {
@@ -752,12 +775,14 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 cases.push(mk(&format!("su_{s}"), &dp, &ck, "setup_rising", rise, x_lo, x_hi));
                 cases.push(mk(&format!("ho_{s}"), &dp, &ck, "hold_rising", rise, x_lo, x_hi));
             }
-            cases.push(mk("pwh", &ck, &ck, "min_pulse_width_high", true, W_LO, x_hi));
-            cases.push(mk("pwl", &ck, &ck, "min_pulse_width_low", true, W_LO, x_hi));
+            cases.push(mk("pwh", &ck, &ck, "min_pulse_width_high", true, w_lo, x_hi));
+            cases.push(mk("pwl", &ck, &ck, "min_pulse_width_low", true, w_lo, x_hi));
         }
     }
     let sample_at = if cell.kind == Kind::Icg { t1 + 0.8 } else { t_s };
-    let stop_c = t_s + 0.05;
+    // a pulse scene's second pulse (the other value): after the first's sample
+    let t2 = sample_at + 0.6 + x_hi;
+    let sample2 = t2 + (sample_at - t1);
     // Retention scenes, built from the protocol of the cell's model: a value
     // clocked in (D, then a CLK pulse), long SAVE / RESTORE pulses.
     let clk_in = |s: &mut Scene, t: f64, v: bool| -> f64 {
@@ -782,7 +807,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
             t = ret_pre(s, v);
             let t1 = t + 0.1 + rc;
             s.p(&rs).edge(t1, vdd, rc).edge_k(t1, 1.0, 0.0, rc);
-            let smp = t1 + x_hi + rc + settle0;
+            let smp = t1 + x_hi + rc + settle_c;
             return (smp, smp + 0.05);
         }
         t = clk_in(s, 0.1, !v);
@@ -795,36 +820,48 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
             s.p(&sv).edge(t1, vdd, rc).edge_k(t1, 1.0, 0.0, rc);
             t = t1 + x_hi + rc + 0.2;
         } else {
-            // v clocked in at t1; SAVE rises at t1 + x for the min width found
-            // above (wpulse, set per point). CLK stays high over the whole
-            // search: a SAVE rising at CLK's falling edge lost a saved 1 at tt
-            // (a hazard of that edge, not of the rising one measured here).
+            // The protocol (docs/views.md): v clocked in by a CLK pulse of
+            // width `wck` at t1 (1.5x CLK's min_pulse_width_high, at least
+            // that plus its ramp); SAVE rises x after CLK rose, `wpulse`
+            // wide (SAVE's min_pulse_width_high), once CLK is low (the
+            // search starts there).
             s.p(&dp).edge(t, vof(v), 0.0);
-            let wmax = x_hi.max(rc + 0.01);
-            let t1 = t + 0.2 - sh_lo + rc;
-            let t_off = t1 + x_hi + wmax + rc + 0.2;
-            s.p(&ck).edge(t1, vdd, rr).edge(t_off, 0.0, rr);
+            let t1 = t + 0.2 + rr;
+            let w = s.p(&ck);
+            w.edge(t1, vdd, rr).edge(t1, 0.0, rr);
+            let np = w.pts.len();
+            // for the model's order only: the deck's widths are vectors
+            let (wck, wmax) = (x_hi * 1.5 + rr, x_hi.max(rc + 0.01));
+            for i in [np - 2, np - 1] { w.var.push((i, "wck".into(), wck)); }
             let w = s.p(&sv);
             w.edge_k(t1, 1.0, vdd, rc).edge_k(t1, 1.0, 0.0, rc);
             let np = w.pts.len();
             for i in [np - 2, np - 1] { w.var.push((i, "wpulse".into(), wmax)); }
-            t = t_off + rr + 0.2;
+            t = t1 + wck + rr + rc + 2.5 * x_hi + wmax + 0.3;
         }
         t = clk_in(s, t, !v);
         t = pulse(s, &rs, t);
-        (t + settle0, t + settle0 + 0.05)
+        (t + settle_c, t + settle_c + 0.05)
     };
-    // The scene of a case at ramps rr (related) and rc (constrained); larger x passes.
-    // -> (scene, output high?, MAX instead of FIND, sample time, stop time)
-    let case_scene = |cs_: &Case, rr: f64, rc: f64| -> Result<(Scene, bool, bool, f64, f64), String> {
+    // A probe's scene: its checks (time, output high?) at ramps rr (related)
+    // and rc (constrained); larger x passes. `moves`: the output moves at the
+    // related edge (else it must not stray); `plain`: the checks alone
+    // (pulse widths, the retention protocol).
+    struct Probe { s: Scene, checks: Vec<(f64, bool)>, max: bool, moves: bool, plain: bool, stop: f64 }
+    let case_scene = |cs_: &Case, rr: f64, rc: f64| -> Result<Probe, String> {
         let mut s = Scene::new(&cell, vdd);
-        let (mut smp, mut stop) = (sample_at, stop_c);
         let (t0, tp) = (0.6, 1.6); // preamble: first clock edge, data settles
         let p0 = cell.outs[0].1;
         let q = |state: bool| state == p0; // the output level a state shows
         let n = cs_.name.as_str();
-        let want;
-        let mut max = false;
+        let pw = cs_.kind.starts_with("min_pulse");
+        let mut checks = Vec::new();
+        let (mut max, mut moves) = (false, true);
+        let mut stop = sample_at + 0.05;
+        // a pulse of width x at t (`high`: its level, `on`/`off` the levels)
+        let pulse_x = |s: &mut Scene, pin: &str, t: f64, on: f64, off: f64, low_first: bool| {
+            if low_first { s.p(pin).edge_k(t, -1.0, off, rr).edge(t, on, rr); } else { s.p(pin).edge(t, on, rr).edge_k(t, 1.0, off, rr); }
+        };
         match cell.kind {
             Kind::Flop => {
                 let su = n.starts_with("su");
@@ -835,7 +872,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                     s.p(&dp).edge(0.1, vof(!newv), 0.0);
                     s.p(&ck).edge(t0, vdd, rr).edge(t0 + 0.9, 0.0, rr).edge(t1, vdd, rr).edge(t1 + 1.0, 0.0, rr);
                     if su { s.p(&dp).edge_k(t1, -1.0, vof(newv), rc); } else { s.p(&dp).edge(tp, vof(newv), rc).edge_k(t1, 1.0, vof(!newv), rc); }
-                    want = q(newv);
+                    checks.push((t_s, q(newv)));
                 } else if n.starts_with("rc") || n.starts_with("rm") {
                     let i: usize = n[2..].parse().unwrap();
                     let (ap, low, val) = cell.asyncs[i].clone();
@@ -844,131 +881,198 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                     s.p(&ck).edge(t1, vdd, rr).edge(t1 + 1.0, 0.0, rr);
                     let sign = if n.starts_with("rc") { -1.0 } else { 1.0 };
                     s.p(&ap).edge_k(t1, sign, vof(low), rc);
-                    // recovery: the edge is seen (D captured); removal: it is not
-                    want = if sign < 0.0 { q(!val) } else { q(val) };
+                    // recovery: the edge is seen (D captured); removal: it is
+                    // not, and the output holds still
+                    moves = sign < 0.0;
+                    checks.push((t_s, if moves { q(!val) } else { q(val) }));
+                } else if let Some(i) = n.strip_prefix("apw") {
+                    // the control pulses over the other value, the clock low
+                    let (ap, low, val) = cell.asyncs[i.parse::<usize>().unwrap()].clone();
+                    s.p(&dp).edge(0.1, vof(!val), 0.0);
+                    s.p(&ck).edge(t0, vdd, rr).edge(t0 + 0.9, 0.0, rr);
+                    pulse_x(&mut s, &ap, t1, vof(!low), vof(low), false);
+                    checks.push((t_s, q(val)));
                 } else if let Some(v) = ["spw", "sh", "rpw"].iter().find_map(|p| n.strip_prefix(p)) {
-                    (smp, stop) = ret_scene(&mut s, n, v == "1", rr, rc);
-                    want = s.model_out(&meta.model, &o0, cs_.hi, vdd)?.ok_or(format!("{}: the model leaves {o0} unknown after the {n} scene", meta.name))?;
-                } else if n == "pwh" {
-                    s.p(&ck).edge(t0, vdd, rr).edge(t0 + 0.9, 0.0, rr).edge(t1, vdd, rr).edge_k(t1, 1.0, 0.0, rr);
-                    s.p(&dp).edge(tp, vdd, rc);
-                    want = q(true);
+                    let (smp, end) = ret_scene(&mut s, n, v == "1", rr, rc);
+                    stop = end;
+                    let want = s.model_out(&meta.model, &o0, cs_.hi, vdd)?.ok_or(format!("{}: the model leaves {o0} unknown after the {n} scene", meta.name))?;
+                    checks.push((smp, want));
                 } else {
-                    s.p(&ck).edge(t0, vdd, rr).edge_k(t1, -1.0, 0.0, rr).edge(t1, vdd, rr);
+                    // CLK pulses capturing 1, then 0 (pwh: high pulses; pwl:
+                    // low pulses from a high clock)
+                    let low = n == "pwl";
+                    s.p(&ck).edge(t0, vdd, rr);
+                    if !low { s.p(&ck).edge(t0 + 0.9, 0.0, rr); }
                     s.p(&dp).edge(tp, vdd, rc);
-                    want = q(true);
+                    pulse_x(&mut s, &ck, t1, vdd, 0.0, low);
+                    s.p(&dp).edge(sample_at + 0.1, 0.0, rc);
+                    pulse_x(&mut s, &ck, t2, vdd, 0.0, low);
+                    checks.extend([(sample_at, q(true)), (sample2, q(false))]);
                 }
             }
             Kind::Latch => {
                 let (on, off) = (vof(cell.en_high), vof(!cell.en_high));
                 s.p(&ck).edge(0.05, off, 0.0);
                 if n == "pwh" {
-                    s.p(&ck).edge(t0, on, rr).edge(t0 + 0.9, off, rr).edge(t1, on, rr).edge_k(t1, 1.0, off, rr);
+                    // open pulses passing 1, then 0
+                    s.p(&ck).edge(t0, on, rr).edge(t0 + 0.9, off, rr);
                     s.p(&dp).edge(tp, vdd, rc);
-                    want = q(true);
+                    pulse_x(&mut s, &ck, t1, on, off, false);
+                    s.p(&dp).edge(sample_at + 0.1, 0.0, rc);
+                    pulse_x(&mut s, &ck, t2, on, off, false);
+                    checks.extend([(sample_at, q(true)), (sample2, q(false))]);
                 } else {
                     let su = n.starts_with("su");
                     let newv = if su { cs_.rise } else { !cs_.rise };
                     s.p(&dp).edge(0.1, vof(!newv), 0.0);
                     s.p(&ck).edge(t1 - 2.2, on, rr).edge(t1, off, rr);
                     if su { s.p(&dp).edge_k(t1, -1.0, vof(newv), rc); } else { s.p(&dp).edge(tp, vof(newv), rc).edge_k(t1, 1.0, vof(!newv), rc); }
-                    want = q(newv);
+                    // the output follows D while open: at the closing edge it must be there
+                    moves = false;
+                    checks.push((t_s, q(newv)));
                 }
             }
             Kind::Icg => {
-                // GCLK sampled in the middle of the clock's high phase at t1
+                // GCLK sampled in the middle of the clock's high phase
                 let su = n.starts_with("su");
                 if n == "pwh" {
                     s.p(&dp).edge(0.1, vdd, 0.0);
-                    s.p(&ck).edge(t1, vdd, rr).edge_k(t1, 1.0, 0.0, rr);
+                    pulse_x(&mut s, &ck, t1, vdd, 0.0, false);
                     max = true;
-                    want = true;
+                    checks.push((t1, true));
                 } else if n == "pwl" {
-                    s.p(&ck).edge(t0, vdd, rr).edge_k(t1, -1.0, 0.0, rr).edge(t1, vdd, rr).edge(t1 + 1.6, 0.0, rr);
+                    // low pulses letting GATE 1, then 0 in
+                    s.p(&ck).edge(t0, vdd, rr);
                     s.p(&dp).edge(tp, vdd, rc);
-                    want = true;
+                    pulse_x(&mut s, &ck, t1, vdd, 0.0, true);
+                    s.p(&dp).edge(sample_at + 0.1, 0.0, rc);
+                    pulse_x(&mut s, &ck, t2, vdd, 0.0, true);
+                    checks.extend([(sample_at, true), (sample2, false)]);
                 } else {
                     let newv = if su { cs_.rise } else { !cs_.rise };
                     s.p(&dp).edge(0.1, vof(!newv), 0.0);
                     s.p(&ck).edge(t1, vdd, rr).edge(t1 + 1.6, 0.0, rr);
                     if su { s.p(&dp).edge_k(t1, -1.0, vof(newv), rc); } else { s.p(&dp).edge(tp, vof(newv), rc).edge_k(t1, 1.0, vof(!newv), rc); }
-                    want = newv;
+                    // GCLK rises with CLK where GATE 1 is latched; else it stays low
+                    moves = newv;
+                    checks.push((sample_at, newv));
                 }
             }
         }
-        // A retention scene must be one the model passes at the search's
-        // end and (except a width) fails at its start.
+        if pw && checks.len() > 1 { stop = sample2 + 0.05; }
+        // A retention scene must be one the model passes at the search's end.
         if [&sv, &rs].contains(&&cs_.pin) {
+            let want = checks[0].1;
             let m = |x: f64| s.model_out(&meta.model, &o0, x, vdd);
-            if m(cs_.hi)? != Some(want) || (!cs_.kind.starts_with("min_pulse") && m(cs_.lo)? != Some(!want)) {
+            if m(cs_.hi)? != Some(want) {
                 return Err(format!("{}: the {n} scene disagrees with the Verilog model", meta.name));
             }
         }
-        Ok((s, want, max, smp, stop))
+        Ok(Probe { s, checks, max, moves, plain: pw || n.starts_with("sh"), stop })
     };
-    // constraints at the smallest load (the arcs left the largest on)
     for (o, _) in &cell.outs {
-        let _ = writeln!(ctl, "alter cl_{}_x1 = {:e}", o.to_lowercase(), g.loads_pf[0] * 1e-12);
+        let _ = writeln!(ctl, "alter cl_{}_x1 = {:e}", o.to_lowercase(), c_load * 1e-12);
     }
     let mut case_points: Vec<(usize, usize, usize)> = Vec::new(); // (case, related slew, constrained slew)
-    // A probe is pass/fail at a sample long after its edges, searched to ~6 ps:
-    // ngspice's default truncation control with a 50 ps ceiling finds the same
-    // steps (within one search step) as the tight control, in a third of the time.
-    let _ = writeln!(ctl, "option chgtol=1e-14 trtol=7");
+    // A probe is judged at samples long after its edges and at the push-out
+    // limit, searched to ~6 ps. Truncation control with chgtol 1e-16 and a
+    // 50 ps ceiling finds the steps (within one search step) that chgtol
+    // 1e-16, trtol 1, reltol 1e-4 and 5 ps find at a third of the cost; the
+    // default chgtol (1e-14) put dfxtp_1's D-fall setup 19 ps and dlxtp_1's
+    // setup 31 ps short at tt.
+    // Control vectors live in the const plot (each tran makes a new plot; a
+    // `let` or `meas` of a vector the const plot holds writes there).
+    let _ = writeln!(ctl, "option chgtol=1e-16 trtol=7\nsetplot const");
+    for v in ["tq", "dref", "tlim", "wclk", "wsave", "wck", "wpulse", "top", "ok", "okl", "pass", "it", "prev", "lo", "hi", "x"] {
+        let _ = writeln!(ctl, "let {v} = 0");
+    }
+    let hl = |up: bool, lvl: f64| format!("{} {lvl}", if up { ">" } else { "<" });
     for (ci, cs_) in cases.iter().enumerate() {
         let pw = cs_.kind.starts_with("min_pulse");
+        let sh = cs_.name.starts_with("sh");
         let pairs: Vec<(usize, usize)> = if pw { vec![(0, 0)] } else { (0..cs.len()).flat_map(|i| (0..cs.len()).map(move |j| (i, j))).collect() };
         for (i, j) in pairs {
-            let (s, want, max, sample_at, stop_c) = case_scene(cs_, span(cs[i]), span(cs[j]))?;
+            let (rr, rc) = if pw { (r0, r0) } else { (span(cs[i]), span(cs[j])) };
+            let p = case_scene(cs_, rr, rc)?;
             let key = format!("k{ci}_{i}_{j}");
-            let probe = |ctl: &mut String, res: &str| {
-                s.emit(ctl);
+            // the settled delay: at the search's wide end, once per related slew
+            let href = j == 0 && !p.plain;
+            let probe = |ctl: &mut String, res: &str, reference: bool| {
+                p.s.emit(ctl);
+                if reference && p.moves { let _ = writeln!(ctl, "let tq = 1"); }
                 // edges are breakpoints; the truncation error refines them
-                let _ = writeln!(ctl, "tran 10p {stop_c}n 0 {}p", 2.5 * g.max_step_ps);
-                if max {
-                    let _ = writeln!(ctl, "meas tran m MAX {qn} FROM={t1}n TO={}n", t1 + x_hi + 0.1);
-                } else {
-                    let _ = writeln!(ctl, "meas tran m FIND {qn} AT={sample_at}n");
+                let _ = writeln!(ctl, "tran 10p {}n 0 {}p\nlet {res} = 1", p.stop, 2.5 * g.max_step_ps);
+                if p.max {
+                    let _ = writeln!(ctl, "meas tran mc0 MAX {qn} FROM={t1}n TO={}n\nif mc0 < {}\n  let {res} = 0\nend", t1 + x_hi + 0.1, tst.logic_hi * vdd);
+                    return;
                 }
-                let lvl = if max { tst.logic_hi * vdd } else { h };
-                let _ = writeln!(ctl, "if m {} {lvl}\n  let {res} = 1\nelse\n  let {res} = 0\nend", if want { ">" } else { "<" });
+                for (k, (t, want)) in p.checks.iter().enumerate() {
+                    let _ = writeln!(ctl, "meas tran mc{k} FIND {qn} AT={t}n\nif mc{k} {}\n  let {res} = 0\nend", hl(!want, h));
+                }
+                if p.plain { return; }
+                let (smp, want) = p.checks[0];
+                if !p.moves {
+                    let (f, lvl) = if want { ("MIN", (1.0 - STRAY) * vdd) } else { ("MAX", STRAY * vdd) };
+                    let _ = writeln!(ctl, "meas tran mp {f} {qn} FROM={t1}n TO={smp}n\nif mp {}\n  let {res} = 0\nend", hl(!want, lvl));
+                } else if reference {
+                    let _ = writeln!(ctl, "meas tran tq WHEN {qn}={h} {}=1 TD={}n\nlet dref = tq - {:e}\nlet tlim = {:e} + {PUSH} * dref",
+                        if want { "RISE" } else { "FALL" }, t1 - rr, t1 * 1e-9, t1 * 1e-9);
+                } else {
+                    let _ = writeln!(ctl, "meas tran mp FIND {qn} AT=$&tlim\nif mp {}\n  let {res} = 0\nend", hl(!want, h));
+                }
             };
-            // a pulse narrower than its ramps is no pulse: it starts at the ramp
-            let lo = if pw { span(cs[0]) + 0.01 } else { cs_.lo };
-            // Control vectors live in the const plot (each tran makes a new plot).
-            // The first point searches the whole range; the next ones start
-            // from a bracket of +-WARM around the previous point (tables are
-            // smooth) and widen it to the range's end on the side that fails.
+            let (lo, hi) = (cs_.lo * 1e-9, cs_.hi * 1e-9);
             let warm = i + j > 0;
-            if cs_.name == "spw0" {
-                let _ = writeln!(ctl, "setplot const\nlet wsave = 0");
-            }
-            if cs_.name.starts_with("sh") {
-                // SAVE pulses of the min width found, or their ramp if longer
-                let _ = writeln!(ctl, "setplot const\nlet wpulse = wsave\nif wpulse < {w:e}\n  let wpulse = {w:e}\nend", w = (span(cs[j]) + 0.01) * 1e-9);
-            }
-            if warm {
-                let _ = writeln!(ctl, "setplot const\nlet lo = prev - {WARM:e}\nlet hi = prev + {WARM:e}\nlet it = {}", ITER - WARM_ITER);
+            let _ = writeln!(ctl, "setplot const");
+            if sh {
+                // the protocol's floor: CLK's pulse `wck` and both half ramps
+                let _ = writeln!(ctl, "let wck = 1.5 * wclk\nif wck < wclk + {r:e}\n  let wck = wclk + {r:e}\nend\nlet wpulse = wsave\nif wpulse < {w:e}\n  let wpulse = {w:e}\nend",
+                    r = rr * 1e-9, w = (rc + 0.01) * 1e-9);
+                let _ = writeln!(ctl, "let lo = wck + {:e}\nlet top = lo + {:e}\nlet hi = top\nlet it = 0\nlet x = hi", (rr + rc) / 2.0 * 1e-9, x_hi * 1e-9);
+                probe(&mut ctl, "ok", false);
+                let _ = writeln!(ctl, "let x = lo");
+                probe(&mut ctl, "okl", false);
+                // passing at the floor: that is the value
+                let _ = writeln!(ctl, "if okl > 0.5\n  let hi = lo\n  let it = {ITER}\nend");
+            } else if !warm || href {
+                if !warm {
+                    let _ = writeln!(ctl, "let lo = {lo:e}\nlet hi = {hi:e}\nlet it = 0");
+                } else {
+                    let _ = writeln!(ctl, "let lo = prev - {WARM:e}\nlet hi = prev + {WARM:e}\nlet it = {}", ITER - WARM_ITER);
+                }
+                let _ = writeln!(ctl, "let top = {hi:e}\nlet x = top");
+                probe(&mut ctl, "ok", href);
+                let _ = writeln!(ctl, "let x = lo");
+                probe(&mut ctl, "okl", false);
+                if warm {
+                    let _ = writeln!(ctl, "let x = hi");
+                    probe(&mut ctl, "pass", false);
+                    let _ = writeln!(ctl, "if pass < 0.5\n  let lo = hi\n  let hi = top\n  let it = 0\nend");
+                }
             } else {
-                let _ = writeln!(ctl, "setplot const\nlet lo = {:e}\nlet hi = {:e}\nlet x = hi\nlet ok = 0\nlet okl = 0\nlet pass = 0\nlet it = 0\nlet prev = 0", lo * 1e-9, cs_.hi * 1e-9);
+                let _ = writeln!(ctl, "let lo = prev - {WARM:e}\nlet hi = prev + {WARM:e}\nlet it = {}\nlet top = {hi:e}\nlet x = hi", ITER - WARM_ITER);
+                probe(&mut ctl, "ok", false);
+                let _ = writeln!(ctl, "let x = lo");
+                probe(&mut ctl, "okl", false);
+                let _ = writeln!(ctl, "if ok < 0.5\n  let lo = hi\n  let hi = top\n  let it = 0\n  let x = hi");
+                probe(&mut ctl, "ok", false);
+                let _ = writeln!(ctl, "end");
             }
-            let _ = writeln!(ctl, "let x = hi");
-            probe(&mut ctl, "ok");
-            let _ = writeln!(ctl, "let x = lo");
-            probe(&mut ctl, "okl");
-            if warm {
-                let _ = writeln!(ctl, "if ok < 0.5\n  let lo = hi\n  let hi = {:e}\n  let it = 0\n  let x = hi", cs_.hi * 1e-9);
-                probe(&mut ctl, "ok");
-                let _ = writeln!(ctl, "end\nif okl > 0.5\n  let hi = lo\n  let lo = {:e}\n  let it = 0\n  let x = lo", lo * 1e-9);
-                probe(&mut ctl, "okl");
+            if warm && !sh {
+                let _ = writeln!(ctl, "if okl > 0.5\n  let hi = lo\n  let lo = {lo:e}\n  let it = 0\n  let x = lo");
+                probe(&mut ctl, "okl", false);
                 let _ = writeln!(ctl, "end");
             }
             let _ = writeln!(ctl, "while it < {ITER}\n  let x = (lo + hi) / 2");
-            probe(&mut ctl, "pass");
+            probe(&mut ctl, "pass", false);
             let _ = writeln!(ctl, "if pass > 0.5\n  let hi = x\nelse\n  let lo = x\nend\nlet it = it + 1\nend\nlet prev = hi");
-            let _ = writeln!(ctl, "echo THM {key} $&hi\necho THM {key}_ok $&ok\necho THM {key}_okl $&okl");
+            let _ = writeln!(ctl, "echo THM {key} $&hi\necho THM {key}_ok $&ok\necho THM {key}_okl $&okl\necho THM {key}_top $&top");
+            if href && p.moves { let _ = writeln!(ctl, "echo THM {key}_dref $&dref"); }
             if cs_.name.starts_with("spw") {
                 let _ = writeln!(ctl, "setplot const\nif hi > wsave\n  let wsave = hi\nend");
+            }
+            if cs_.name == "pwh" && cell.kind == Kind::Flop {
+                let _ = writeln!(ctl, "setplot const\nlet wclk = hi");
             }
             case_points.push((ci, i, j));
         }
@@ -1117,15 +1221,26 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     for (ci, i, j) in &case_points {
         let cs_ = &cases[*ci];
         let key = format!("k{ci}_{i}_{j}");
+        let at = format!("{} {} vs {} at {} (slews {} / {} ns)", cs_.kind, cs_.pin, cs_.related, c.name, cs[*i], cs[*j]);
+        let sh = cs_.name.starts_with("sh");
         if get(&format!("{key}_ok"))? < 0.5 {
-            return Err(format!("{}: {} {} vs {} fails even at {} ns at {} (slews {} / {} ns)", meta.name, cs_.kind, cs_.pin, cs_.related, cs_.hi, c.name, cs[*i], cs[*j]));
+            return Err(format!("{}: {at} fails even at the search's end ({:.3} ns)", meta.name, get(&format!("{key}_top"))? * 1e9));
         }
         let pw = cs_.kind.starts_with("min_pulse");
-        if get(&format!("{key}_okl"))? > 0.5 && !pw {
-            return Err(format!("{}: {} {} vs {} passes even at {} ns at {} (below the search range)", meta.name, cs_.kind, cs_.pin, cs_.related, cs_.lo, c.name));
+        // a search that ends on its floor or ceiling has found no value
+        // (SAVE's hold excepted: its floor is the protocol's, CLK low first)
+        if get(&format!("{key}_okl"))? > 0.5 && !sh {
+            return Err(format!("{}: {at} passes even at the search's floor ({:.3} ns{})", meta.name, cs_.lo, if pw { ", the pulse's ramps" } else { "" }));
         }
-        // passing at the narrowest pulse: the width is that pulse
-        let x = if pw && get(&format!("{key}_okl"))? > 0.5 { span(cs[0]) + 0.01 } else { get(&key)? * 1e9 };
+        let x = get(&key)? * 1e9;
+        if (x - get(&format!("{key}_top"))? * 1e9).abs() < 1e-6 {
+            return Err(format!("{}: {at} ends on the search's ceiling ({x:.3} ns)", meta.name));
+        }
+        if let Some(d) = res.get(&format!("{key}_dref")) {
+            if !(d.is_finite() && *d > 0.0 && *d < x_hi * 1e-9) {
+                return Err(format!("{}: {at}: no settled delay at the search's end (read {d:e} s)", meta.name));
+            }
+        }
         if pw {
             let e = min_pulse.entry(cs_.pin.clone()).or_insert((None, None));
             // pulse widths are 50%-50% by construction
