@@ -7,6 +7,9 @@ use crate::sim::char::{Arc, CellChar};
 use crate::sim::corners::{Corner, Grid, LibertyCfg};
 use std::fmt::Write;
 
+/// The retention controls' normal-mode level (`retention_pin (save, 0)`).
+const RETENTION_DISABLE: u8 = 0;
+
 pub(crate) fn num(v: f64) -> String {
     // Fixed significant digits, no "-0".
     let s = format!("{:.6}", v);
@@ -204,11 +207,13 @@ fn cell(o: &mut String, m: &CellMeta, ch: &CellChar, g: &Grid, lc: &LibertyCfg) 
                     super::libseq::input_pin(o, s, &p.name);
                 }
                 if t.retention_cell.is_some() {
+                    // Liberty's value is the disable level: the pin's level
+                    // in normal mode (SAVE and RESTORE pulse high, rest low)
                     if t.save_pin.as_deref().unwrap_or("SAVE") == p.name {
-                        let _ = writeln!(o, "      retention_pin (save, 1);");
+                        let _ = writeln!(o, "      retention_pin (save, {RETENTION_DISABLE});");
                     }
                     if t.restore_pin.as_deref().unwrap_or("RESTORE") == p.name {
-                        let _ = writeln!(o, "      retention_pin (restore, 1);");
+                        let _ = writeln!(o, "      retention_pin (restore, {RETENTION_DISABLE});");
                     }
                 }
                 // Retention controls live on the always-on supply.
@@ -301,6 +306,21 @@ mod tests {
         let t = vec![vec![1.0, 2.0], vec![3.0, 4.0]];
         assert_eq!(super::interp(&t, &[0.0, 1.0], &[0.0, 1.0], 0.0, 1.0), 2.0);
         assert_eq!(super::interp(&t, &[0.0, 1.0], &[0.0, 1.0], 0.5, 0.5), 2.5);
+    }
+
+    #[test]
+    fn retention_pins_state_their_normal_mode_level() {
+        use crate::sim::char::CellChar;
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let m = crate::views::meta::load(&root.join("cells"), "thm_sc__srdfxtp_1").unwrap();
+        let all = crate::sim::corners::Corners::load(&root.join("lib/corners.toml")).unwrap();
+        let ch = CellChar { name: m.name.clone(), kind: "flop".into(), area: 1.0, vdd: 1.8, slews_ns: all.grid.slews_ns.clone(), loads_pf: all.grid.loads_pf.clone(), cap: Default::default(),
+            leakage: vec![], arcs: vec![], test: String::new(), failures: vec![], constraints: vec![], pin_power: vec![], clock: None, next_state: None, seq: None, leakage_pg: vec![] };
+        let mut o = String::new();
+        super::cell(&mut o, &m, &ch, &all.grid, &all.liberty);
+        // SAVE and RESTORE are pulsed high, so normal mode (Liberty's value) is 0
+        assert!(o.contains("retention_pin (save, 0);") && o.contains("retention_pin (restore, 0);"), "{o}");
+        assert!(!o.contains("retention_pin (save, 1)") && !o.contains("retention_pin (restore, 1)"));
     }
 
     #[test]
