@@ -1026,8 +1026,10 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
             let _ = writeln!(ctl, "setplot const");
             if sh {
                 // the protocol's floor: CLK's pulse `wck` and both half ramps
-                let _ = writeln!(ctl, "let wck = 1.5 * wclk\nif wck < wclk + {r:e}\n  let wck = wclk + {r:e}\nend\nlet wpulse = wsave\nif wpulse < {w:e}\n  let wpulse = {w:e}\nend",
-                    r = rr * 1e-9, w = (rc + 0.01) * 1e-9);
+                // SAVE's min width measured at the fastest ramp: at a slower
+                // one the pulse keeps its plateau (wider by the ramps' difference)
+                let _ = writeln!(ctl, "let wck = 1.5 * wclk\nif wck < wclk + {r:e}\n  let wck = wclk + {r:e}\nend\nlet wpulse = wsave + {w:e}",
+                    r = rr * 1e-9, w = (rc - r0) * 1e-9);
                 let _ = writeln!(ctl, "let lo = wck + {:e}\nlet top = lo + {:e}\nlet hi = top\nlet it = 0\nlet x = hi", (rr + rc) / 2.0 * 1e-9, x_hi * 1e-9);
                 probe(&mut ctl, "ok", false);
                 let _ = writeln!(ctl, "let x = lo");
