@@ -49,7 +49,7 @@ Read from `build/gds/thm_sc.gds` and `cells/<name>/`:
 | switch_cell_type, switch_pin, switch_on_level, switched_pin, switch_input | header: Liberty `switch_cell_type`, `switch_pin`, the switched `pg_pin` (pg_type internal_power, `switch_function`, `pg_function`) |
 | min_swing, swing_load_a | header: stated swing (fraction of VDD) and load current; defaults in `lib/corners.toml` |
 | always_on_pin | always-on buffer: Liberty `always_on`, outputs related to this supply (pg_type backup_power) |
-| retention_cell, retention_pin, save_pin, restore_pin | retention flop: Liberty `retention_cell`, `retention_pin (save/restore, 1)` on the control pins, which relate to the always-on supply |
+| retention_cell, retention_pin, save_pin, restore_pin | retention flop: Liberty `retention_cell`, `retention_pin (save/restore, 0)` on the control pins (Liberty's value is the disable level, the pin's level in normal mode: both pulse high), which relate to the always-on supply |
 
 ## Simulation (`thimble char`)
 
@@ -132,10 +132,50 @@ charge x VDD beyond the static power, the start state's before the input
 crosses 50 % and the end state's after, each read off the quiet start of the
 transient from that state; minus C VDD^2 on the rising one), input
 capacitance (charge drawn during the rising input's ramp / VDD) and leakage
-per input state; flops also
-setup/hold (coarse sweep, then a fine sweep inside the bracket: 16 + 16 points
-over -0.5..1 ns, resolution 6 ps; 50%-to-50% on both pins; passing means the
-state is right after the edge, no push-out limit).
+per input state; sequential cells also their constraints and pulse widths
+(below).
+
+Constraints (setup, hold, recovery, removal, rise and fall, every corner;
+`src/sim/flop.rs`), 50 %-to-50 % on both pins, at the grid load nearest
+0.005 pF. The criterion, also stated in each Liberty's header: a margin
+passes when the right value is captured AND the output that moves at the
+related edge (CLK->Q, GATE->Q, CLK->GCLK) crosses 50 % no later than 1.1x
+its settled delay, the delay with the constrained edge at the search's wide
+end (1 ns, scaled at slow corners). Where no output moves at the related
+edge (removal; the latch, whose output follows D while open; a clock gate
+holding GCLK low) the output must stay within 10 % of VDD of its level from
+the related edge on. Hold and removal are the mirror: the data changes
+after the edge. The state alone is no criterion: right at that cliff
+dfxtp_1's CLK->Q was +93 % at tt (0.519 vs 0.269 ns) and its D-fall setup
+did not capture at the bench; at 10 % push-out its setup is ~0.15 ns at tt.
+The smallest passing margin is found by bisection inside ngspice (8 steps
+over -0.6..1 ns, ~6 ps; the next table point from +-0.05 ns around the last,
+4 steps); the settled delay is read once per related slew. Probes run with
+chgtol 1e-16 and a 50 ps ceiling: the default chgtol put dfxtp_1's D-fall
+setup 19 ps and dlxtp_1's setup 31 ps short against 5 ps steps.
+
+Pulse widths (CLK high and low, the latch enable, RESET_B / SET_B, SAVE and
+RESTORE): the narrowest pulse, 50 %-to-50 %, at the fastest table slew,
+after which the state is right for both values the pulse can capture (a
+clock gate's GCLK pulse must reach 90 % of VDD). A search that ends on its
+floor (a pulse as narrow as its ramps) or its ceiling, or a constraint that
+passes at -0.6 ns or fails at 1 ns, fails the cell's characterisation with
+the case named: it is not a value.
+
+Retention protocol (srdfxtp_1): SAVE and RESTORE rest low (normal mode) and
+pulse high; CLK is low while SAVE or RESTORE is high. To retain: the value
+clocked in, CLK low, a SAVE pulse (the balloon latch on KAPWR takes Q), then
+SLEEP / VPWR off. After power-up, with CLK still low, a RESTORE pulse puts
+the balloon's value back into the flop; clocking resumes after RESTORE has
+fallen. SAVE's `non_seq_hold_rising` against CLK is measured inside it: CLK
+pulses high for 1.5x its min_pulse_width_high (at least that width plus its
+ramp), capturing the value; SAVE rises x after CLK rose, at SAVE's own
+min_pulse_width (wider by the ramp difference at a slower SAVE ramp, so the
+pulse keeps its plateau); the other value is written and RESTORE pulses; x
+is the smallest at which the captured value comes back, from the protocol's
+floor (SAVE rising only once CLK has fallen), which is the value where it
+passes already. SAVE and RESTORE widths: for both saved values, the other
+value written through the flop before RESTORE.
 
 Arcs: a unate input is measured at the first side-input state that makes
 the output follow it; a non-unate one (xor, mux select) at every such state,
