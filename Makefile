@@ -187,6 +187,12 @@ char-kit: $(THIMBLE)
 verify: char-data
 	@$(THIMBLE) verify --build $(BUILD)/verify --ext $(BUILD)/ext --md reports/verify.md > $(BUILD)/verify.log 2>&1; rc=$$?; \
 	  grep -E '^(pass|OUT) |^verify:' $(BUILD)/verify.log; [ $$rc -le 1 ] || { cat $(BUILD)/verify.log; exit $$rc; }
+.PHONY: constraint-test
+# constraint-test: the Liberty's setup, hold, recovery and removal on the
+#   extracted dfxtp_1 and dfrtp_1 at tt and ss: 5 ps inside passes, 5 ps past
+#   fails (tests/constraints.rs, on the char results of $(BUILD)).
+constraint-test: char-data
+	@set -o pipefail; THIMBLE_BUILD=$(abspath $(BUILD)) cargo test --release --quiet --test constraints -- --ignored 2>&1 | tail -n 20
 verify-test: $(THIMBLE)
 	@test -f $(BUILD)/verify/findings.json || { echo "verify-test: $(BUILD)/verify/findings.json missing (make verify)"; exit 2; }
 	@$(THIMBLE) verify --build $(BUILD)/verify --plant > $(BUILD)/verify_test.log 2>&1; rc=$$?; \
@@ -544,7 +550,7 @@ abc:
 # runs alone.
 TEST_FIRST := rust rust-test stamps-test cells
 TEST_SIDE := access-openroad block block-mutant platform orfs-aon orfs-config-test orfs
-TEST_MAIN := solve-test drc lvs drc-mutant xor xor-test check headers aopt pswitch-test pg-test access kitqa libcheck libcheck-test tapkapwr-mutant char risefall risefall-test lib-check verify verify-test abc mutants retention retention-test seq-test ppa ppa-test
+TEST_MAIN := solve-test drc lvs drc-mutant xor xor-test check headers aopt pswitch-test pg-test access kitqa libcheck libcheck-test tapkapwr-mutant char constraint-test risefall risefall-test lib-check verify verify-test abc mutants retention retention-test seq-test ppa ppa-test
 TEST_LAST := fuzz check-rate release-test
 TEST_STAGES := $(TEST_FIRST) $(TEST_SIDE) $(TEST_MAIN) $(TEST_LAST)
 test:

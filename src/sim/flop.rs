@@ -23,14 +23,17 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
 
-/// Bisection steps after the two end checks (1.6 ns range -> ~6 ps).
-const ITER: usize = 8;
+/// Bisection steps after the two end checks (1.6 ns range -> ~3 ps: a
+/// margin 5 ps short of the table's fails, the search's step is below that).
+const ITER: usize = 9;
+/// ... of a pulse width (~4 ps).
+const PW_ITER: usize = 8;
 /// Search range of setup/hold/recovery/removal offsets and pulse widths, ns.
 const X_LO: f64 = -0.6;
 /// Warm start of the next table point: bracket +-WARM s around the last
-/// result, WARM_ITER steps (0.1 ns / 16 -> ~6 ps).
+/// result, WARM_ITER steps (0.1 ns / 32 -> ~3 ps).
 const WARM: f64 = 0.05e-9;
-const WARM_ITER: usize = 4;
+const WARM_ITER: usize = 5;
 const X_HI: f64 = 1.0;
 /// A pulse-width search starts this much above its ramp, ns.
 const W_LO: f64 = 0.01;
@@ -1065,7 +1068,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 probe(&mut ctl, "okl", false);
                 let _ = writeln!(ctl, "end");
             }
-            let _ = writeln!(ctl, "while it < {ITER}\n  let x = (lo + hi) / 2");
+            let _ = writeln!(ctl, "while it < {}\n  let x = (lo + hi) / 2", if pw { PW_ITER } else { ITER });
             probe(&mut ctl, "pass", false);
             let _ = writeln!(ctl, "if pass > 0.5\n  let hi = x\nelse\n  let lo = x\nend\nlet it = it + 1\nend\nlet prev = hi");
             let _ = writeln!(ctl, "echo THM {key} $&hi\necho THM {key}_ok $&ok\necho THM {key}_okl $&okl\necho THM {key}_top $&top");
