@@ -23,9 +23,10 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
 
-/// Bisection steps after the two end checks (1.6 ns range -> ~3 ps: a
-/// margin 5 ps short of the table's fails, the search's step is below that).
-const ITER: usize = 9;
+/// Resolution of a constraint search, ns: a margin 5 ps short of the
+/// table's must fail, so the search's last step is below that. The cold
+/// search takes as many bisection steps as its range needs (9 over 1.6 ns).
+const RES_NS: f64 = 0.0032;
 /// ... of a pulse width (~4 ps).
 const PW_ITER: usize = 8;
 /// Search range of setup/hold/recovery/removal offsets and pulse widths, ns.
@@ -726,6 +727,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     // search range, wider at slow corners (Grid::time_scale); the reference
     // edge moves later by as much, so the earliest moving edge stays put
     let (x_lo, x_hi) = (X_LO * g.time_scale, X_HI * g.time_scale);
+    let iter = ((x_hi - x_lo) / RES_NS).log2().ceil() as usize;
     let t1 = 3.2 + (x_hi - X_HI); // reference edge (50%), ns: moving edges stay after the preamble
     let t_s = t1 + x_hi + 0.1 + settle_c; // sample time
     // pulse widths at the fastest table slew: the narrowest pulse is its ramps'
@@ -1038,12 +1040,12 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 let _ = writeln!(ctl, "let x = lo");
                 probe(&mut ctl, "okl", false);
                 // passing at the floor: that is the value
-                let _ = writeln!(ctl, "if okl > 0.5\n  let hi = lo\n  let it = {ITER}\nend");
+                let _ = writeln!(ctl, "if okl > 0.5\n  let hi = lo\n  let it = {iter}\nend");
             } else if !warm || href {
                 if !warm {
                     let _ = writeln!(ctl, "let lo = {lo:e}\nlet hi = {hi:e}\nlet it = 0");
                 } else {
-                    let _ = writeln!(ctl, "let lo = prev - {WARM:e}\nlet hi = prev + {WARM:e}\nlet it = {}", ITER - WARM_ITER);
+                    let _ = writeln!(ctl, "let lo = prev - {WARM:e}\nlet hi = prev + {WARM:e}\nlet it = {}", iter - WARM_ITER);
                 }
                 let _ = writeln!(ctl, "let top = {hi:e}\nlet x = top");
                 probe(&mut ctl, "ok", href);
@@ -1055,7 +1057,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                     let _ = writeln!(ctl, "if pass < 0.5\n  let lo = hi\n  let hi = top\n  let it = 0\nend");
                 }
             } else {
-                let _ = writeln!(ctl, "let lo = prev - {WARM:e}\nlet hi = prev + {WARM:e}\nlet it = {}\nlet top = {hi:e}\nlet x = hi", ITER - WARM_ITER);
+                let _ = writeln!(ctl, "let lo = prev - {WARM:e}\nlet hi = prev + {WARM:e}\nlet it = {}\nlet top = {hi:e}\nlet x = hi", iter - WARM_ITER);
                 probe(&mut ctl, "ok", false);
                 let _ = writeln!(ctl, "let x = lo");
                 probe(&mut ctl, "okl", false);
@@ -1068,7 +1070,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 probe(&mut ctl, "okl", false);
                 let _ = writeln!(ctl, "end");
             }
-            let _ = writeln!(ctl, "while it < {}\n  let x = (lo + hi) / 2", if pw { PW_ITER } else { ITER });
+            let _ = writeln!(ctl, "while it < {}\n  let x = (lo + hi) / 2", if pw { PW_ITER } else { iter });
             probe(&mut ctl, "pass", false);
             let _ = writeln!(ctl, "if pass > 0.5\n  let hi = x\nelse\n  let lo = x\nend\nlet it = it + 1\nend\nlet prev = hi");
             let _ = writeln!(ctl, "echo THM {key} $&hi\necho THM {key}_ok $&ok\necho THM {key}_okl $&okl\necho THM {key}_top $&top");

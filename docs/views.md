@@ -148,9 +148,14 @@ the related edge on. Hold and removal are the mirror: the data changes
 after the edge. The state alone is no criterion: right at that cliff
 dfxtp_1's CLK->Q was +93 % at tt (0.519 vs 0.269 ns) and its D-fall setup
 did not capture at the bench; at 10 % push-out its setup is ~0.15 ns at tt.
-The smallest passing margin is found by bisection inside ngspice (8 steps
-over -0.6..1 ns, ~6 ps; the next table point from +-0.05 ns around the last,
-4 steps); the settled delay is read once per related slew. Probes run with
+The smallest passing margin is found by bisection inside ngspice to ~3 ps,
+below the 5 ps by which a margin short of the table's must fail (9 steps
+over -0.6..1 ns, more where slow corners widen the range; the next table
+point from +-0.05 ns around the last, 5 steps); the settled delay is read
+once per related slew. `make constraint-test` (tests/constraints.rs, its own
+decks) checks the written Liberty on the extracted dfxtp_1 and dfrtp_1 at
+tt_025C_1v80 and ss_100C_1v60: 5 ps inside each setup, hold, recovery and
+removal the check passes, 5 ps past it fails. Probes run with
 chgtol 1e-16 and a 50 ps ceiling: the default chgtol put dfxtp_1's D-fall
 setup 19 ps and dlxtp_1's setup 31 ps short against 5 ps steps.
 
