@@ -27,8 +27,9 @@ use std::path::Path;
 /// table's must fail, so the search's last step is below that. The cold
 /// search takes as many bisection steps as its range needs (9 over 1.6 ns).
 const RES_NS: f64 = 0.0032;
-/// ... of a pulse width (~4 ps).
-const PW_ITER: usize = 8;
+/// ... of a pulse width, over W_LO..PW_HI x the time scale (~4 ps).
+const PW_ITER: usize = 7;
+const PW_HI: f64 = 0.5;
 /// Search range of setup/hold/recovery/removal offsets and pulse widths, ns.
 const X_LO: f64 = -0.6;
 /// Warm start of the next table point: bracket +-WARM s around the last
@@ -730,6 +731,8 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     let iter = ((x_hi - x_lo) / RES_NS).log2().ceil() as usize;
     let t1 = 3.2 + (x_hi - X_HI); // reference edge (50%), ns: moving edges stay after the preamble
     let t_s = t1 + x_hi + 0.1 + settle_c; // sample time
+    // ... where every moving edge comes before the related one (setup, recovery)
+    let t_early = t1 + 0.1 + settle_c;
     // pulse widths at the fastest table slew: the narrowest pulse is its ramps'
     let r0 = span(g.slews_ns[0]);
     struct Case { name: String, pin: String, related: String, kind: String, rise: bool, lo: f64, hi: f64 }
@@ -738,7 +741,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     let dp = cell.data.clone();
     let mk = |name: &str, pin: &str, rel: &str, kind: &str, rise: bool, lo: f64, hi: f64| Case { name: name.into(), pin: pin.into(), related: rel.into(), kind: kind.into(), rise, lo, hi };
     let (ss, st) = (g.time_scale, 1.0 * g.time_scale); // retention scenes: time scale, a long control pulse
-    let w_lo = r0 + W_LO;
+    let (w_lo, pw_hi) = (r0 + W_LO, PW_HI * g.time_scale);
     match cell.kind {
         Kind::Flop => {
             for rise in [true, false] {
@@ -751,18 +754,18 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 cases.push(mk(&format!("rc{i}"), ap, &ck, "recovery_rising", *low, x_lo, x_hi));
                 cases.push(mk(&format!("rm{i}"), ap, &ck, "removal_rising", *low, x_lo, x_hi));
             }
-            cases.push(mk("pwh", &ck, &ck, "min_pulse_width_high", true, w_lo, x_hi));
-            cases.push(mk("pwl", &ck, &ck, "min_pulse_width_low", true, w_lo, x_hi));
+            cases.push(mk("pwh", &ck, &ck, "min_pulse_width_high", true, w_lo, pw_hi));
+            cases.push(mk("pwl", &ck, &ck, "min_pulse_width_low", true, w_lo, pw_hi));
             for (i, (ap, low, _)) in cell.asyncs.iter().enumerate() {
-                cases.push(mk(&format!("apw{i}"), ap, ap, if *low { "min_pulse_width_low" } else { "min_pulse_width_high" }, true, w_lo, x_hi));
+                cases.push(mk(&format!("apw{i}"), ap, ap, if *low { "min_pulse_width_low" } else { "min_pulse_width_high" }, true, w_lo, pw_hi));
             }
             if let (true, Some(sv), Some(rs)) = (cell.retention, &cell.save, &cell.restore) {
                 // each for both saved values (the table keeps the larger);
                 // SAVE's width before its hold (its pulses are that wide)
-                for v in 0..2 { cases.push(mk(&format!("spw{v}"), sv, sv, "min_pulse_width_high", true, w_lo, x_hi)); }
+                for v in 0..2 { cases.push(mk(&format!("spw{v}"), sv, sv, "min_pulse_width_high", true, w_lo, pw_hi)); }
                 // the range starts at the protocol's floor, found in the deck
                 for v in 0..2 { cases.push(mk(&format!("sh{v}"), sv, &ck, "non_seq_hold_rising", true, 0.0, 2.5 * x_hi)); }
-                for v in 0..2 { cases.push(mk(&format!("rpw{v}"), rs, rs, "min_pulse_width_high", true, w_lo, x_hi)); }
+                for v in 0..2 { cases.push(mk(&format!("rpw{v}"), rs, rs, "min_pulse_width_high", true, w_lo, pw_hi)); }
             }
         }
         Kind::Latch => {
@@ -772,7 +775,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 cases.push(mk(&format!("su_{s}"), &dp, &ck, &format!("setup_{e}"), rise, x_lo, x_hi));
                 cases.push(mk(&format!("ho_{s}"), &dp, &ck, &format!("hold_{e}"), rise, x_lo, x_hi));
             }
-            cases.push(mk("pwh", &ck, &ck, if cell.en_high { "min_pulse_width_high" } else { "min_pulse_width_low" }, true, w_lo, x_hi));
+            cases.push(mk("pwh", &ck, &ck, if cell.en_high { "min_pulse_width_high" } else { "min_pulse_width_low" }, true, w_lo, pw_hi));
         }
         Kind::Icg => {
             for rise in [true, false] {
@@ -780,14 +783,16 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 cases.push(mk(&format!("su_{s}"), &dp, &ck, "setup_rising", rise, x_lo, x_hi));
                 cases.push(mk(&format!("ho_{s}"), &dp, &ck, "hold_rising", rise, x_lo, x_hi));
             }
-            cases.push(mk("pwh", &ck, &ck, "min_pulse_width_high", true, w_lo, x_hi));
-            cases.push(mk("pwl", &ck, &ck, "min_pulse_width_low", true, w_lo, x_hi));
+            cases.push(mk("pwh", &ck, &ck, "min_pulse_width_high", true, w_lo, pw_hi));
+            cases.push(mk("pwl", &ck, &ck, "min_pulse_width_low", true, w_lo, pw_hi));
         }
     }
     let sample_at = if cell.kind == Kind::Icg { t1 + 0.8 } else { t_s };
-    // a pulse scene's second pulse (the other value): after the first's sample
-    let t2 = sample_at + 0.6 + x_hi;
-    let sample2 = t2 + (sample_at - t1);
+    // a pulse scene: sampled after the widest pulse; its second pulse (the
+    // other value) after the first's sample
+    let smp_pw = if cell.kind == Kind::Icg { sample_at } else { t1 + pw_hi + 0.1 + settle_c };
+    let t2 = smp_pw + 0.6 + pw_hi;
+    let sample2 = t2 + (smp_pw - t1);
     // Retention scenes, built from the protocol of the cell's model: a value
     // clocked in (D, then a CLK pulse), long SAVE / RESTORE pulses.
     let clk_in = |s: &mut Scene, t: f64, v: bool| -> f64 {
@@ -877,7 +882,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                     s.p(&dp).edge(0.1, vof(!newv), 0.0);
                     s.p(&ck).edge(t0, vdd, rr).edge(t0 + 0.9, 0.0, rr).edge(t1, vdd, rr).edge(t1 + 1.0, 0.0, rr);
                     if su { s.p(&dp).edge_k(t1, -1.0, vof(newv), rc); } else { s.p(&dp).edge(tp, vof(newv), rc).edge_k(t1, 1.0, vof(!newv), rc); }
-                    checks.push((t_s, q(newv)));
+                    checks.push((if su { t_early } else { t_s }, q(newv)));
                 } else if n.starts_with("rc") || n.starts_with("rm") {
                     let i: usize = n[2..].parse().unwrap();
                     let (ap, low, val) = cell.asyncs[i].clone();
@@ -889,14 +894,14 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                     // recovery: the edge is seen (D captured); removal: it is
                     // not, and the output holds still
                     moves = sign < 0.0;
-                    checks.push((t_s, if moves { q(!val) } else { q(val) }));
+                    checks.push(if moves { (t_early, q(!val)) } else { (t_s, q(val)) });
                 } else if let Some(i) = n.strip_prefix("apw") {
                     // the control pulses over the other value, the clock low
                     let (ap, low, val) = cell.asyncs[i.parse::<usize>().unwrap()].clone();
                     s.p(&dp).edge(0.1, vof(!val), 0.0);
                     s.p(&ck).edge(t0, vdd, rr).edge(t0 + 0.9, 0.0, rr);
                     pulse_x(&mut s, &ap, t1, vof(!low), vof(low), false);
-                    checks.push((t_s, q(val)));
+                    checks.push((smp_pw, q(val)));
                 } else if let Some(v) = ["spw", "sh", "rpw"].iter().find_map(|p| n.strip_prefix(p)) {
                     let (smp, end) = ret_scene(&mut s, n, v == "1", rr, rc);
                     stop = end;
@@ -910,9 +915,9 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                     if !low { s.p(&ck).edge(t0 + 0.9, 0.0, rr); }
                     s.p(&dp).edge(tp, vdd, rc);
                     pulse_x(&mut s, &ck, t1, vdd, 0.0, low);
-                    s.p(&dp).edge(sample_at + 0.1, 0.0, rc);
+                    s.p(&dp).edge(smp_pw + 0.1, 0.0, rc);
                     pulse_x(&mut s, &ck, t2, vdd, 0.0, low);
-                    checks.extend([(sample_at, q(true)), (sample2, q(false))]);
+                    checks.extend([(smp_pw, q(true)), (sample2, q(false))]);
                 }
             }
             Kind::Latch => {
@@ -923,9 +928,9 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                     s.p(&ck).edge(t0, on, rr).edge(t0 + 0.9, off, rr);
                     s.p(&dp).edge(tp, vdd, rc);
                     pulse_x(&mut s, &ck, t1, on, off, false);
-                    s.p(&dp).edge(sample_at + 0.1, 0.0, rc);
+                    s.p(&dp).edge(smp_pw + 0.1, 0.0, rc);
                     pulse_x(&mut s, &ck, t2, on, off, false);
-                    checks.extend([(sample_at, q(true)), (sample2, q(false))]);
+                    checks.extend([(smp_pw, q(true)), (sample2, q(false))]);
                 } else {
                     let su = n.starts_with("su");
                     let newv = if su { cs_.rise } else { !cs_.rise };
@@ -934,7 +939,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                     if su { s.p(&dp).edge_k(t1, -1.0, vof(newv), rc); } else { s.p(&dp).edge(tp, vof(newv), rc).edge_k(t1, 1.0, vof(!newv), rc); }
                     // the output follows D while open: at the closing edge it must be there
                     moves = false;
-                    checks.push((t_s, q(newv)));
+                    checks.push((if su { t_early } else { t_s }, q(newv)));
                 }
             }
             Kind::Icg => {
@@ -944,6 +949,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                     s.p(&dp).edge(0.1, vdd, 0.0);
                     pulse_x(&mut s, &ck, t1, vdd, 0.0, false);
                     max = true;
+                    stop = t1 + pw_hi + 0.15;
                     checks.push((t1, true));
                 } else if n == "pwl" {
                     // low pulses letting GATE 1, then 0 in
@@ -965,6 +971,8 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
             }
         }
         if pw && checks.len() > 1 { stop = sample2 + 0.05; }
+        if pw && checks.len() == 1 && checks[0].0 == smp_pw { stop = smp_pw + 0.05; }
+        if checks.last().is_some_and(|c| c.0 == t_early) { stop = t_early + 0.05; }
         // A retention scene must be one the model passes at the search's end.
         if [&sv, &rs].contains(&&cs_.pin) {
             let want = checks[0].1;
@@ -988,8 +996,11 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
     // Control vectors live in the const plot (each tran makes a new plot; a
     // `let` or `meas` of a vector the const plot holds writes there).
     let _ = writeln!(ctl, "option chgtol=1e-16 trtol=7\nsetplot const");
-    for v in ["tq", "dref", "tlim", "wclk", "wsave", "wck", "wpulse", "top", "ok", "okl", "pass", "it", "prev", "lo", "hi", "x"] {
+    for v in ["tq", "dref", "tlim", "wclk", "wsave", "wck", "wpulse", "top", "ok", "okl", "pass", "it", "prev", "lo", "hi", "x", "rng"] {
         let _ = writeln!(ctl, "let {v} = 0");
+    }
+    for i in 0..cs.len() {
+        for j in 0..cs.len() { let _ = writeln!(ctl, "let v{i}_{j} = 0"); }
     }
     let hl = |up: bool, lvl: f64| format!("{} {lvl}", if up { ">" } else { "<" });
     for (ci, cs_) in cases.iter().enumerate() {
@@ -1008,7 +1019,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 // edges are breakpoints; the truncation error refines them
                 let _ = writeln!(ctl, "tran 10p {}n 0 {}p\nlet {res} = 1", p.stop, 2.5 * g.max_step_ps);
                 if p.max {
-                    let _ = writeln!(ctl, "meas tran mc0 MAX {qn} FROM={t1}n TO={}n\nif mc0 < {}\n  let {res} = 0\nend", t1 + x_hi + 0.1, tst.logic_hi * vdd);
+                    let _ = writeln!(ctl, "meas tran mc0 MAX {qn} FROM={t1}n TO={}n\nif mc0 < {}\n  let {res} = 0\nend", t1 + pw_hi + 0.1, tst.logic_hi * vdd);
                     return;
                 }
                 for (k, (t, want)) in p.checks.iter().enumerate() {
@@ -1029,6 +1040,17 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
             let (lo, hi) = (cs_.lo * 1e-9, cs_.hi * 1e-9);
             let warm = i + j > 0;
             let _ = writeln!(ctl, "setplot const");
+            // a widened bracket gets the steps its width needs for the cold
+            // search's resolution (doublings of its width up to half the range)
+            let steps = format!("let rng = hi - lo\nlet it = 0\nwhile rng < {:e}\n  let rng = rng * 2\n  let it = it + 1\nend", (hi - lo) / 2.0);
+            if warm && !sh {
+                // the neighbouring points' value, moved as the other axis moved it
+                let _ = match (i, j) {
+                    (0, _) => writeln!(ctl, "let prev = v0_{}", j - 1),
+                    (_, 0) => writeln!(ctl, "let prev = v{}_0", i - 1),
+                    _ => writeln!(ctl, "let prev = v{i}_{} + v{}_{j} - v{}_{}", j - 1, i - 1, i - 1, j - 1),
+                };
+            }
             if sh {
                 // the protocol's floor: CLK's pulse `wck` and both half ramps
                 // SAVE's min width measured at the fastest ramp: at a slower
@@ -1054,25 +1076,26 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
                 if warm {
                     let _ = writeln!(ctl, "let x = hi");
                     probe(&mut ctl, "pass", false);
-                    let _ = writeln!(ctl, "if pass < 0.5\n  let lo = hi\n  let hi = top\n  let it = 0\nend");
+                    let _ = writeln!(ctl, "if pass < 0.5\n  let lo = hi\n  let hi = top\n{steps}\nend");
                 }
             } else {
                 let _ = writeln!(ctl, "let lo = prev - {WARM:e}\nlet hi = prev + {WARM:e}\nlet it = {}\nlet top = {hi:e}\nlet x = hi", iter - WARM_ITER);
                 probe(&mut ctl, "ok", false);
                 let _ = writeln!(ctl, "let x = lo");
                 probe(&mut ctl, "okl", false);
-                let _ = writeln!(ctl, "if ok < 0.5\n  let lo = hi\n  let hi = top\n  let it = 0\n  let x = hi");
+                let _ = writeln!(ctl, "if ok < 0.5\n  let lo = hi\n  let hi = top\n{steps}\n  let x = hi");
                 probe(&mut ctl, "ok", false);
                 let _ = writeln!(ctl, "end");
             }
             if warm && !sh {
-                let _ = writeln!(ctl, "if okl > 0.5\n  let hi = lo\n  let lo = {lo:e}\n  let it = 0\n  let x = lo");
+                let _ = writeln!(ctl, "if okl > 0.5\n  let hi = lo\n  let lo = {lo:e}\n{steps}\n  let x = lo");
                 probe(&mut ctl, "okl", false);
                 let _ = writeln!(ctl, "end");
             }
             let _ = writeln!(ctl, "while it < {}\n  let x = (lo + hi) / 2", if pw { PW_ITER } else { iter });
             probe(&mut ctl, "pass", false);
             let _ = writeln!(ctl, "if pass > 0.5\n  let hi = x\nelse\n  let lo = x\nend\nlet it = it + 1\nend\nlet prev = hi");
+            if !pw && !sh { let _ = writeln!(ctl, "let v{i}_{j} = hi"); }
             let _ = writeln!(ctl, "echo THM {key} $&hi\necho THM {key}_ok $&ok\necho THM {key}_okl $&okl\necho THM {key}_top $&top");
             if href && p.moves { let _ = writeln!(ctl, "echo THM {key}_dref $&dref"); }
             if cs_.name.starts_with("spw") {
