@@ -1011,8 +1011,8 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
             let (rr, rc) = if pw { (r0, r0) } else { (span(cs[i]), span(cs[j])) };
             let p = case_scene(cs_, rr, rc)?;
             let key = format!("k{ci}_{i}_{j}");
-            // the settled delay: at the search's wide end, once per related slew
-            let href = j == 0 && !p.plain;
+            // the settled delay (where the output moves): at the search's wide end, once per related slew
+            let href = j == 0 && !p.plain && p.moves;
             let probe = |ctl: &mut String, res: &str, reference: bool| {
                 p.s.emit(ctl);
                 if reference && p.moves { let _ = writeln!(ctl, "let tq = 1"); }
