@@ -15,7 +15,9 @@ use util::root;
 fn same(cell: &str, pin: &str, out: &str, when: &str) {
     let mut all = Corners::load(&root().join("lib/corners.toml")).unwrap();
     let (s, l) = (off_grid(&all.grid.slews_ns), off_grid(&all.grid.loads_pf));
-    all.grid.slews_ns = vec![s];
+    // the grid's fastest slew first: pulse widths are searched at it (a
+    // pulse as narrow as slower ramps is the search's floor, an error)
+    all.grid.slews_ns = vec![all.grid.slews_ns[0], s];
     all.grid.loads_pf = vec![l];
     // one constraint point: the full run's searches come after its arcs and cost the most
     all.grid.constraint_slews_ns = vec![s];
@@ -32,7 +34,7 @@ fn same(cell: &str, pin: &str, out: &str, when: &str) {
     let a = char::characterise_arc(&m, &net, &c, &all, &dir.join("arc"), &sel).unwrap();
     for (k, x, y) in [("cell_rise", &f.cell_rise, &a.cell_rise), ("cell_fall", &f.cell_fall, &a.cell_fall),
                       ("rise_transition", &f.rise_transition, &a.rise_transition), ("fall_transition", &f.fall_transition, &a.fall_transition)] {
-        let (x, y) = (x[0][0], y[0][0]);
+        let (x, y) = (x[1][0], y[1][0]);
         // same transients: equal to ngspice's printed digits (1e-6 relative)
         assert!(x > 0.0 && (x - y).abs() <= 1e-6 * x, "{cell} {pin}->{out} {k} at slew {s} ns, load {l} pF: full {x}, one arc {y}");
     }
