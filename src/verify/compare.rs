@@ -316,8 +316,10 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
             }
         }
     }
-    // Constraints: setup, hold, recovery, removal by the stated criterion
-    // (two-sided) and by the 10 % push-out one (the Liberty no smaller).
+    // Constraints: setup, hold, recovery, removal by the criterion the
+    // Liberty states (docs/views.md): the right capture and at most 10 %
+    // push-out (two-sided); the right capture alone is a floor below which a
+    // value is wrong whatever the criterion.
     for pg in g.children("pin") {
         let pin = pg.args.first().cloned().unwrap_or_default();
         for (k, t) in pg.children("timing").enumerate() {
@@ -334,13 +336,13 @@ fn cell(cfg: &Config, head: &Group, g: &Group, m: &CellMeas) -> Result<Vec<Findi
                 let lib = read(&tb, c.related_slew_ns, c.constrained_slew_ns);
                 let at = |what: &str| format!("{pin} {tt} {tab} vs {rel} at {} / {} ns ({what})", c.related_slew_ns, c.constrained_slew_ns);
                 let pt = Some((c.related_slew_ns, c.constrained_slew_ns));
-                match c.stated_ns {
-                    None => o.text("constraint", at("stated criterion"), loc.clone(), &lib.map(fmt).unwrap_or("missing".into()), "no margin found in the search range", false),
-                    Some(v) => o.number("constraint", at("stated criterion"), loc.clone(), pt, lib, v, cfg.tol("constraint")),
-                }
                 match c.pushout_ns {
-                    None => o.text("constraint push-out", at("10 % push-out"), loc, &lib.map(fmt).unwrap_or("missing".into()), "no margin found in the search range", false),
-                    Some(v) => o.at_least("constraint push-out", at("10 % push-out"), loc, pt, lib, v, cfg.tol("constraint")),
+                    None => o.text("constraint", at("10 % push-out"), loc.clone(), &lib.map(fmt).unwrap_or("missing".into()), "no margin found in the search range", false),
+                    Some(v) => o.number("constraint", at("10 % push-out"), loc.clone(), pt, lib, v, cfg.tol("constraint")),
+                }
+                match c.stated_ns {
+                    None => o.text("constraint capture", at("right capture"), loc, &lib.map(fmt).unwrap_or("missing".into()), "no margin found in the search range", false),
+                    Some(v) => o.at_least("constraint capture", at("right capture"), loc, pt, lib, v, cfg.tol("constraint")),
                 }
             }
         }
@@ -582,7 +584,7 @@ mod tests {
         let loc = super::Loc { pin: "D".into(), group: "timing".into(), index: 0, attr: "rise_constraint".into() };
         // 12.5 ps allowed below the bench's 0.148 ns; any amount above
         for (lib, ok) in [(0.148 - 0.012, true), (0.148 - 0.013, false), (0.5, true)] {
-            o.at_least("constraint push-out", String::new(), loc.clone(), None, Some(lib), 0.148, tol);
+            o.at_least("constraint capture", String::new(), loc.clone(), None, Some(lib), 0.148, tol);
             assert_eq!(o.f.last().unwrap().ok, ok, "{lib}");
         }
     }

@@ -43,7 +43,7 @@ const CASES: &[(&str, Fault, Option<&str>)] = &[
     ("pg_function", Fault::Swap, None), ("cell_rise", Fault::Double, Some("dfxtp_1")), ("output rise_power", Fault::Double, Some("dfxtp_1")),
     ("timing_type", Fault::Sense, Some("dfxtp_1")), ("leakage_power", Fault::Double, Some("dfxtp_1")),
     ("pin rise_power", Fault::Double, Some("dfxtp_1")), ("cell_fall", Fault::Double, Some("dfrtp_1")), ("constraint", Fault::Double, None),
-    ("constraint", Fault::Swap, None), ("constraint push-out", Fault::Optimistic, None), ("min_pulse_width", Fault::Double, None),
+    ("constraint", Fault::Swap, None), ("constraint", Fault::Optimistic, None), ("min_pulse_width", Fault::Double, None),
     ("retention_pin", Fault::Sense, None), ("clock_gating_integrated_cell", Fault::Sense, None),
     ("output rise_power", Fault::ClockFallAdded, Some("dfxtp_1")), ("output fall_power", Fault::ClockFallAdded, Some("dfxtp_1")),
     ("pin rise_power", Fault::ShiftedSlew, None), ("pin fall_power", Fault::ShiftedSlew, None),
@@ -293,7 +293,7 @@ fn tol_of(cfg: &Config, entry: &str) -> super::Tol {
         "pin rise_power" | "pin fall_power" => "pin_energy",
         "capacitance" | "rise_capacitance" | "fall_capacitance" => "capacitance",
         "leakage_power" | "cell_leakage_power" => "leakage",
-        "constraint" | "constraint push-out" => "constraint",
+        "constraint" | "constraint capture" => "constraint",
         "min_pulse_width" => "pulse_width",
         k => k,
     };

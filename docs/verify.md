@@ -86,14 +86,14 @@ data). Inputs the statements do not name (the retention controls) rest at 0.
   and the related edge changes the outcome (where possible one in which an
   output moves at the related edge), the constrained edge at a margin x
   before (setup, recovery) or after (hold, removal) the related one.
-  *Stated criterion* (docs/views.md): the outputs at the end are those of the
-  right order. *10 % push-out*: besides, the output that moves at the related
-  edge crosses 50 % no later than 1.1 x its delay with a 2 ns margin (where
-  none moves: no output strays more than 10 % of VDD from its level). Each is
-  the smallest passing margin, by halving (stated: 1.5 ns to ~6 ps;
-  push-out: from the stated margin, 0.5 ns to ~8 ps). The Liberty must be
-  within 12.5 ps of the stated one and no more than 12.5 ps below the
-  push-out one (a constraint is a bound: below it is optimistic).
+  *Right capture*: the outputs at the end are those of the right order.
+  *10 % push-out* (the criterion the Liberty states, docs/views.md): besides,
+  the output that moves at the related edge crosses 50 % no later than 1.1 x
+  its delay with a 2 ns margin (where none moves: no output strays more than
+  10 % of VDD from its level). Each is the smallest passing margin, by
+  halving (capture: 1.5 ns to ~6 ps; push-out: from the capture margin,
+  0.5 ns to ~8 ps). The Liberty must be within 12.5 ps of the push-out one
+  and no more than 12.5 ps below the capture one (below it the cell fails).
 - **min_pulse_width**: a state in which a pulse of the pin changes the
   outcome (or an output that should pulse), the narrowest pulse after which
   the outputs are right (and the pulsing output reaches 90 % of its swing).
