@@ -443,7 +443,7 @@ seq-test: $(THIMBLE) cells
 	  --build $(BUILD)/cases/seq_save > $(BUILD)/cases/seq_save.txt 2>&1 & sp=$$!; \
 	  $(THIMBLE) char --cells tests/cases/seq_wrong_model $(addprefix --cell ,$(SEQ_WRONG)) --corner tt --corner ss \
 	  --build $(BUILD)/cases/seq > $(BUILD)/cases/seq_wrong.txt 2>&1; r=$$?; n=$$(grep -c '^FAIL' $(BUILD)/cases/seq_wrong.txt); \
-	  wait $$sp; rs=$$?; if [ $$rs -eq 2 ] && grep -q 'SAVE vs SAVE fails even at' $(BUILD)/cases/seq_save.txt; then echo "pass the balloon latch saving the master fails the SAVE search ($(BUILD)/cases/seq_save.txt)"; \
+	  wait $$sp; rs=$$?; if [ $$rs -eq 2 ] && grep -qE 'SAVE vs SAVE .*fails even at' $(BUILD)/cases/seq_save.txt; then echo "pass the balloon latch saving the master fails the SAVE search ($(BUILD)/cases/seq_save.txt)"; \
 	  else echo "FAIL the balloon latch saving the master was not caught by the SAVE search (exit $$rs, $(BUILD)/cases/seq_save.txt)"; exit 1; fi; \
 	  grep -E '^(pass|FAIL)' $(BUILD)/cases/seq_wrong.txt | cut -c1-60; \
 	  if [ $$r -eq 1 ] && [ $$n -eq $$(( 2 * $(words $(SEQ_WRONG)) )) ]; then echo "pass every wrong model in tests/cases/seq_wrong_model fails at tt and ss ($$n of $$n)"; \

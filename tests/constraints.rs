@@ -6,8 +6,8 @@
 //! right value captured and CLK->Q at most 10 % over its value with a 1 ns
 //! margin; removal: Q strays at most 10 % of VDD) and 5 ps past it fails.
 //! Its own decks: the edges, measurements and verdicts are written here.
-//! Skips without ngspice or without the build's results; `make
-//! constraint-test` runs it after `make char`.
+//! Ignored by a plain `cargo test`; `make constraint-test` runs it after
+//! `make char`, and there a missing ngspice or missing results are errors.
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::PathBuf;
@@ -153,13 +153,11 @@ fn check(cell: &str, corner: &str, lib: &Group) {
 #[test]
 #[ignore]
 fn constraint_tables_hold_5ps_inside_and_fail_5ps_past() {
-    if std::process::Command::new("ngspice").arg("--version").output().is_err() { eprintln!("skipped: no ngspice"); return; }
+    assert!(std::process::Command::new("ngspice").arg("--version").output().is_ok(), "ngspice not found");
     let b = build();
     let cells = ["dfxtp_1", "dfrtp_1"];
-    if !cells.iter().all(|c| b.join("ext").join(format!("thm_sc__{c}")).exists()) || !b.join("char").exists() {
-        eprintln!("skipped: no characterisation results in {}", b.display());
-        return;
-    }
+    assert!(cells.iter().all(|c| b.join("ext").join(format!("thm_sc__{c}")).exists()) && b.join("char").exists(),
+        "no characterisation results in {} (make char)", b.display());
     let out = util::case_dir("constraints_lib");
     let st = std::process::Command::new(env!("CARGO_BIN_EXE_thimble")).args(["liberty", "--build"]).arg(&b).arg("-o").arg(&out).output().unwrap();
     assert!(st.status.success(), "thimble liberty: {}", String::from_utf8_lossy(&st.stderr));

@@ -253,48 +253,42 @@ Written by `make test` (`thimble goals`) from the goals in `reports/goals.toml`.
 | xor2_1 B->X fall delay at 0.05 ns / 0.02 pF vs hs__xor2_1 | <= 1.00x | 1.049x (192.1 vs 183.0 ps) | `make ppa` |
 | xor2_1 B->X rise delay at FO4 vs hs__xor2_1 | <= 1.00x | 1.154x (429.9 vs 372.4 ps) | `make ppa` |
 | xor2_1 B->X fall delay at FO4 vs hs__xor2_1 | <= 1.00x | 1.136x (221.5 vs 195.0 ps) | `make ppa` |
-| thimble char core-seconds per cell-corner | <= 2.0 | 8.49 (4396 CPU s / 518 cell-corners) | `make char` |
+| thimble char core-seconds per cell-corner | <= 2.0 | 8.62 (4463 CPU s / 518 cell-corners) | `make char` |
 | char-kit: kit hs cells' delay and transition points within 10 % of the kit's Liberty | >= 95 % | 49.7 % | `make char-kit` |
 | Liberty corners of sky130_fd_sc_hd's NLDM set | all 16 | 7 of 16 | `make lib` |
-| gcd cell area (um2) | <= hs | 4608.19 vs 3844.15 (1.199x) | `make orfs DESIGN=gcd` |
-| gcd fmax (MHz) | >= hs | 348.7 vs 426.3 (0.818x) | `make orfs DESIGN=gcd` |
-| gcd total power (mW) | <= hs | 5.87 vs 4.4 (1.334x) | `make orfs DESIGN=gcd` |
+| gcd cell area (um2) | <= hs | 4611.38 vs 3844.15 (1.200x) | `make orfs DESIGN=gcd` |
+| gcd fmax (MHz) | >= hs | 344.6 vs 426.3 (0.808x) | `make orfs DESIGN=gcd` |
+| gcd total power (mW) | <= hs | 5.93 vs 4.4 (1.348x) | `make orfs DESIGN=gcd` |
 | make test on 2 cores | <= 60 min | 69.6 min | `taskset -c 0,1 make test` |
 | a21oi_1 timing arc against the independent bench | within tolerance (flow/verify.toml) | 6 of 6 out; worst ff_n40C_1v95 B1->Y at A1=1 A2=0: arc: missing vs negative_unate combinational arc measured | `make verify` |
 | dfrtp_1 capacitance against the independent bench | within tolerance (flow/verify.toml) | 5 of 9 out; worst ff_n40C_1v95 D capacitance: 0.004042 vs 0.004302 | `make verify` |
-| dfrtp_1 constraint push-out against the independent bench | within tolerance (flow/verify.toml) | 11 of 18 out; worst ss_100C_1v60 RESET_B recovery_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.010011 vs >= 0.260293 | `make verify` |
 | dfrtp_1 fall_capacitance against the independent bench | within tolerance (flow/verify.toml) | 5 of 9 out; worst ff_n40C_1v95 D fall_capacitance: 0.004042 vs 0.004293 | `make verify` |
 | dfrtp_1 pin fall_power against the independent bench | within tolerance (flow/verify.toml) | 2 of 48 out; worst ff_n40C_1v95 D when CLK&RESET_B&!Q fall_power at 0.1 ns: 0.003916 vs 0.003696 | `make verify` |
 | dfrtp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 13 of 42 out; worst tt_025C_1v80 RESET_B when !CLK&D&!Q rise_power at 0.1 ns: 0.006027 vs 0.007280 | `make verify` |
 | dfrtp_1 rise_capacitance against the independent bench | within tolerance (flow/verify.toml) | 4 of 9 out; worst ff_n40C_1v95 D rise_capacitance: 0.004042 vs 0.004302 | `make verify` |
 | dfstp_1 capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 9 out; worst ff_n40C_1v95 CLK capacitance: 0.005153 vs 0.005470 | `make verify` |
-| dfstp_1 constraint push-out against the independent bench | within tolerance (flow/verify.toml) | 13 of 18 out; worst ss_100C_1v60 D setup_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.000000 vs >= 0.250282 | `make verify` |
+| dfstp_1 constraint against the independent bench | within tolerance (flow/verify.toml) | 2 of 18 out; worst tt_025C_1v80 SET_B recovery_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.028125 vs 0.045313 | `make verify` |
 | dfstp_1 fall_capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 9 out; worst ff_n40C_1v95 CLK fall_capacitance: 0.005153 vs 0.005468 | `make verify` |
-| dfstp_1 min_pulse_width against the independent bench | within tolerance (flow/verify.toml) | 3 of 6 out; worst ss_100C_1v60 CLK min_pulse_width_high: 0.211183 vs 0.301497 | `make verify` |
 | dfstp_1 pin fall_power against the independent bench | within tolerance (flow/verify.toml) | 7 of 48 out; worst tt_025C_1v80 CLK when D&!SET_B&Q fall_power at 0.1 ns: 0.017959 vs 0.019762 | `make verify` |
 | dfstp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 6 of 42 out; worst ff_n40C_1v95 SET_B when CLK&!D&Q rise_power at 0.1 ns: -0.009879 vs -0.007645 | `make verify` |
 | dfstp_1 rise_capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 9 out; worst ff_n40C_1v95 CLK rise_capacitance: 0.005153 vs 0.005470 | `make verify` |
-| dfxtp_1 constraint push-out against the independent bench | within tolerance (flow/verify.toml) | 9 of 12 out; worst ss_100C_1v60 D hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.000000 vs >= 0.025028 | `make verify` |
-| dfxtp_1 min_pulse_width against the independent bench | within tolerance (flow/verify.toml) | 4 of 6 out; worst ss_100C_1v60 CLK min_pulse_width_high: 0.205290 vs 0.276729 | `make verify` |
+| dfxtp_1 constraint against the independent bench | within tolerance (flow/verify.toml) | 2 of 12 out; worst ss_100C_1v60 D hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.012514 vs 0.027531 | `make verify` |
 | dfxtp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 18 out; worst ss_100C_1v60 D when !CLK&!Q rise_power at 0.1 ns: 0.013346 vs 0.014470 | `make verify` |
 | dlclkp_1 capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 6 out; worst ff_n40C_1v95 CLK capacitance: 0.006468 vs 0.006765 | `make verify` |
-| dlclkp_1 constraint push-out against the independent bench | within tolerance (flow/verify.toml) | 6 of 12 out; worst tt_025C_1v80 GATE setup_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.112500 vs >= 0.221875 | `make verify` |
 | dlclkp_1 fall_capacitance against the independent bench | within tolerance (flow/verify.toml) | 3 of 6 out; worst ff_n40C_1v95 CLK fall_capacitance: 0.006468 vs 0.006765 | `make verify` |
-| dlclkp_1 min_pulse_width against the independent bench | within tolerance (flow/verify.toml) | 5 of 6 out; worst ss_100C_1v60 CLK min_pulse_width_high: 0.128688 vs 0.190041 | `make verify` |
+| dlclkp_1 min_pulse_width against the independent bench | within tolerance (flow/verify.toml) | 3 of 6 out; worst ss_100C_1v60 CLK min_pulse_width_low: 0.323054 vs 0.239577 | `make verify` |
 | dlclkp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 2 of 12 out; worst ff_n40C_1v95 GATE when CLK&!GCLK rise_power at 0.1 ns: -0.002871 vs -0.002667 | `make verify` |
-| dlxtp_1 constraint push-out against the independent bench | within tolerance (flow/verify.toml) | 9 of 12 out; worst ff_n40C_1v95 D setup_falling rise_constraint vs GATE at 0.05 / 0.05 ns (10 % push-out): 0.081250 vs >= 0.237500 | `make verify` |
+| dlxtp_1 constraint against the independent bench | within tolerance (flow/verify.toml) | 5 of 12 out; worst ff_n40C_1v95 D setup_falling rise_constraint vs GATE at 0.05 / 0.05 ns (10 % push-out): 0.256250 vs 0.236328 | `make verify` |
 | dlxtp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 3 of 12 out; worst ss_100C_1v60 GATE when !D&!Q rise_power at 0.1 ns: -0.000194 vs -0.000296 | `make verify` |
 | mux2_1 timing arc against the independent bench | within tolerance (flow/verify.toml) | 6 of 6 out; worst ff_n40C_1v95 A1->X at A0=1 S=1: arc: missing vs positive_unate combinational arc measured | `make verify` |
 | srdfxtp_1 capacitance against the independent bench | within tolerance (flow/verify.toml) | 4 of 12 out; worst ss_100C_1v60 CLK capacitance: 0.009438 vs 0.008878 | `make verify` |
 | srdfxtp_1 cell_leakage_power against the independent bench | within tolerance (flow/verify.toml) | 1 of 3 out; worst ss_100C_1v60 cell_leakage_power (mean over input states): 6.679397 vs 5.788770 | `make verify` |
-| srdfxtp_1 constraint against the independent bench | within tolerance (flow/verify.toml) | 3 of 15 out; worst ff_n40C_1v95 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (stated criterion): 0.197656 vs 0.269661 | `make verify` |
-| srdfxtp_1 constraint push-out against the independent bench | within tolerance (flow/verify.toml) | 13 of 15 out; worst ff_n40C_1v95 D hold_rising fall_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): -0.006250 vs >= 0.009375 | `make verify` |
+| srdfxtp_1 constraint against the independent bench | within tolerance (flow/verify.toml) | 2 of 15 out; worst ff_n40C_1v95 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.296875 vs 0.269661 | `make verify` |
+| srdfxtp_1 constraint capture against the independent bench | within tolerance (flow/verify.toml) | 1 of 15 out; worst ss_100C_1v60 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (right capture): 0.576988 vs >= 0.591306 | `make verify` |
 | srdfxtp_1 fall_capacitance against the independent bench | within tolerance (flow/verify.toml) | 4 of 12 out; worst ss_100C_1v60 CLK fall_capacitance: 0.009438 vs 0.008579 | `make verify` |
 | srdfxtp_1 leakage_power against the independent bench | within tolerance (flow/verify.toml) | 6 of 39 out; worst ss_100C_1v60 leakage_power when !CLK&D&Q: 2.401540 vs 1.434881 | `make verify` |
-| srdfxtp_1 min_pulse_width against the independent bench | within tolerance (flow/verify.toml) | 5 of 12 out; worst ss_100C_1v60 CLK min_pulse_width_low: 0.134581 vs 0.177657 | `make verify` |
 | srdfxtp_1 output fall_power against the independent bench | within tolerance (flow/verify.toml) | 2 of 9 out; worst ss_100C_1v60 CLK->Q fall_power at 0.05 ns / 0.05 pF: 0.029202 vs 0.031729 | `make verify` |
 | srdfxtp_1 output rise_power against the independent bench | within tolerance (flow/verify.toml) | 2 of 9 out; worst ff_n40C_1v95 CLK->Q rise_power at 0.05 ns / 0.05 pF: 0.036094 vs 0.033464 | `make verify` |
 | srdfxtp_1 pin fall_power against the independent bench | within tolerance (flow/verify.toml) | 5 of 30 out; worst ff_n40C_1v95 CLK when D&Q fall_power at 0.1 ns: 0.023636 vs 0.025862 | `make verify` |
 | srdfxtp_1 pin rise_power against the independent bench | within tolerance (flow/verify.toml) | 11 of 24 out; worst ss_100C_1v60 CLK when D&Q rise_power at 0.1 ns: 0.000595 vs 0.000879 | `make verify` |
-| srdfxtp_1 retention_pin against the independent bench | within tolerance (flow/verify.toml) | 6 of 6 out; worst ff_n40C_1v95 SAVE retention_pin (save) disable value: 1 vs 0 | `make verify` |
 | srdfxtp_1 rise_capacitance against the independent bench | within tolerance (flow/verify.toml) | 4 of 12 out; worst ss_100C_1v60 CLK rise_capacitance: 0.009438 vs 0.008878 | `make verify` |

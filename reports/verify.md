@@ -67,13 +67,13 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | dfrtp_1 | cell_leakage_power | 3 | 0 | - |
 | dfrtp_1 | cell_rise | 9 | 0 | - |
 | dfrtp_1 | constraint | 18 | 0 | - |
-| dfrtp_1 | constraint push-out | 18 | 11 | ss_100C_1v60 RESET_B recovery_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.010011 vs >= 0.260293 (0.038x) |
+| dfrtp_1 | constraint capture | 18 | 0 | - |
 | dfrtp_1 | fall_capacitance | 9 | 5 | ff_n40C_1v95 D fall_capacitance: 0.004042 vs 0.004293 (0.942x) |
 | dfrtp_1 | fall_transition | 18 | 0 | - |
 | dfrtp_1 | leakage_power | 30 | 0 | - |
 | dfrtp_1 | max_capacitance | 3 | 0 | - |
 | dfrtp_1 | max_transition | 9 | 0 | - |
-| dfrtp_1 | min_pulse_width | 6 | 0 | - |
+| dfrtp_1 | min_pulse_width | 9 | 0 | - |
 | dfrtp_1 | output fall_power | 18 | 0 | - |
 | dfrtp_1 | output rise_power | 9 | 0 | - |
 | dfrtp_1 | pin fall_power | 48 | 2 | ff_n40C_1v95 D when CLK&RESET_B&!Q fall_power at 0.1 ns: 0.003916 vs 0.003696 (1.060x) |
@@ -87,14 +87,14 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | dfstp_1 | cell_fall | 9 | 0 | - |
 | dfstp_1 | cell_leakage_power | 3 | 0 | - |
 | dfstp_1 | cell_rise | 18 | 0 | - |
-| dfstp_1 | constraint | 18 | 0 | - |
-| dfstp_1 | constraint push-out | 18 | 13 | ss_100C_1v60 D setup_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.000000 vs >= 0.250282 (0.000x) |
+| dfstp_1 | constraint | 18 | 2 | tt_025C_1v80 SET_B recovery_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.028125 vs 0.045313 (0.621x) |
+| dfstp_1 | constraint capture | 18 | 0 | - |
 | dfstp_1 | fall_capacitance | 9 | 3 | ff_n40C_1v95 CLK fall_capacitance: 0.005153 vs 0.005468 (0.942x) |
 | dfstp_1 | fall_transition | 9 | 0 | - |
 | dfstp_1 | leakage_power | 30 | 0 | - |
 | dfstp_1 | max_capacitance | 3 | 0 | - |
 | dfstp_1 | max_transition | 9 | 0 | - |
-| dfstp_1 | min_pulse_width | 6 | 3 | ss_100C_1v60 CLK min_pulse_width_high: 0.211183 vs 0.301497 (0.700x) |
+| dfstp_1 | min_pulse_width | 9 | 0 | - |
 | dfstp_1 | output fall_power | 9 | 0 | - |
 | dfstp_1 | output rise_power | 18 | 0 | - |
 | dfstp_1 | pin fall_power | 48 | 7 | tt_025C_1v80 CLK when D&!SET_B&Q fall_power at 0.1 ns: 0.017959 vs 0.019762 (0.909x) |
@@ -108,14 +108,14 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | dfxtp_1 | cell_fall | 9 | 0 | - |
 | dfxtp_1 | cell_leakage_power | 3 | 0 | - |
 | dfxtp_1 | cell_rise | 9 | 0 | - |
-| dfxtp_1 | constraint | 12 | 0 | - |
-| dfxtp_1 | constraint push-out | 12 | 9 | ss_100C_1v60 D hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.000000 vs >= 0.025028 (0.000x) |
+| dfxtp_1 | constraint | 12 | 2 | ss_100C_1v60 D hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.012514 vs 0.027531 (0.455x) |
+| dfxtp_1 | constraint capture | 12 | 0 | - |
 | dfxtp_1 | fall_capacitance | 6 | 0 | - |
 | dfxtp_1 | fall_transition | 9 | 0 | - |
 | dfxtp_1 | leakage_power | 18 | 0 | - |
 | dfxtp_1 | max_capacitance | 3 | 0 | - |
 | dfxtp_1 | max_transition | 6 | 0 | - |
-| dfxtp_1 | min_pulse_width | 6 | 4 | ss_100C_1v60 CLK min_pulse_width_high: 0.205290 vs 0.276729 (0.742x) |
+| dfxtp_1 | min_pulse_width | 6 | 0 | - |
 | dfxtp_1 | output fall_power | 9 | 0 | - |
 | dfxtp_1 | output rise_power | 9 | 0 | - |
 | dfxtp_1 | pin fall_power | 24 | 0 | - |
@@ -130,13 +130,13 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | dlclkp_1 | cell_rise | 9 | 0 | - |
 | dlclkp_1 | clock_gating_integrated_cell | 3 | 0 | - |
 | dlclkp_1 | constraint | 12 | 0 | - |
-| dlclkp_1 | constraint push-out | 12 | 6 | tt_025C_1v80 GATE setup_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.112500 vs >= 0.221875 (0.507x) |
+| dlclkp_1 | constraint capture | 12 | 0 | - |
 | dlclkp_1 | fall_capacitance | 6 | 3 | ff_n40C_1v95 CLK fall_capacitance: 0.006468 vs 0.006765 (0.956x) |
 | dlclkp_1 | fall_transition | 9 | 0 | - |
 | dlclkp_1 | leakage_power | 12 | 0 | - |
 | dlclkp_1 | max_capacitance | 3 | 0 | - |
 | dlclkp_1 | max_transition | 6 | 0 | - |
-| dlclkp_1 | min_pulse_width | 6 | 5 | ss_100C_1v60 CLK min_pulse_width_high: 0.128688 vs 0.190041 (0.677x) |
+| dlclkp_1 | min_pulse_width | 6 | 3 | ss_100C_1v60 CLK min_pulse_width_low: 0.323054 vs 0.239577 (1.348x) |
 | dlclkp_1 | output fall_power | 9 | 0 | - |
 | dlclkp_1 | output rise_power | 9 | 0 | - |
 | dlclkp_1 | pin fall_power | 15 | 0 | - |
@@ -150,8 +150,8 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | dlxtp_1 | cell_fall | 18 | 0 | - |
 | dlxtp_1 | cell_leakage_power | 3 | 0 | - |
 | dlxtp_1 | cell_rise | 18 | 0 | - |
-| dlxtp_1 | constraint | 12 | 0 | - |
-| dlxtp_1 | constraint push-out | 12 | 9 | ff_n40C_1v95 D setup_falling rise_constraint vs GATE at 0.05 / 0.05 ns (10 % push-out): 0.081250 vs >= 0.237500 (0.342x) |
+| dlxtp_1 | constraint | 12 | 5 | ff_n40C_1v95 D setup_falling rise_constraint vs GATE at 0.05 / 0.05 ns (10 % push-out): 0.256250 vs 0.236328 (1.084x) |
+| dlxtp_1 | constraint capture | 12 | 0 | - |
 | dlxtp_1 | fall_capacitance | 6 | 0 | - |
 | dlxtp_1 | fall_transition | 18 | 0 | - |
 | dlxtp_1 | leakage_power | 18 | 0 | - |
@@ -243,20 +243,20 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | srdfxtp_1 | cell_fall | 9 | 0 | - |
 | srdfxtp_1 | cell_leakage_power | 3 | 1 | ss_100C_1v60 cell_leakage_power (mean over input states): 6.679397 vs 5.788770 (1.154x) |
 | srdfxtp_1 | cell_rise | 9 | 0 | - |
-| srdfxtp_1 | constraint | 15 | 3 | ff_n40C_1v95 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (stated criterion): 0.197656 vs 0.269661 (0.733x) |
-| srdfxtp_1 | constraint push-out | 15 | 13 | ff_n40C_1v95 D hold_rising fall_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): -0.006250 vs >= 0.009375 (-0.667x) |
+| srdfxtp_1 | constraint | 15 | 2 | ff_n40C_1v95 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (10 % push-out): 0.296875 vs 0.269661 (1.101x) |
+| srdfxtp_1 | constraint capture | 15 | 1 | ss_100C_1v60 SAVE non_seq_hold_rising rise_constraint vs CLK at 0.05 / 0.05 ns (right capture): 0.576988 vs >= 0.591306 (0.976x) |
 | srdfxtp_1 | fall_capacitance | 12 | 4 | ss_100C_1v60 CLK fall_capacitance: 0.009438 vs 0.008579 (1.100x) |
 | srdfxtp_1 | fall_transition | 9 | 0 | - |
 | srdfxtp_1 | leakage_power | 39 | 6 | ss_100C_1v60 leakage_power when !CLK&D&Q: 2.401540 vs 1.434881 (1.674x) |
 | srdfxtp_1 | max_capacitance | 3 | 0 | - |
 | srdfxtp_1 | max_transition | 12 | 0 | - |
-| srdfxtp_1 | min_pulse_width | 12 | 5 | ss_100C_1v60 CLK min_pulse_width_low: 0.134581 vs 0.177657 (0.758x) |
+| srdfxtp_1 | min_pulse_width | 12 | 0 | - |
 | srdfxtp_1 | output fall_power | 9 | 2 | ss_100C_1v60 CLK->Q fall_power at 0.05 ns / 0.05 pF: 0.029202 vs 0.031729 (0.920x) |
 | srdfxtp_1 | output rise_power | 9 | 2 | ff_n40C_1v95 CLK->Q rise_power at 0.05 ns / 0.05 pF: 0.036094 vs 0.033464 (1.079x) |
 | srdfxtp_1 | pin fall_power | 30 | 5 | ff_n40C_1v95 CLK when D&Q fall_power at 0.1 ns: 0.023636 vs 0.025862 (0.914x) |
 | srdfxtp_1 | pin rise_power | 24 | 11 | ss_100C_1v60 CLK when D&Q rise_power at 0.1 ns: 0.000595 vs 0.000879 (0.677x) |
 | srdfxtp_1 | retention_cell | 3 | 0 | - |
-| srdfxtp_1 | retention_pin | 6 | 6 | ff_n40C_1v95 SAVE retention_pin (save) disable value: 1 vs 0 |
+| srdfxtp_1 | retention_pin | 6 | 0 | - |
 | srdfxtp_1 | rise_capacitance | 12 | 4 | ss_100C_1v60 CLK rise_capacitance: 0.009438 vs 0.008878 (1.063x) |
 | srdfxtp_1 | rise_transition | 9 | 0 | - |
 | srdfxtp_1 | timing_type | 3 | 0 | - |
@@ -279,4 +279,4 @@ Written by `make verify` (`thimble verify`, docs/verify.md): the sample of `flow
 | xor2_1 | timing_sense | 12 | 0 | - |
 | xor2_1 | timing_type | 12 | 0 | - |
 
-**3546 entries compared, 203 out of tolerance** (each cell and entry type with one stands on reports/unmet.md).
+**3552 entries compared, 131 out of tolerance** (each cell and entry type with one stands on reports/unmet.md).
