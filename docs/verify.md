@@ -243,8 +243,11 @@ DC state for combinational cells; for sequential ones a window that ends
 where the next edge starts, pin power per state with `when`, asynchronous
 arcs over every clock and data state), leakage held until settled and read at
 gmin 1e-18 S, the sample's rows on the list went from 86 to 38 at the three
-corners. Every combinational, tie, switch and always-on power and leakage
-entry is within tolerance. What stays:
+corners; with the constraints by right capture and 10 % push-out (the
+criterion the Liberty now states, and the bench's two-sided check since),
+pulse widths measured and retention_pin's normal-mode value, to 32. Every
+combinational, tie, switch and always-on power and leakage entry is within
+tolerance. What stays:
 
 - Sequential input-pin energies in some states, 5-25 % (dfrtp_1 RESET_B
   rising when !CLK&D&!Q at tt: Liberty 0.0060 pJ, bench 0.0073). The energy
@@ -256,9 +259,14 @@ entry is within tolerance. What stays:
 - srdfxtp_1's leakage at ss_100C_1v60, 1.5-1.7x the bench's in some states
   (within tolerance at tt and ff); not traced yet. Its balloon latch's value
   is named by no `when`.
-- Capacitance (3 % tolerance) of some sequential pins, 4-6 % apart, and the
-  constraints, pulse widths and retention_pin values (their own criterion,
-  still the characteriser's "state right after the edge").
+- Capacitance (3 % tolerance) of some sequential pins, 4-6 % apart.
+- Constraints, a few points per cell: dfstp_1's SET_B recovery at tt 0.028
+  ns against the bench's 0.045; dfxtp_1's hold at ss 12.5 ps short by 0.01
+  ps; dlxtp_1's setup at ff above the bench's by 20 ps; srdfxtp_1's SAVE
+  non_seq_hold. The characteriser's settled delay is read with a 1 ns margin,
+  the bench's with 2 ns: not yet tried as the cause.
+- dlclkp_1's CLK min_pulse_width_low: the characteriser takes the larger of
+  the two captured values, the bench measures one.
 
 ## Cost
 
