@@ -1,4 +1,4 @@
-# Complex gates on the shared generator (helper "complex", issue 14)
+# Complex gates on the shared generator
 
 Drawn from cells/<name>/cell.toml by cells/lib/thm_gen.py (merged with gen 2e02345).
 Sites ours / hs; area um^2 ours / hs (LEF SIZE); delay = worst pin, mean of cell_rise and
