@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""make aopt: the lecture's tapered-buffer sizing (reference
-000_d3542ae117a32932.txt:647-705) from the Magic-extracted x1 always-on
+"""make aopt: the lecture's tapered-buffer sizing (MOS Inverter Dynamic
+Behavior, Cascade of N Inverters or Super-Buffer to Drive Large C_load) from the Magic-extracted x1 always-on
 buffer (thm_sc__bufkapwr_1, flow/pex.tcl with parasitic C), at tt.
 
 Cd and Cg are measured by charge on the extracted netlist, stage 1's output
@@ -137,7 +137,7 @@ def main():
          "charge on the x1's stage-1 output node with stage 1 turned off, stage 2's",
          f"gates behind a 0 V ammeter, a {tr:g} ns ramp 0 -> VDD -> 0 (rising/falling averaged).",
          "",
-         "| quantity | this library (x1 stage, extracted) | lecture example (000_d3542ae117a32932.txt:683-705) |",
+         "| quantity | this library (x1 stage, extracted) | lecture's worked example (Cascade of N Inverters or Super-Buffer) |",
          "|---|---|---|",
          f"| Cd (drain + wiring of a stage output) | {cd * 1e15:.3f} fF | 2 Cg |",
          f"| Cg (gate of the next stage) | {cg * 1e15:.3f} fF | Cg |",

@@ -1,7 +1,7 @@
-"""Shared helpers of the power-gating measurements (flow/pg/): corners from
+"""What the power-gating measurements (flow/pg/) share: corners from
 lib/corners.toml, stated conditions from flow/pg/pg.toml, and thin calls into
-thimble (Rust) for Magic extraction, SPICE reading and ngspice runs (issue 22:
-one implementation per job; these scripts only write decks and reports)."""
+thimble (Rust) for Magic extraction, SPICE reading and ngspice runs (one
+implementation per job; these scripts only write decks and reports)."""
 import hashlib
 import json
 import os

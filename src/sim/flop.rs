@@ -1151,7 +1151,7 @@ pub fn characterise(meta: &CellMeta, netlist: &Path, area: f64, c: &Corner, all:
             let r = span(*sl);
             for &qi in &grp {
                 let q = &quiet[qi];
-                let path = walk(&msim, &by_name, |m| q.matches(m, &cell, &fpins))
+                let path = walk(&msim, &by_name, |m| q.matches(m, &cell))
                     .ok_or(format!("{}: no input sequence reaches the state of {} {} ({})", meta.name, q.pin, if q.rising { "rising" } else { "falling" }, q.when))?;
                 for (p, b) in path {
                     s.p(&p).edge(t, vof(b), edge);
@@ -1389,7 +1389,7 @@ struct Quiet { pin: String, rising: bool, when: String, env: BTreeMap<String, bo
 
 impl Quiet {
     /// Whether the model is in this edge's state, the edge moving no output.
-    fn matches(&self, m: &Sim, cell: &Cell, fpins: &[String]) -> bool {
+    fn matches(&self, m: &Sim, cell: &Cell) -> bool {
         if m.v.get(&self.pin).copied().flatten() != Some(!self.rising) { return false; }
         if self.env.iter().any(|(k, b)| m.v.get(k).copied().flatten().or_else(|| m.out(k).ok().flatten()) != Some(*b)) { return false; }
         if let Some(a) = self.val {
@@ -1397,7 +1397,6 @@ impl Quiet {
             let others = m.m.clocked.iter().map(|c| &c.1).chain(m.m.latches.iter().map(|l| &l.1)).filter(|t| **t != cell.state);
             if others.into_iter().any(|t| m.v.get(t).copied().flatten() != Some(a)) { return false; }
         }
-        let _ = fpins;
         quiet_toggle(m, &self.pin, self.rising, cell)
     }
 }

@@ -1,6 +1,8 @@
 //! The rise/fall drift check, from the lecture's delay formulas with its
-//! input-slope correction (000_d3542ae117a32932.txt:277-300, 304-316, 317-331;
-//! derivation in docs/risefall.md).
+//! input-slope correction (MOS Inverter Dynamic Behavior: Conditions for
+//! Balanced CMOS Inverter Propagation Delays; Empirical Delay: Corrections for
+//! Input tau_r, tau_f; CMOS Inverter Delay Design Formulas; derivation in
+//! docs/risefall.md).
 //!   step input:  tau = C/(k' W/L) * f(Vt, VDD),  f = [2Vt/(VDD-Vt) + ln(4(VDD-Vt)/VDD - 1)]/(VDD-Vt)
 //!   with slope:  tau = sqrt(tau_step^2 + (tau_in/2)^2)
 //! Each arc's step delays are inferred from its measured tt delays and the

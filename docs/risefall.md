@@ -11,7 +11,8 @@ the code.
 ## The model
 
 The lecture gives the propagation delays of a CMOS inverter with a step input
-(reference `000_d3542ae117a32932.txt:281-283`, restated as design formulas at `:319-331`):
+(*MOS Inverter Dynamic Behavior*, Conditions for Balanced CMOS Inverter Propagation Delays, restated in
+CMOS Inverter Delay Design Formulas):
 
     tau_PHL = C_load / (k_n (VDD - Vtn))  * [ 2 Vtn /(VDD - Vtn)   + ln(4 (VDD - Vtn)/VDD   - 1) ]
     tau_PLH = C_load / (k_p (VDD - |Vtp|))* [ 2|Vtp|/(VDD - |Vtp|) + ln(4 (VDD - |Vtp|)/VDD - 1) ]

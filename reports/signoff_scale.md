@@ -15,7 +15,7 @@ two free cores take about CPU / 2.
 
 All passed. Before (one Magic and one KLayout run per cell between taps plus
 one flattened abutment array; LVS one Magic and one netgen run per cell):
-`make drc` 378 s on 2 cores for 14 cells (the brief), 533 s measured here
+`make drc` 378 s on 2 cores for 14 cells (the earlier record), 533 s measured here
 for 14 (27-38 s per cell); linear growth would give 30-45 min at 70 cells,
 and the old array builder (a greedy search over every window of an N^2
 sequence) grows as N^4. Now: the abutment pairs grow as N^2 (70 cells:
